@@ -1,0 +1,59 @@
+"""python -m kumo {gds,cdl,lef} CELL [--out PATH] | site [--out PATH] | cells."""
+
+import argparse
+import os
+import sys
+
+from kumo import cells, sizes
+from kumo.errors import KumoError
+from kumo.views import cdl, gds, lef
+
+
+def _write(path, content):
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    part = path + ".part"
+    with open(part, "w") as handle:
+        handle.write(content)
+    os.replace(part, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kumo")
+    parser.add_argument("view", choices=["gds", "cdl", "lef", "site", "cells"])
+    parser.add_argument("cell", nargs="?")
+    parser.add_argument("--out")
+    parser.add_argument("--sizes", default="sizes.toml")
+    parser.add_argument("--gds", help="GDS to read for lef (default build/gds/CELL.gds)")
+    args = parser.parse_args(argv)
+    try:
+        if args.view == "cells":
+            print(" ".join(sizes.load(args.sizes)))
+            return 0
+        if args.view == "site":
+            _write(args.out or "build/lef/ku_site.lef", lef.site_text())
+            return 0
+        if not args.cell:
+            parser.error(f"{args.view} needs a cell")
+        cell_sizes = sizes.cell(args.cell, args.sizes)
+        family = cell_sizes["family"]
+        if args.view == "gds":
+            built = cells.build(args.cell, cell_sizes)
+            gds.write(built, args.out or f"build/gds/{args.cell}.gds")
+            print(f"{args.cell}: {built.steps} grid steps, {built.width / 1000:g} um wide; {gds.NOTE}")
+        elif args.view == "cdl":
+            _write(args.out or f"build/cdl/{args.cell}.cdl", cdl.text(args.cell, cell_sizes))
+        else:
+            source = args.gds or f"build/gds/{args.cell}.gds"
+            if not os.path.exists(source):
+                raise KumoError(f"{source}: no such file; run make gds first")
+            content = lef.text(source, args.cell, cells.PORTS[family], row=cells.ROW[family],
+                               welltap=cells.WELLTAP[family])
+            _write(args.out or f"build/lef/{args.cell}.lef", content)
+    except KumoError as error:
+        print(f"kumo: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

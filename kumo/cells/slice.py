@@ -1,0 +1,121 @@
+"""A slice on the template: bands, taps and straps, with laygo2 placement and routing on kumo's grids."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin, Rect
+
+from kumo.errors import SizeError
+from kumo.tech import grids
+from kumo.tech import slice as st
+from kumo.tech.rules import rule
+from kumo.tech.templates import fet, tap
+
+
+@dataclass
+class Label:
+    name: str
+    layer: str
+    xy: tuple  # (x0, y0, x1, y1) nm
+
+
+@dataclass
+class Slice:
+    name: str
+    steps: int
+    hvt: bool = True
+    design: Design = None
+    labels: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+    notes: list = field(default_factory=list)
+
+    def __post_init__(self):
+        if self.steps < 2:
+            raise SizeError(f"{self.name}: a slice is at least 2 grid steps wide (nwell.1)")
+        self.design = Design(name=self.name, libname="kumo")
+        self.place_grid = grids.placement()
+        self.li_grid = grids.li()
+        self.pin_grid = grids.pins()
+        self._count = 0
+
+    @property
+    def width(self):
+        return self.steps * st.GRID_STEP
+
+    def _name(self, stem):
+        self._count += 1
+        return f"{stem}{self._count}"
+
+    def rect(self, x0, y0, x1, y1, layer):
+        self.design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"],
+                                name=self._name("R")))
+
+    def band(self, key, layer):
+        y0, y1 = st.BANDS[key]
+        self.rect(0, y0, self.width, y1, layer)
+
+    def append(self, objects):
+        if not isinstance(objects, (list, tuple, np.ndarray)):
+            objects = [objects]
+        for obj in objects:
+            obj.name = self._name("O")
+            self.design.append(obj)
+
+    # TEMPLATE BANDS, TAPS AND STRAPS
+    def frame(self):
+        self.band("psdm_ptap", "psdm")
+        self.band("nsdm_nfet", "nsdm")
+        self.band("psdm_pfet", "psdm")
+        self.band("nsdm_ntap", "nsdm")
+        self.band("nwell", "nwell")
+        if self.hvt:
+            self.band("hvtp", "hvtp")
+        for row, kind in ((grids.ROW_PTAP, "ptap"), (grids.ROW_NTAP, "ntap")):
+            template, params = tap(kind, self.width - 2 * st.TAP_SIDE_INSET, st.TAP_HEIGHT)
+            inst = template.generate(name=self._name(kind), params=params)
+            # the implant band replaces the strip's own implant, which would reach past the slice edges
+            del inst.native_elements["implant"]
+            self.design.place(inst, self.place_grid, [0, row])
+            inst.xy = inst.xy + np.array([st.TAP_SIDE_INSET, 0])
+        tap_grid = grids.taps()
+        for net, track in (("VGND", 0), ("VPWR", 1)):
+            y0, y1 = st.BANDS[net]
+            for layer in ("met1", "met2"):
+                self.rect(0, y0, self.width, y1, layer)
+                self.labels.append(Label(net, layer, (0, y0, self.width, y1)))
+            for m in range(self.steps):
+                self.append(tap_grid.via(mn=[m, track]))
+        self.rect(0, 0, self.width, st.HEIGHT, "prBoundary")
+
+    # DEVICES
+    def fet(self, kind, w, nf, l, column, name):
+        """Places a fet with its column 0 on grid line `column` of its band."""
+        limit = st.W_MAX[kind] if kind in st.W_MAX else None
+        if limit is not None and w > limit:
+            raise SizeError(f"{self.name}: w = {w / 1000:g} um of {name} ({kind}) is above the "
+                            f"{limit / 1000:g} um that the slice template's band takes")
+        if self.hvt and kind == "pfet_01v8":
+            raise SizeError(f"{self.name}: {name} is pfet_01v8 in a slice with the hvtp band")
+        template, params = fet(kind, w, nf, l)
+        inst = template.generate(name=name, params=params)
+        row = grids.ROW_NFET if kind.startswith("nfet") else grids.ROW_PFET
+        self.design.place(inst, self.place_grid, [column, row])
+        columns = [bbox_of(pin) for key, pin in inst.pins.items() if key[0] in "SD"]
+        diff_x0 = min(c[0] for c in columns) - rule("licon.5c")
+        diff_x1 = max(c[2] for c in columns) + rule("licon.5c")
+        edge = -(-rule("difftap.3") // 2)  # half the diff spacing, so abutting slices keep difftap.3
+        if diff_x0 < edge or diff_x1 > self.width - edge:
+            raise SizeError(f"{self.name}: {name} does not fit the slice's {self.steps} grid steps")
+        self.devices.append(inst)
+        return inst
+
+    def pin(self, name, layer, x0, y0, x1, y1):
+        self.design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], netname=name,
+                               name=self._name(f"P{name}_")))
+        self.labels.append(Label(name, layer, (x0, y0, x1, y1)))
+
+
+def bbox_of(obj):
+    xy = np.sort(np.asarray(obj.xy), axis=0)
+    return int(xy[0][0]), int(xy[0][1]), int(xy[1][0]), int(xy[1][1])

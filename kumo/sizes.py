@@ -1,0 +1,84 @@
+"""sizes.toml: the device sizes that every generator and CDL template reads."""
+
+import math
+import tomllib
+
+from kumo.errors import SizesFileError
+from kumo.tech.rules import GRID
+
+FAMILIES = {
+    "tap": {"steps": int},
+    "inv": {"nfet": "fet", "pfet": "fet"},
+}
+FET_KEYS = ("kind", "w", "nf", "l")
+
+
+def load(path="sizes.toml"):
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizesFileError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizesFileError(f"{path}: not valid TOML ({error})") from None
+    if not data:
+        raise SizesFileError(f"{path}: holds no cell")
+    return {name: _cell(path, name, table) for name, table in data.items()}
+
+
+def cell(name, path="sizes.toml"):
+    sizes = load(path)
+    if name not in sizes:
+        raise SizesFileError(f"{path}: no table [{name}]")
+    return sizes[name]
+
+
+def _cell(path, name, table):
+    where = f"{path} [{name}]"
+    if not isinstance(table, dict):
+        raise SizesFileError(f"{where}: is not a table")
+    family = table.get("family")
+    if family not in FAMILIES:
+        raise SizesFileError(f"{where}: family {family!r} is not one of {', '.join(FAMILIES)}")
+    result = {"family": family}
+    for key, kind in FAMILIES[family].items():
+        if key not in table:
+            raise SizesFileError(f"{where}: lacks {key}")
+        value = table[key]
+        if kind == "fet":
+            result[key] = _fet(f"{where} {key}", value)
+        elif not isinstance(value, int) or isinstance(value, bool):
+            raise SizesFileError(f"{where}: {key} = {value!r} is not a whole number")
+        else:
+            result[key] = value
+    extra = set(table) - set(FAMILIES[family]) - {"family"}
+    if extra:
+        raise SizesFileError(f"{where}: unknown keys {', '.join(sorted(extra))}")
+    return result
+
+
+def _fet(where, value):
+    if not isinstance(value, dict):
+        raise SizesFileError(f"{where}: is not a table of {', '.join(FET_KEYS)}")
+    missing = [k for k in FET_KEYS if k not in value]
+    if missing:
+        raise SizesFileError(f"{where}: lacks {', '.join(missing)}")
+    extra = set(value) - set(FET_KEYS)
+    if extra:
+        raise SizesFileError(f"{where}: unknown keys {', '.join(sorted(extra))}")
+    if not isinstance(value["kind"], str):
+        raise SizesFileError(f"{where}: kind is not a device name")
+    nf = value["nf"]
+    if not isinstance(nf, int) or isinstance(nf, bool):
+        raise SizesFileError(f"{where}: nf = {nf!r} is not a whole number")
+    return {"kind": value["kind"], "w": to_nm(where, "w", value["w"]), "nf": nf, "l": to_nm(where, "l", value["l"])}
+
+
+def to_nm(where, key, value):
+    """um to whole nm, refusing a value that is not a number or lies off the 5 nm grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizesFileError(f"{where}: {key} = {value!r} is not a number of um")
+    nm = round(value * 1000)
+    if abs(nm - value * 1000) > 1e-6 or nm % GRID:
+        raise SizesFileError(f"{where}: {key} = {value!r} um is off the {GRID} nm grid")
+    return nm
