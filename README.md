@@ -1,0 +1,32 @@
+# kumo
+
+kumo generates I/O slices for SKY130 at 1.8 V: tri-state pad drivers, receivers with enable, a secondary clamp, and the tap, fill and tie slices that complete a row. Every slice is drawn from laygo2 templates (`fet`, `tap` and two vias) placed and routed on laygo2 grids, on one slice template with fixed bands, so a change of size is a change of sizes.toml and never a redraw. The topology of each cell is written once more as a CDL template by hand, apart from the layout code, so LVS compares two independent descriptions.
+
+Today the library holds the tap slice ku_tap and, as a study of the templates, the three inverters of the SKY130 inverter (Argon guide), inv(1000, 1600, nf) for nf = 1, 4 and 5. The cells still to come are listed in signoff/pending.
+
+## Set-up and use
+
+On a fresh machine of this kind, with the EDA tools below on PATH:
+
+```
+python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
+make library    # every view of every cell under build/: GDS, CDL, LEF
+make check      # pytest, then signoff run once for each configuration
+```
+
+`make views` copies the built CDL and LEF into the committed folders cdl/ and lef/. It is the only step that writes outside build/, and signoff's [[rebuilt]] check fails when a committed view differs from the one just built. .ci/run does all of the above in a fresh virtual environment and prints the open items.
+
+## Tools
+
+kumo needs `signoff`, the sign-off command of this machine, with Magic, Netgen, KLayout and ngspice, and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/kumo.toml` signs off the library and `signoff run signoff/inverter.toml` the inverter study. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the one list of what is not met or not built yet.
+
+Python packages come from PyPI: laygo2 0.6.9, gdspy, gdstk, numpy, scipy, PyYAML and matplotlib (laygo2 imports the last two), and pytest for the tests. Every package that kumo needs is served.
+
+## Where laygo2 falls back
+
+laygo2 0.6.9 builds every cell (templates, placement on the slice grid, routing and vias on the routing grids), and its gdspy exporter writes the GDS. On this machine the exporter has two faults, so kumo/views/gds.py passes its output through gdstk once:
+
+- It writes laygo2's nm coordinates into a library whose unit is 1 um, so every shape comes out 1000 times too large. gdstk scales the shapes back.
+- It writes every pin label on layer 0. gdstk writes the labels on the kit's label purpose of the pin's metal (met1 68/5, met2 69/5) with the pin shape (68/16, 69/16).
+
+`python -m kumo gds CELL` prints this note with every cell it writes.
