@@ -25,7 +25,7 @@ def build(name, sizes):
     mn = cell.fet(n["kind"], n["w"], nf, l, COLUMN, "MN")
     cell.fet(p["kind"], p["w"], nf, l, COLUMN, "MP")
     li = grids.li(pitch, x0)
-    k0 = li.phy2abs[[x0, st.TAP_CENTRE]][0]
+    k0 = grids.grid_m(li, x0)
 
     # GATES: fingers joined across the route band, a poly pad and licon per finger on the middle rail
     fingers = [bbox_of(mn.pins[f"G{j}"]) for j in range(nf)]

@@ -78,6 +78,8 @@ class Slice:
             del inst.native_elements["implant"]
             self.design.place(inst, self.place_grid, [0, row])
             inst.xy = inst.xy + np.array([st.TAP_SIDE_INSET, 0])
+            _, y0, _, y1 = bbox_of(inst.pins["TAP"])
+            self.rect(0, y0, self.width, y1, "li1")  # full width, so the tap vias and the next slice join it
         tap_grid = grids.taps()
         for net, track in (("VGND", 0), ("VPWR", 1)):
             y0, y1 = st.BANDS[net]
@@ -109,6 +111,42 @@ class Slice:
             raise SizeError(f"{self.name}: {name} does not fit the slice's {self.steps} grid steps")
         self.devices.append(inst)
         return inst
+
+    def via(self, template, x, y):
+        inst = template.generate(name=self._name("V"))
+        inst.xy = np.array([x, y])
+        self.design.append(inst)
+
+    def gate_contact(self, finger, rail, column_x):
+        """A poly pad, licon and npc on one finger at a rail, and its li1 pad out to column_x."""
+        gx0, _, gx1, _ = finger
+        y = st.RAILS[rail]
+        licon_x = gx0 + ((gx1 - gx0) // 2 - rule("licon.1") // 2) // 5 * 5
+        half = rule("licon.1") // 2
+        pad_x = half + rule("licon.8")  # narrow in x to keep poly.2 from the next finger
+        pad_y = half + rule("licon.8a")
+        centre = licon_x + half
+        self.rect(centre - pad_x, y - pad_y, centre + pad_x, y + pad_y, "poly")
+        self.rect(licon_x, y - half, licon_x + 2 * half, y + half, "licon1")
+        npc = half + rule("licon.15")
+        self.rect(centre - npc, y - npc, centre + npc, y + npc, "npc")
+        reach = half + rule("li.5")
+        x0 = min(centre - reach, column_x - rule("li.1") // 2)
+        x1 = max(centre + reach, column_x + rule("li.1") // 2)
+        self.rect(x0, y - rule("li.1") // 2, x1, y + rule("li.1") // 2, "li1")
+
+    def gate_rail(self, fingers, rail, column_x):
+        """One poly pad across split-gate fingers at a rail, a licon on each, and its li1 rail out to column_x."""
+        y = st.RAILS[rail]
+        half = rule("licon.1") // 2
+        x0, x1 = fingers[0][0] - 90, fingers[-1][2] + 90
+        pad_y = half + rule("licon.8")
+        self.rect(x0, y - pad_y, x1, y + pad_y, "poly")
+        self.rect(x0 - 20, y - pad_y - 50, x1 + 20, y + pad_y + 50, "npc")
+        for gx0, _, gx1, _ in fingers:
+            licon_x = gx0 + ((gx1 - gx0) // 2 - half) // 5 * 5
+            self.rect(licon_x, y - half, licon_x + 2 * half, y + half, "licon1")
+        self.rect(min(x0, column_x - rule("li.1") // 2), y - rule("li.1") // 2, x1, y + rule("li.1") // 2, "li1")
 
     def pin(self, name, layer, x0, y0, x1, y1):
         self.design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], netname=name,

@@ -7,7 +7,7 @@ from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
 
 from kumo.tech import slice as st
 from kumo.tech.rules import rule
-from kumo.tech.templates import VIA_MCON, VIA_TAP
+from kumo.tech.templates import VIA_MCON, VIA_TAP, VIA_VIA1
 
 # rows of the placement grid
 ROW_PTAP, ROW_NFET, ROW_PFET, ROW_NTAP = 0, 1, 2, 3
@@ -68,5 +68,31 @@ def taps():
                     VIA_TAP, 0, 0)
 
 
-def grid_x(grid, m):
-    return int(grid.abs2phy[np.array([m, 0])][0])
+def grid_m(grid, x):
+    """The index of the vertical track at x, which must lie on the grid."""
+    m = int(grid.phy2abs[np.array([x, 0])][0])
+    if int(grid.abs2phy[np.array([m, 0])][0]) != x:
+        raise ValueError(f"x = {x} nm is not on a vertical track of grid {grid.name}")
+    return m
+
+
+# TRACKS OF THE TWO-LAYER WIRING: met1 up and down on the slice grid, met2 across
+N_CONTACT = st.NFET_ANCHOR - 300  # mcon on an nfet column, inside the li1 of any legal w
+P_CONTACT = st.PFET_ANCHOR + 300  # mcon on a pfet column
+WIRE_TRACKS = (N_CONTACT, *st.RAILS, P_CONTACT, P_CONTACT + 520)
+WIRE_N, WIRE_RAIL1, WIRE_RAIL2, WIRE_RAIL3, WIRE_P, WIRE_P2 = range(6)
+MET2_WIDTH = 200
+
+
+def m1(pitch=st.GRID_STEP, origin=0):
+    """met1 verticals on the slice grid, with mcon down to li1 on the wiring tracks."""
+    n = len(WIRE_TRACKS)
+    return _routing("m1", pitch, origin, WIRE_TRACKS, (st.PIN_STRIPE, [rule("li.1")] * n), "met1", "li1",
+                    VIA_MCON, rule("m1.5") + rule("ct.1") // 2, rule("li.1") // 2)
+
+
+def m2(pitch=st.GRID_STEP, origin=0):
+    """met2 across the slice on the wiring tracks, with via1 up from the met1 verticals."""
+    n = len(WIRE_TRACKS)
+    return _routing("m2", pitch, origin, WIRE_TRACKS, (st.PIN_STRIPE, [MET2_WIDTH] * n), "met1", "met2",
+                    VIA_VIA1, rule("via.5a") + rule("via.1a") // 2, rule("m2.4") + rule("via.1a") // 2)

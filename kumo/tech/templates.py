@@ -69,6 +69,8 @@ def fet_geometry(kind, w, nf, l):
     shapes["diff"] = _rect(diff_x0, y0, diff_x1, y1, "diff")
     shapes["implant"] = _rect(diff_x0 - DIFF_IMPLANT_OVERHANG, y0 - DIFF_IMPLANT_OVERHANG,
                               diff_x1 + DIFF_IMPLANT_OVERHANG, y1 + DIFF_IMPLANT_OVERHANG, info["implant"])
+    if info["hvt"]:
+        shapes["hvtp"] = _rect(*shapes["implant"].xy.flatten(), "hvtp")
 
     # GATE FINGERS
     for j in range(nf):

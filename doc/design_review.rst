@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan of kumo was reviewed before any design work, and Design review of the kumo plan lists ten findings, R1 to R10. This is the project's own table of them. For each finding it gives the failing case, the severity, the fix and the test or run that covers it. The failing cases and their figures are those of the review. The project has not run them again.
+
+Most of the parts that carry these tests are not built yet. What is built is the layout of ku_tap and of the three inverters of the study, the build and views structure of the Makefile with its planted stale LEF (R7) and the CI script that signs off each configuration once (R8). A finding whose test is not built stands in signoff/pending under the key kumo-review:RN, so it is printed by every CI run and blocks a release until its test lands and passes.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 24 20 22 8
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+     - open item
+   * - R1
+     - The sleep-leakage figure cancels the pull-up's leakage.
+     - serious
+     - With OE low and PAD at 0, at ff_100C_1v95, a 16 um pfet_01v8_hvt leaks 708 pA from VPWR into the pad's source. The signed sum of the source currents is 0.2 fA, so the worst state reads 52.7 pA (PAD at VPWR), 13 times too low. A sum of magnitudes counts the pfet twice.
+     - Sleep leakage is the static power delivered by all sources divided by VPWR, in the worst state (kumo architecture, section Specification).
+     - A unit test of the sleep-leakage figure in kumo/char, with PAD at 0 where only the pull-up leaks, against a hand figure of the off pfet alone. kumo/char is not built.
+     - kumo-review:R1
+   * - R2
+     - ss at 100 C is not the slow corner for the hvt pull-ups.
+     - serious
+     - At ss and 1.6 V a 1 um pfet_01v8_hvt gives 52 uA at -40 C and 71 uA at 100 C. The kit's ebufn_8 rises in 3.49 ns cold and in 2.44 ns hot into 0.5 pF. A driver sized at ss_100C_1v60 misses by about 40 % when cold.
+     - The Liberty corners are tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95. Delay rows run at ss at both -40 C and 100 C, and the loop takes the worse. The three corners are in signoff/kumo.limits.toml.
+     - The spec delay rows with ``at = {temp = [-40, 100]}`` in signoff/kumo.limits.toml, and a bench run that shows both temperatures. The rows wait for ku_txoe_8 and kumo/char, and neither is built.
+     - kumo-review:R2
+   * - R3
+     - The loop aims at the delay bound, while acceptance asks for no worse delay than the seed.
+     - serious
+     - With a seed of 1.6 ns and a bound of 2.0 ns, the root finder shrinks the width until the delay is 2.0 ns, so every result is slower than its seed and counts as a miss. With the bound equal to the seed, a root within tolerance lands on the slow side about half the time.
+     - The bound is the seed's measured delay. The loop's limit is the lesser of the bound and the seed's delay, and the width is rounded to the feasible side and measured again.
+     - A unit test in kumo/sizing of the acceptance count with a point just slower than the seed, and the loop's result rows. kumo/sizing is not built.
+     - kumo-review:R3
+   * - R4
+     - The nested search overruns 40 evaluations and can stop with no result.
+     - serious
+     - brentq on the width inside a bounded minimiser on L needs 106 evaluations for L from 0.15 to 0.5 um. A first probe at L near 7.8 um has no width inside the area bound that meets the delay, and brentq raises.
+     - L steps over 0.15, 0.18, 0.20 and 0.25 um. The width comes from delay inversely proportional to width with a secant correction, about three evaluations per L. A missing bracket or a failed run is an infeasible row, never an exception or a zero.
+     - Unit tests in kumo/sizing with a target that has no feasible width and with a failed simulation, and the count of evaluations in the loop's report. kumo/sizing is not built.
+     - kumo-review:R4
+   * - R5
+     - Disable arcs cannot be measured by a 50 % crossing, and no check simulates them.
+     - serious
+     - With A = 1 and PAD high into 5 pF, OE falls. Both output devices turn off and PAD holds its level, so no crossing happens. ``signoff`` needs the arc in Liberty but does not simulate it.
+     - A stated resistor from PAD to the opposite rail, and a threshold at 10 % of the swing. The arc is one of our own checks, with a hand calculation.
+     - A unit test of the disable measurement in kumo/char against the RC hand figure. kumo/char is not built.
+     - kumo-review:R5
+   * - R6
+     - A sizing trial cannot be extracted against the committed schematic.
+     - serious
+     - ``signoff extract`` first matches the layout against the configuration's CDL. A trial with nf = 7 instead of 8 differs by 12.5 % and is refused. Rewriting the library's own views instead makes CI sign off a trial layout.
+     - Trials are written under build/sizing/TARGET/N/ and extracted through signoff/sizing.toml with [vars], with the netlist written to the trial's folder by ``--to``. Only ``make sizing`` writes sizes.toml.
+     - The CI smoke run of the loop (one target, one L, at most three evaluations), which must leave the library's build folders unchanged. kumo/sizing, signoff/sizing.toml and ``make sizing`` are not built.
+     - kumo-review:R6
+   * - R7
+     - Views rebuilt in place make [[rebuilt]] compare a file with itself.
+     - serious
+     - ``make lef`` wrote lef/ directly. After ``make sizing`` moves nf from 8 to 10 and only sizes.toml is committed, CI regenerates lef/ in its copy and passes while the repository keeps the old LEF.
+     - Every step writes under build/. ``make views`` copies into the committed folders, and [[rebuilt]] pairs each committed folder with its build/ folder. This is in place in the Makefile.
+     - ``make views`` is the only step that writes the committed cdl/ and lef/ folders, and signoff/kumo.toml has [[rebuilt]] entries pairing ``cdl/*.cdl`` with ``build/cdl/*.cdl`` and ``lef/*.lef`` with ``build/lef/*.lef``. The [[fault]] stale_lef (tests/cases/faults/stale_lef.patch) plants a committed LEF of ku_tap with an older width, and ``signoff run`` must see rebuilt fail on it.
+     - none
+   * - R8
+     - CI signs off twice, and datasheets run before any bench result exists.
+     - serious
+     - ``make library`` included the sign-off and ``make check`` ran it again, about 66 to 68 minutes against the 60 allowed. Datasheets read spec/values.csv, which only a sign-off run writes.
+     - ``make library`` ends at the block and runs no sign-off. ``make check`` runs pytest, one ``signoff run`` for each configuration, then the datasheets. The block is not built, so ``make library`` ends today at the LEF.
+     - .ci/run runs ``make library`` and then ``make check``, which runs pytest and then ``signoff run`` once for each configuration (signoff/kumo.toml and signoff/inverter.toml). The CI log of each landing shows the runs. Datasheets are not built yet, so ``make check`` has no datasheet step. They stand in signoff/pending as kumo-view:datasheets.
+     - none
+   * - R9
+     - The receiver's sizing variables do not reach its sleep leakage.
+     - serious
+     - A netlist like ku_rxen_1 at ff_100C_1v95 with EN low draws 280 pA, through the output inverter's off pull-up. L of the PAD-gated pair from 0.15 to 0.5 um gives only 278 pA, while L = 0.18 um on the output pull-up alone gives 41 pA.
+     - The receiver's variables are w and L of the devices that are off in sleep, the output inverter's pull-up and the EN-gated series nfet. Its delay is from PAD to Y into a stated core load.
+     - The loop's rows for ku_rxen_1. ku_rxen_1 and kumo/sizing are not built.
+     - kumo-review:R9
+   * - R10
+     - Several loads in one transient cost more than separate runs.
+     - minor
+     - Seven loads as copies in one transient took 6.6 s, against 4.2 s as separate runs at ss. A fixed 10 ps step took 2.1 s per transient, against 0.6 s with the step tied to the end time.
+     - One load per transient, with the step tied to the end time. 0.6 s per pad transient at ss is the benchmark figure.
+     - The characterisation benchmark in kumo/char. kumo/char is not built.
+     - kumo-review:R10
+
+What has been run
+-----------------
+
+At the commit that adds this file, ``make library`` followed by these two runs was made on a clean build folder:
+
+- ``signoff run signoff/kumo.toml`` judges ku_tap. Its lock, drc, abutment, lvs, pex, lef and rebuilt checks pass, and rebuilt passes on both [[rebuilt]] entries of R7. The run ends SIGNOFF OPEN, with routed, logic, liberty and arcs open on signoff/pending.
+- ``signoff run signoff/inverter.toml`` judges the three inverters. Its lock, drc, lvs, pex and rebuilt checks pass, and rebuilt compares ``cdl/inv_*.cdl`` with ``build/cdl/inv_*.cdl``. The run ends SIGNOFF OPEN, with spec open on signoff/pending.
+
+The stale LEF of R7 is planted by the [[fault]] stale_lef of signoff/kumo.toml, and ``signoff run signoff/kumo.toml --only faults,rebuilt`` reported it caught by rebuilt on lef/ku_tap.lef. ``make check`` and .ci/run were not run for this file, so R8 rests on the Makefile and .ci/run as written, and no CI log is quoted here. None of the failing cases of R1 to R6, R9 and R10 has been run by the project, and none of these findings is verified.

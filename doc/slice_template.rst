@@ -1,0 +1,283 @@
+Slice template
+==============
+
+Every kumo slice is drawn on one template. It fixes the height, the y range of every band, the slice grid and the supply straps, so slices of any width abut and mirror without notches. The stack follows the SKY130 inverter (Argon guide), section Stack the devices, with the gaps that doc/rules.rst derives. The numbers are in nm unless a unit is given, and they come from ``kumo.tech.slice`` unless another source is named. The frame of a slice (bands, tap strips and straps) is drawn by ``Slice.frame`` in ``kumo/cells/slice.py``. The constants of the template are printed by:
+
+.. code-block:: sh
+
+   .venv/bin/python -c "from kumo.tech import slice as st
+   print(st.HEIGHT, st.TRACKS, st.TRACK, st.GRID_STEP, st.STRAP, st.TAP_HEIGHT, st.TAP_EDGE_OFFSET,
+         st.TAP_SIDE_INSET, st.PIN_STRIPE, st.NFET_ANCHOR, st.PFET_ANCHOR, st.RAILS, st.W_MAX)"
+
+Height and grid
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 12 24
+
+   * - quantity
+     - name in kumo.tech.slice
+     - value
+     - from
+   * - height of every slice
+     - ``HEIGHT``
+     - 5780
+     - 17 met1 tracks (``TRACKS``) of 340 (``TRACK``)
+   * - slice grid step, site width
+     - ``GRID_STEP``
+     - 430
+     - finger pitch at L = 0.15 um
+   * - supply strap, from its edge
+     - ``STRAP``
+     - 480
+     -
+   * - tap strip height
+     - ``TAP_HEIGHT``
+     - 290
+     -
+   * - tap strip inset from every edge
+     - ``TAP_EDGE_OFFSET``, ``TAP_SIDE_INSET``
+     - 180
+     - difftap.10
+   * - pin stripe width
+     - ``PIN_STRIPE``
+     - 230
+     - ct.1 plus m1.4 on both sides
+
+The height is one value for every slice. Every slice is a whole number of grid steps wide. The site ku_site is one grid step by the height, 0.43 um by 5.78 um, and ``python -m kumo site`` writes it to lef/ku_site.lef (through build/lef and ``make views``).
+
+A slice is at least 2 grid steps wide. The n-well band runs across the full width, and nwell.1 needs 840 nm of n-well, which one step of 430 nm does not give. ``Slice`` refuses a narrower slice.
+
+Bands
+-----
+
+From bottom to top the stack is p-tap, nfet band, route band, pfet band and n-tap. The table lists ``BANDS`` in that order. The implant, n-well and hvtp bands and the straps run across the full slice width. The nfet and pfet rows give the diffusion of the largest device that the band takes, and the route band is the space between the li1 ends of the fets. The table is printed by:
+
+.. code-block:: sh
+
+   .venv/bin/python -c "from kumo.tech.slice import BANDS
+   for key, (y0, y1) in sorted(BANDS.items(), key=lambda item: item[1]): print(key, y0, y1)"
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 10 10 46
+
+   * - band
+     - layer
+     - y0
+     - y1
+     - holds
+   * - ``VGND``
+     - met1, met2
+     - 0
+     - 480
+     - ground strap
+   * - ``psdm_ptap``
+     - psdm
+     - 0
+     - 600
+     - implant of the p-tap
+   * - ``ptap``
+     - tap
+     - 180
+     - 470
+     - p-tap strip
+   * - ``nsdm_nfet``
+     - nsdm
+     - 700
+     - 2020
+     - implant of the nfets
+   * - ``nfet``
+     - diff
+     - 830
+     - 1890
+     - nfet diffusion
+   * - ``route``
+     - li1
+     - 1990
+     - 3180
+     - three li1 rails
+   * - ``hvtp``
+     - hvtp
+     - 2970
+     - 5110
+     - high-threshold implant of the pull-ups (row slices only)
+   * - ``nwell``
+     - nwell
+     - 2970
+     - 5780
+     - n-well around the pfets and the n-tap
+   * - ``psdm_pfet``
+     - psdm
+     - 3150
+     - 5110
+     - implant of the pfets
+   * - ``pfet``
+     - diff
+     - 3280
+     - 4980
+     - pfet diffusion
+   * - ``nsdm_ntap``
+     - nsdm
+     - 5180
+     - 5780
+     - implant of the n-tap
+   * - ``VPWR``
+     - met1, met2
+     - 5300
+     - 5780
+     - supply strap
+   * - ``ntap``
+     - tap
+     - 5310
+     - 5600
+     - n-tap strip
+
+Anchors and device widths
+-------------------------
+
+Every nfet's diffusion ends at ``NFET_ANCHOR`` (1890) towards the route band and grows down from it. Every pfet's diffusion starts at ``PFET_ANCHOR`` (3280) and grows up. A fet of any width therefore leaves the route band unchanged. The largest w per finger that fits the bands is ``W_MAX``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - device kind
+     - largest w per finger
+   * - nfet_01v8
+     - 1060
+   * - pfet_01v8
+     - 1700
+   * - pfet_01v8_hvt
+     - 1700
+
+A larger drive uses more fingers and a wider slice, never a taller one. ``Slice.fet`` refuses a wider finger, and a device whose diffusion comes closer than 135 nm (half of difftap.3, rounded up) to a side edge.
+
+Route band
+----------
+
+The route band holds three li1 rails (``RAILS``) of li.1 width at li.3 spacing. Their centres are 2245, 2585 and 2925. In the inverters the middle rail carries the input, as in the Argon guide, section Connect the gates. The lower rail joins the nfet drains and the upper rail the pfet drains, as in section Connect the output.
+
+Supplies and taps
+-----------------
+
+VGND and VPWR are straps on met2 with met1 beneath, 480 nm tall, across the full width and touching the bottom and top edges. Slices therefore tile edge to edge, and rows that meet mirrored merge their straps. Both metals carry the supply's label. Each tap strip reaches its strap through its li1 contact strip, an mcon and a via1, one contact for each grid step at x = 215 plus whole grid steps (``kumo.tech.grids.taps``).
+
+The tap strips are inset by difftap.10 (180 nm) from every edge of the slice, so a lone slice is legal. The n-well then encloses the n-tap by difftap.10 on the three sides that face the slice edges. The implant band replaces the strip's own implant, which would reach past the slice edges. The li1 contact strip of each tap runs across the full width, so the tap contacts sit on it and the strips of abutting slices join.
+
+Tap policy
+----------
+
+Every slice carries its p-tap and n-tap rows, so no transistor is farther than its own slice's width from a tap. ku_tap is the tap slice for row ends, and it is the tap that ``signoff`` places beside each cell (``tap = "ku_tap"`` in signoff/kumo.toml). Its LEF class is CORE WELLTAP.
+
+Mirrored rows
+-------------
+
+Rows alternate in orientation, so slices meet mirrored at the VGND edge and at the VPWR edge. The template must therefore be clean mirrored at both edges. Near each edge every shape is either a full-width band that merges with its mirror (VGND, psdm_ptap, nwell, nsdm_ntap and VPWR) or keeps its spacing rule to its mirror:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - shape
+     - distance to its mirror
+     - rule
+   * - p-tap and n-tap strips
+     - 360
+     - difftap.3 (270)
+   * - li1 contact strips of the taps
+     - 320
+     - li.3 (170)
+   * - nsdm_nfet
+     - 1400
+     - nsdm.1 (380)
+   * - psdm_pfet and hvtp
+     - 1340
+     - psdm.1, hvtp.2 (380)
+
+The distances are twice the distance of each shape from its edge in ``BANDS`` and in ``kumo.tech.templates.tap_geometry``. The abutment check of ``signoff run signoff/kumo.toml`` judges every pair of row cells in every flip.
+
+Threshold of the pull-ups
+-------------------------
+
+Every row slice draws the hvtp band and uses pfet_01v8_hvt for every pull-up. ``Slice.fet`` refuses pfet_01v8 in a slice with the hvtp band. The three inverters of the study use pfet_01v8 and are not row cells, so they draw no hvtp band.
+
+Pins
+----
+
+Signal pins are on met1 (``PIN_LAYER``). Each pin is a stripe 230 nm wide over an mcon on the middle rail, from 2100 to 3070, so it spans the three rails. The supplies are labelled on their straps. The positions below are those of the generated labels, and are printed by:
+
+.. code-block:: sh
+
+   .venv/bin/python -c "from kumo.cells import build
+   from kumo import sizes
+   for name, cell in sizes.load().items(): print(name, [(l.name, l.layer, l.xy) for l in build(name, cell).labels])"
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 10 20 10 10 20
+
+   * - cell
+     - steps
+     - width
+     - pin
+     - x0
+     - x1
+     - centre
+   * - ku_tap
+     - 2
+     - 860
+     - none (VPWR and VGND only)
+     -
+     -
+     -
+   * - inv_1000_1600_1
+     - 3
+     - 1290
+     - A
+     - 315
+     - 545
+     - 430 (grid line 1)
+   * - inv_1000_1600_1
+     - 3
+     - 1290
+     - Y
+     - 950
+     - 1180
+     - 1065 (off the grid)
+   * - inv_1000_1600_4
+     - 6
+     - 2580
+     - A
+     - 315
+     - 545
+     - 430 (grid line 1)
+   * - inv_1000_1600_4
+     - 6
+     - 2580
+     - Y
+     - 2240
+     - 2470
+     - 2355 (off the grid)
+   * - inv_1000_1600_5
+     - 7
+     - 3010
+     - A
+     - 315
+     - 545
+     - 430 (grid line 1)
+   * - inv_1000_1600_5
+     - 7
+     - 3010
+     - Y
+     - 2670
+     - 2900
+     - 2785 (off the grid)
+
+ku_tap has only its supplies. In every inverter A lies on grid line 1. Y lies on the output strap, one li.3 spacing past the end of the input rail, and falls between grid lines. The inverters are not row cells, and a row cell must put every signal pin on a grid line (kumo architecture, section Slice template).
+
+ku_txoe_8
+---------
+
+ku_txoe_8 is drawn in the next step of the library and its pins are listed here when it lands.

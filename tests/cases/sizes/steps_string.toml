@@ -1,0 +1,3 @@
+[tap]
+family = "tap"
+steps = "2"

@@ -1,0 +1,104 @@
+import pytest
+
+from conftest import CASES, kumo_many
+from kumo import cells
+from kumo.errors import SizeError
+from kumo.tech import slice as st
+from kumo.tech.templates import fet
+
+
+def inverter(nfet_w=1000, pfet_w=1600, nf=1, l=150, nfet_kind="nfet_01v8", pfet_kind="pfet_01v8"):
+    return {"family": "inv",
+            "nfet": {"kind": nfet_kind, "w": nfet_w, "nf": nf, "l": l},
+            "pfet": {"kind": pfet_kind, "w": pfet_w, "nf": nf, "l": l}}
+
+
+# TEMPLATE LIMITS
+@pytest.mark.parametrize("kind, w, nf, l, named", [
+    ("nfet_01v8", 1000, 0, 150, "nf = 0"),
+    ("nfet_01v8", 1000, -1, 150, "nf = -1"),
+    ("nfet_01v8", 415, 1, 150, "w = 0.415 um"),
+    ("nfet_01v8", 1000, 1, 152, "0.152 um is off the 5 nm grid"),
+    ("nfet_01v8", 1000, 1, 145, "l = 0.145 um"),
+    ("nfet_01v8", 1000, 1, 20205, "l = 20.205 um"),
+    ("nokit_nfet", 1000, 1, 150, "nokit_nfet"),
+])
+def test_template_refuses(kind, w, nf, l, named):
+    with pytest.raises(SizeError, match=named):
+        fet(kind, w, nf, l)
+
+
+@pytest.mark.parametrize("kind, w, nf, l", [
+    ("nfet_01v8", 1000, 1, 150),
+    ("nfet_01v8", 420, 1, 150),
+    ("nfet_01v8", 1000, 1, 155),
+    ("nfet_01v8", 1000, 1, 20200),
+    ("pfet_01v8_hvt", 420, 1, 150),
+])
+def test_template_takes(kind, w, nf, l):
+    assert fet(kind, w, nf, l)[1] == {"kind": kind, "w": w, "nf": nf, "l": l}
+
+
+# SLICE BAND LIMITS
+def test_largest_w_per_finger():
+    assert st.W_MAX == {"nfet_01v8": 1060, "pfet_01v8": 1700, "pfet_01v8_hvt": 1700}
+
+
+@pytest.mark.parametrize("sizes, named", [
+    (inverter(nfet_w=1065), "w = 1.065 um of MN"),
+    (inverter(pfet_w=1705), "w = 1.705 um of MP"),
+])
+def test_slice_refuses_w_above_band(sizes, named):
+    with pytest.raises(SizeError, match=named):
+        cells.build("inv_case", sizes)
+
+
+@pytest.mark.parametrize("sizes", [inverter(nfet_w=1060), inverter(pfet_w=1700)])
+def test_slice_takes_largest_w(sizes):
+    assert cells.build("inv_case", sizes).steps >= 2
+
+
+def test_inverter_refuses_unequal_fingers():
+    sizes = inverter(nf=4)
+    sizes["pfet"]["nf"] = 5
+    with pytest.raises(SizeError, match="nf and l must agree"):
+        cells.build("inv_case", sizes)
+
+
+# COMMAND LINE WRITES NOTHING
+REFUSED = [
+    ("device_sizes.toml", "inv_nf0", "nf = 0"),
+    ("device_sizes.toml", "inv_nw0415", "w = 0.415 um"),
+    ("l_off_grid.toml", "inv_l0152", "l = 0.152 um is off the 5 nm grid"),
+    ("device_sizes.toml", "inv_l0145", "l = 0.145 um"),
+    ("device_sizes.toml", "inv_nokit", "nokit_nfet"),
+    ("device_sizes.toml", "inv_nw1065", "w = 1.065 um"),
+    ("device_sizes.toml", "inv_pw1705", "w = 1.705 um"),
+    ("device_sizes.toml", "tap_steps1", "at least 2 grid steps"),
+]
+AT_LIMIT = ["inv_nw0420", "inv_nw1060", "inv_pw1700"]
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Each case built by the command line into a folder of its own, all at once."""
+    cases = [(sizes, cell) for sizes, cell, _ in REFUSED] + [("device_sizes.toml", cell) for cell in AT_LIMIT]
+    folders = [tmp_path_factory.mktemp(cell) for _, cell in cases]
+    results = kumo_many([("gds", cell, "--sizes", CASES / sizes, "--out", folder / f"{cell}.gds")
+                         for (sizes, cell), folder in zip(cases, folders)])
+    return {cell: (result, folder) for (_, cell), result, folder in zip(cases, results, folders)}
+
+
+@pytest.mark.parametrize("sizes, cell, named", REFUSED)
+def test_command_line_refuses_and_writes_nothing(runs, sizes, cell, named):
+    result, folder = runs[cell]
+    assert result.returncode != 0
+    assert named in result.stderr
+    assert list(folder.iterdir()) == []
+
+
+@pytest.mark.parametrize("cell", AT_LIMIT)
+def test_command_line_builds_at_limit(runs, cell):
+    result, folder = runs[cell]
+    assert result.returncode == 0, result.stderr
+    assert [path.name for path in folder.iterdir()] == [f"{cell}.gds"]
