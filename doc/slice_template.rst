@@ -280,4 +280,63 @@ ku_tap has only its supplies. In every inverter A lies on grid line 1. Y lies on
 ku_txoe_8
 ---------
 
-ku_txoe_8 is drawn in the next step of the library and its pins are listed here when it lands.
+ku_txoe_8 fits the template as it stands, and the template did not change for it. Its split gate keeps only the two gate rails in the route band, NG on the lower rail and PG on the upper rail, and the output drains go up to met1, as kumo architecture, section Circuits, plans. The predriver is wired on two metals above li1 (``kumo.tech.grids.m1`` and ``m2``): met1 runs up and down on the grid lines, 230 nm wide, and met2 runs across on the wiring tracks (``WIRE_TRACKS``: 1590, 2245, 2585, 2925, 3580 and 4100), 200 nm wide, between the supply straps. The mcon of a device column sits 300 nm inside its band (``N_CONTACT``, ``P_CONTACT``), which lies within the li1 of any legal w.
+
+The stages sit on fixed grid lines (``COLUMNS`` in ``kumo/cells/txoe.py``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - stage
+     - column 0
+     - gate contacts
+   * - enable inverter
+     - 1
+     - OE on the middle rail
+   * - NAND of A and OE
+     - 4
+     - OE on the lower rail, A on the upper rail
+   * - NOR of A and OEB
+     - 8
+     - A on the lower rail, OEB on the upper rail
+   * - output stage
+     - 12
+     - NG on the lower rail, PG on the upper rail, one pad across the fingers
+
+Two fingers side by side carry their contacts on the lower and upper rails, never on neighbouring rails, because their poly pads would then come closer than poly.2. For the same reason a single finger's poly pad is licon.1 plus licon.8 on each side in x and licon.8a in y.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 10 20 10 10 20
+
+   * - cell
+     - steps
+     - width
+     - pin
+     - x0
+     - x1
+     - centre
+   * - ku_txoe_8
+     - 21
+     - 9030
+     - OE
+     - 315
+     - 545
+     - 430 (grid line 1)
+   * - ku_txoe_8
+     - 21
+     - 9030
+     - A
+     - 2895
+     - 3125
+     - 3010 (grid line 7)
+   * - ku_txoe_8
+     - 21
+     - 9030
+     - PAD
+     - 5475
+     - 8285
+     - a met1 bar on the middle rail (2470 to 2700) over the drain stripes on grid lines 13, 15, 17 and 19
+
+OE and A are stripes from 2100 to 3070 like the pins of the inverters. PAD is the met1 bar that joins the drain stripes of the output stage, and the stripes run on the grid lines while the output nfet keeps L = 0.15 um. A longer output nfet moves its drain columns off the grid, and the bar still joins them.

@@ -41,6 +41,7 @@ def main(argv=None):
             gds.write(built, args.out or f"build/gds/{args.cell}.gds")
             print(f"{args.cell}: {built.steps} grid steps, {built.width / 1000:g} um wide; {gds.NOTE}")
         elif args.view == "cdl":
+            cells.check(args.cell, cell_sizes)
             _write(args.out or f"build/cdl/{args.cell}.cdl", cdl.text(args.cell, cell_sizes, sizes_path=args.sizes))
         else:
             source = args.gds or f"build/gds/{args.cell}.gds"

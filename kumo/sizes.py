@@ -9,6 +9,7 @@ from kumo.tech.rules import GRID
 FAMILIES = {
     "tap": {"steps": int},
     "inv": {"nfet": "fet", "pfet": "fet"},
+    "txoe": {f"{stage}_{side}": "fet" for stage in ("inv", "nand", "nor", "out") for side in "np"},
 }
 FET_KEYS = ("kind", "w", "nf", "l")
 

@@ -2,8 +2,9 @@ import pytest
 
 from conftest import sizes_tables
 
-DEVICES = {"XMN": "nfet", "XMP": "pfet"}  # CDL instance -> fet of sizes.toml
-INVERTERS = [name for name, table in sizes_tables().items() if table["family"] == "inv"]
+INVERTER_DEVICES = {"XMN": "nfet", "XMP": "pfet"}  # CDL instance -> fet of sizes.toml
+DRIVER_STAGES = ["inv", "nand", "nor", "out"]
+SERIES_STAGES = ["nand", "nor"]  # one CDL device per finger, suffixed 0, 1, ...
 
 
 def devices_of(text):
@@ -22,18 +23,43 @@ def nm(um):
     return round(float(um) * 1000)
 
 
+def device(fet, m):
+    return f"sky130_fd_pr__{fet['kind']}", {"w": nm(fet["w"]), "l": nm(fet["l"]), "m": m}
+
+
+def inverter_devices(table):
+    return {name: device(table[key], table[key]["nf"]) for name, key in INVERTER_DEVICES.items()}
+
+
+def driver_devices(table):
+    devices = {}
+    for stage in DRIVER_STAGES:
+        for side in "np":
+            fet = table[f"{stage}_{side}"]
+            name = f"XM{stage.upper()}{side.upper()}"
+            if stage in SERIES_STAGES:
+                devices.update({f"{name}{finger}": device(fet, 1) for finger in range(fet["nf"])})
+            else:
+                devices[name] = device(fet, fet["nf"])
+    return devices
+
+
+EXPECTED = {"inv": inverter_devices, "txoe": driver_devices}  # family -> CDL devices its sizes give
+CHECKED = [name for name, table in sizes_tables().items() if table["family"] in EXPECTED]
+
+
 def device_faults(text, table):
     devices = devices_of(text)
-    faults = [f"{name} is not a fet of the cell" for name in sorted(set(devices) - set(DEVICES))]
-    for name, key in DEVICES.items():
-        fet = table[key]
+    expected = EXPECTED[table["family"]](table)
+    faults = [f"{name} is not a fet of the cell" for name in sorted(set(devices) - set(expected))]
+    for name, (model, sizes) in expected.items():
         if name not in devices:
             faults.append(f"{name} is missing")
             continue
-        model, parameters = devices[name]
-        if model != f"sky130_fd_pr__{fet['kind']}":
-            faults.append(f"{name} is {model}, sizes give {fet['kind']}")
-        for parameter, wanted in (("w", nm(fet["w"])), ("l", nm(fet["l"])), ("m", fet["nf"])):
+        found, parameters = devices[name]
+        if found != model:
+            faults.append(f"{name} is {found}, sizes give {model}")
+        for parameter, wanted in sizes.items():
             if parameter not in parameters:
                 faults.append(f"{name} lacks {parameter}")
                 continue
@@ -48,7 +74,7 @@ def texts(built):
     return {name: (built / f"{name}.cdl").read_text() for name in sizes_tables()}
 
 
-@pytest.mark.parametrize("cell", INVERTERS)
+@pytest.mark.parametrize("cell", CHECKED)
 def test_cdl_matches_sizes(texts, cell):
     assert device_faults(texts[cell], sizes_tables()[cell]) == []
 
@@ -74,3 +100,24 @@ def test_cdl_change_is_caught(texts, old, new):
     text = texts["inv_1000_1600_4"]
     assert old in text
     assert device_faults(text.replace(old, new), sizes_tables()["inv_1000_1600_4"]) != []
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XMINVN OEB OE VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 ",
+     "XMINVN OEB OE VGND VGND sky130_fd_pr__nfet_01v8 w=0.655 "),
+    ("XMNORP1 NG OEB PY VPWR sky130_fd_pr__pfet_01v8_hvt w=1.6 ",
+     "XMNORP1 NG OEB PY VPWR sky130_fd_pr__pfet_01v8_hvt w=1.595 "),
+    ("l=0.15 m=8\nXMOUTP", "l=0.155 m=8\nXMOUTP"),
+    ("m=8\nXMOUTP", "m=7\nXMOUTP"),
+    ("m=1\nXMNANDN1", "m=2\nXMNANDN1"),
+    ("XMNANDN1", "*XMNANDN1"),
+    ("XMNORP1", "*XMNORP1"),
+    (".ENDS", "XMNORN2 NG OEB VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1\n.ENDS"),
+    ("XMOUTP PAD PG VPWR VPWR sky130_fd_pr__pfet_01v8_hvt", "XMOUTP PAD PG VPWR VPWR sky130_fd_pr__pfet_01v8"),
+    ("XMINVN OEB OE VGND VGND sky130_fd_pr__nfet_01v8", "XMINVN OEB OE VGND VGND sky130_fd_pr__pfet_01v8_hvt"),
+], ids=["inverter w", "nor pfet w", "output nfet l", "output nfet m", "nand finger m", "nand finger missing",
+        "nor finger missing", "nor finger added", "output pfet kind", "inverter kind"])
+def test_driver_cdl_change_is_caught(texts, old, new):
+    text = texts["ku_txoe_8"]
+    assert text.count(old) == 1
+    assert device_faults(text.replace(old, new), sizes_tables()["ku_txoe_8"]) != []

@@ -45,8 +45,8 @@ def test_largest_w_per_finger():
 
 
 @pytest.mark.parametrize("sizes, named", [
-    (inverter(nfet_w=1065), "w = 1.065 um of MN"),
-    (inverter(pfet_w=1705), "w = 1.705 um of MP"),
+    (inverter(nfet_w=1065), "w = 1.065 um of nfet "),
+    (inverter(pfet_w=1705), "w = 1.705 um of pfet "),
 ])
 def test_slice_refuses_w_above_band(sizes, named):
     with pytest.raises(SizeError, match=named):
@@ -102,3 +102,47 @@ def test_command_line_builds_at_limit(runs, cell):
     result, folder = runs[cell]
     assert result.returncode == 0, result.stderr
     assert [path.name for path in folder.iterdir()] == [f"{cell}.gds"]
+
+
+# DRIVER ON THE COMMAND LINE
+DRIVER = "ku_txoe_8"
+VIEWS = ["gds", "cdl"]
+DRIVER_REFUSED = [
+    ("out_n_w1065.toml", "w = 1.065 um"),
+    ("out_p_w1705.toml", "w = 1.705 um"),
+    ("out_n_nf0.toml", "nf = 0"),
+    ("out_n_l0145.toml", "l = 0.145 um"),
+    ("nand_n_nf1.toml", "nand_n has nf = 1"),
+    ("nor_p_l0180.toml", "nor_p has l = 0.18 um"),
+    ("out_p_pfet_01v8.toml", "out_p must be pfet_01v8_hvt"),
+]
+DRIVER_BUILT = ["out_n_w1060.toml", "out_p_w1700.toml", "out_n_l0150.toml", "out_n_l0180.toml"]
+
+
+@pytest.fixture(scope="module")
+def driver_runs(tmp_path_factory):
+    """Each driver case through both views, each run into a folder of its own, all at once."""
+    files = [sizes for sizes, _ in DRIVER_REFUSED] + DRIVER_BUILT
+    cases = [(sizes, view) for sizes in files for view in VIEWS]
+    folders = [tmp_path_factory.mktemp(f"{sizes.removesuffix('.toml')}_{view}") for sizes, view in cases]
+    results = kumo_many([(view, DRIVER, "--sizes", CASES / "txoe" / sizes, "--out", folder / f"{DRIVER}.{view}")
+                         for (sizes, view), folder in zip(cases, folders)])
+    return {case: (result, folder) for case, result, folder in zip(cases, results, folders)}
+
+
+@pytest.mark.parametrize("view", VIEWS)
+@pytest.mark.parametrize("sizes, named", DRIVER_REFUSED)
+def test_driver_refused_and_nothing_written(driver_runs, sizes, named, view):
+    result, folder = driver_runs[sizes, view]
+    assert result.returncode != 0
+    assert result.stderr.startswith("kumo: "), result.stderr
+    assert named in result.stderr
+    assert list(folder.iterdir()) == []
+
+
+@pytest.mark.parametrize("view", VIEWS)
+@pytest.mark.parametrize("sizes", DRIVER_BUILT)
+def test_driver_builds(driver_runs, sizes, view):
+    result, folder = driver_runs[sizes, view]
+    assert result.returncode == 0, result.stderr
+    assert [path.name for path in folder.iterdir()] == [f"{DRIVER}.{view}"]

@@ -11,10 +11,15 @@ from kumo.tech.templates import GATE_TO_COLUMN
 COLUMN = 1  # grid line of column 0
 
 
-def build(name, sizes):
+def check(name, sizes):
     n, p = sizes["nfet"], sizes["pfet"]
     if n["nf"] != p["nf"] or n["l"] != p["l"]:
         raise SizeError(f"{name}: the inverter's fets share their fingers, so nf and l must agree")
+
+
+def build(name, sizes):
+    check(name, sizes)
+    n, p = sizes["nfet"], sizes["pfet"]
     nf, l = n["nf"], n["l"]
     pitch = finger_pitch(l)
     x0 = COLUMN * st.GRID_STEP
