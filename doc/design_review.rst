@@ -93,9 +93,9 @@ Findings
 What has been run
 -----------------
 
-At the commit that adds this file, ``make library`` followed by these two runs was made on a clean build folder:
+At the commit that adds ku_txoe_8, ``make library`` followed by these two runs was made on a clean build folder:
 
-- ``signoff run signoff/kumo.toml`` judges ku_tap. Its lock, drc, abutment, lvs, pex, lef and rebuilt checks pass, and rebuilt passes on both [[rebuilt]] entries of R7. The run ends SIGNOFF OPEN, with routed, logic, liberty and arcs open on signoff/pending.
+- ``signoff run signoff/kumo.toml`` judges ku_tap and ku_txoe_8. Its lock, drc, abutment, lvs, pex, lef, original, rebuilt and faults checks pass, and rebuilt passes on both [[rebuilt]] entries of R7. The run ends SIGNOFF OPEN, with routed, logic, liberty and arcs open on signoff/pending.
 - ``signoff run signoff/inverter.toml`` judges the three inverters. Its lock, drc, lvs, pex and rebuilt checks pass, and rebuilt compares ``cdl/inv_*.cdl`` with ``build/cdl/inv_*.cdl``. The run ends SIGNOFF OPEN, with spec open on signoff/pending.
 
-The stale LEF of R7 is planted by the [[fault]] stale_lef of signoff/kumo.toml, and ``signoff run signoff/kumo.toml --only faults,rebuilt`` reported it caught by rebuilt on lef/ku_tap.lef. ``make check`` and .ci/run were not run for this file, so R8 rests on the Makefile and .ci/run as written, and no CI log is quoted here. None of the failing cases of R1 to R6, R9 and R10 has been run by the project, and none of these findings is verified.
+The stale LEF of R7 is planted by the [[fault]] stale_lef of signoff/kumo.toml, and ``signoff run signoff/kumo.toml --only faults,rebuilt`` reported it caught by rebuilt on lef/ku_tap.lef. For R8, .ci/run was run on a clean clone of the commit that added ku_txoe_8, with an empty HOME. Its log shows pytest, then one ``signoff run`` of signoff/kumo.toml and one of signoff/inverter.toml, each ending SIGNOFF OPEN, and the script exited 0. None of the failing cases of R1 to R6, R9 and R10 has been run by the project, and none of these findings is verified.
