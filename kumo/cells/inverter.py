@@ -32,20 +32,12 @@ def build(name, sizes):
     li = grids.li(pitch, x0)
     k0 = grids.grid_m(li, x0)
 
-    # GATES: fingers joined across the route band, a poly pad and licon per finger on the middle rail
+    # GATES: fingers joined across the route band, one pad with a licon per finger on the middle rail
     fingers = [bbox_of(mn.pins[f"G{j}"]) for j in range(nf)]
-    for j, (gx0, _, gx1, _) in enumerate(fingers):
+    for gx0, _, gx1, _ in fingers:
         cell.rect(gx0, st.NFET_ANCHOR, gx1, st.PFET_ANCHOR, "poly")
-        xc = (gx0 + gx1) // 2
-        y = st.RAILS[1]
-        cell.rect(xc - 85, y - 85, xc + 85, y + 85, "licon1")
-    poly_x0, poly_x1 = fingers[0][0], fingers[-1][2]
-    y = st.RAILS[1]
-    pad = rule("licon.1") // 2 + rule("licon.8")
-    cell.rect(poly_x0 - 90, y - pad, poly_x1 + 90, y + pad, "poly")
-    cell.rect(poly_x0 - 110, y - pad - 50, poly_x1 + 110, y + pad + 50, "npc")
-    a_x0, a_x1 = x0 - rule("li.1") // 2, poly_x1 + 90
-    cell.rect(a_x0, y - 85, a_x1, y + 85, "li1")
+    cell.gate_rail(fingers, 1, x0)
+    a_x1 = fingers[-1][2] + 90
 
     # OUTPUT: drains strapped to the rails beside the input rail, joined on the right
     strap_x = a_x1 + rule("li.3") + rule("li.1") // 2
