@@ -47,8 +47,7 @@ def main(argv=None):
             source = args.gds or f"build/gds/{args.cell}.gds"
             if not os.path.exists(source):
                 raise KumoError(f"{source}: no such file; run make gds first")
-            content = lef.text(source, args.cell, cells.PORTS[family], row=cells.ROW[family],
-                               welltap=cells.WELLTAP[family])
+            content = lef.text(source, args.cell, cells.PORTS[family], cells.LEF_CLASS[family])
             _write(args.out or f"build/lef/{args.cell}.lef", content)
     except KumoError as error:
         print(f"kumo: {error}", file=sys.stderr)

@@ -8,8 +8,11 @@ from kumo.tech.rules import GRID
 
 FAMILIES = {
     "tap": {"steps": int},
+    "fill": {"steps": int},
     "inv": {"nfet": "fet", "pfet": "fet"},
     "txoe": {f"{stage}_{side}": "fet" for stage in ("inv", "nand", "nor", "out") for side in "np"},
+    "rxen": {f"{stage}_{side}": "fet" for stage in ("pad", "en", "out") for side in "np"},
+    "clamp": {"nfet": "fet", "pfet": "fet"},
 }
 FET_KEYS = ("kind", "w", "nf", "l")
 

@@ -75,8 +75,10 @@ REFUSED = [
     ("device_sizes.toml", "inv_nw1065", "w = 1.065 um"),
     ("device_sizes.toml", "inv_pw1705", "w = 1.705 um"),
     ("device_sizes.toml", "tap_steps1", "at least 2 grid steps"),
+    ("device_sizes.toml", "tap_steps3", "whole number of sites"),
+    ("device_sizes.toml", "fill_steps3", "whole number of sites"),
 ]
-AT_LIMIT = ["inv_nw0420", "inv_nw1060", "inv_pw1700"]
+AT_LIMIT = ["inv_nw0420", "inv_nw1060", "inv_pw1700", "fill_steps4"]
 
 
 @pytest.fixture(scope="module")

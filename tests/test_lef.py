@@ -24,7 +24,7 @@ def write_gds(path, rects, labels):
 def test_labels_on_separate_shapes_are_taken(tmp_path):
     path = write_gds(tmp_path / "small.gds", [(0.1, 2.0, 0.33, 3.0), (0.335, 2.0, 0.565, 3.0)],
                      [("A", 0.2, 2.5, *MET1_LABEL), ("Y", 0.45, 2.5, *MET1_LABEL)])
-    text = lef.text(str(path), "small", PORTS, row=False)
+    text = lef.text(str(path), "small", PORTS, "BLOCK")
     assert "PIN A" in text and "PIN Y" in text
 
 
@@ -37,7 +37,7 @@ def test_labels_on_separate_shapes_are_taken(tmp_path):
 def test_two_labels_on_one_merged_shape_are_refused(tmp_path, rects):
     path = write_gds(tmp_path / "small.gds", rects, [("A", 0.2, 2.5, *MET1_LABEL), ("Y", 0.45, 2.5, *MET1_LABEL)])
     with pytest.raises(KumoError, match="labels A, Y share one met1 shape"):
-        lef.text(str(path), "small", PORTS, row=False)
+        lef.text(str(path), "small", PORTS, "BLOCK")
 
 
 @pytest.mark.parametrize("labels", [
@@ -50,16 +50,16 @@ def test_two_labels_on_one_merged_shape_are_refused(tmp_path, rects):
 def test_port_without_labelled_metal_is_refused(tmp_path, labels):
     path = write_gds(tmp_path / "small.gds", [(0.1, 2.0, 0.33, 3.0), (0.335, 2.0, 0.565, 3.0)], labels)
     with pytest.raises(KumoError, match="port Y has no labelled metal"):
-        lef.text(str(path), "small", PORTS, row=False)
+        lef.text(str(path), "small", PORTS, "BLOCK")
 
 
 def test_port_without_any_metal_is_refused(tmp_path):
     path = write_gds(tmp_path / "small.gds", [], [("A", 0.2, 2.5, *MET1_LABEL), ("Y", 0.45, 2.5, *MET1_LABEL)])
     with pytest.raises(KumoError, match="port A has no labelled metal"):
-        lef.text(str(path), "small", PORTS, row=False)
+        lef.text(str(path), "small", PORTS, "BLOCK")
 
 
 def test_missing_cell_is_refused(tmp_path):
     path = write_gds(tmp_path / "small.gds", [(0.1, 2.0, 0.33, 3.0)], [("A", 0.2, 2.5, *MET1_LABEL)])
     with pytest.raises(KumoError, match="no cell big"):
-        lef.text(str(path), "big", PORTS, row=False)
+        lef.text(str(path), "big", PORTS, "BLOCK")

@@ -1,21 +1,27 @@
 """Cell generators by family, and the ports of each family."""
 
-from kumo.cells import inverter, tap, txoe
+from kumo.cells import clamp, inverter, rxen, tap, txoe
 from kumo.errors import SizeError
 from kumo.tech import slice as st
 from kumo.tech.templates import check_fet
 
-BUILDERS = {"tap": tap.build, "inv": inverter.build, "txoe": txoe.build}
-CHECKS = {"tap": tap.check, "inv": inverter.check, "txoe": txoe.check}
+BUILDERS = {"tap": tap.build, "fill": tap.build_fill, "inv": inverter.build, "txoe": txoe.build,
+            "rxen": rxen.build, "clamp": clamp.build}
+CHECKS = {"tap": tap.check, "fill": tap.check, "inv": inverter.check, "txoe": txoe.check,
+          "rxen": rxen.check, "clamp": clamp.check}
 
 # (port, LEF direction) in CDL order
 PORTS = {
     "tap": [("VPWR", "INOUT"), ("VGND", "INOUT")],
+    "fill": [("VPWR", "INOUT"), ("VGND", "INOUT")],
     "inv": [("A", "INPUT"), ("Y", "OUTPUT"), ("VPWR", "INOUT"), ("VGND", "INOUT")],
     "txoe": [("A", "INPUT"), ("OE", "INPUT"), ("PAD", "OUTPUT TRISTATE"), ("VPWR", "INOUT"), ("VGND", "INOUT")],
+    "rxen": [("PAD", "INPUT"), ("EN", "INPUT"), ("Y", "OUTPUT"), ("VPWR", "INOUT"), ("VGND", "INOUT")],
+    "clamp": [("PAD", "INOUT"), ("VPWR", "INOUT"), ("VGND", "INOUT")],
 }
-ROW = {"tap": True, "inv": False, "txoe": True}
-WELLTAP = {"tap": True, "inv": False, "txoe": False}
+# LEF class of each family; the study's inverters are no row cells
+LEF_CLASS = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "inv": "BLOCK", "txoe": "CORE", "rxen": "CORE",
+             "clamp": "CORE"}
 
 
 def check(name, sizes):

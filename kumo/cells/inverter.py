@@ -25,7 +25,7 @@ def build(name, sizes):
     x0 = COLUMN * st.GRID_STEP
     strap_right = x0 + (nf - 1) * pitch + GATE_TO_COLUMN + l + 90 + rule("li.3") + rule("li.1")
     width = max(strap_right + rule("li.3") // 2, x0 + nf * pitch + 280)
-    cell = Slice(name, steps=-(-width // st.GRID_STEP), hvt=p["kind"] == "pfet_01v8_hvt")
+    cell = Slice(name, steps=-(-width // st.GRID_STEP), hvt=p["kind"] == "pfet_01v8_hvt", row=False)
     cell.frame()
     mn = cell.fet(n["kind"], n["w"], nf, l, COLUMN, "MN")
     cell.fet(p["kind"], p["w"], nf, l, COLUMN, "MP")

@@ -25,6 +25,7 @@ class Slice:
     name: str
     steps: int
     hvt: bool = True
+    row: bool = True  # a row cell of the library, a whole number of sites wide
     design: Design = None
     labels: list = field(default_factory=list)
     devices: list = field(default_factory=list)
@@ -33,6 +34,9 @@ class Slice:
     def __post_init__(self):
         if self.steps < 2:
             raise SizeError(f"{self.name}: a slice is at least 2 grid steps wide (nwell.1)")
+        if self.row and self.steps % st.SITE_STEPS:
+            raise SizeError(f"{self.name}: a row slice is a whole number of sites of {st.SITE_STEPS} grid steps, "
+                            f"not {self.steps} steps")
         self.design = Design(name=self.name, libname="kumo")
         self.place_grid = grids.placement()
         self.li_grid = grids.li()
@@ -63,7 +67,8 @@ class Slice:
             self.design.append(obj)
 
     # TEMPLATE BANDS, TAPS AND STRAPS
-    def frame(self):
+    def frame(self, taps=True):
+        """The bands and straps of the template, and with taps its p-tap and n-tap rows with their contacts."""
         self.band("psdm_ptap", "psdm")
         self.band("nsdm_nfet", "nsdm")
         self.band("psdm_pfet", "psdm")
@@ -71,6 +76,16 @@ class Slice:
         self.band("nwell", "nwell")
         if self.hvt:
             self.band("hvtp", "hvtp")
+        for net in ("VGND", "VPWR"):
+            y0, y1 = st.BANDS[net]
+            for layer in ("met1", "met2"):
+                self.rect(0, y0, self.width, y1, layer)
+                self.labels.append(Label(net, layer, (0, y0, self.width, y1)))
+        self.rect(0, 0, self.width, st.HEIGHT, "prBoundary")
+        if taps:
+            self.taps()
+
+    def taps(self):
         for row, kind in ((grids.ROW_PTAP, "ptap"), (grids.ROW_NTAP, "ntap")):
             template, params = tap(kind, self.width - 2 * st.TAP_SIDE_INSET, st.TAP_HEIGHT)
             inst = template.generate(name=self._name(kind), params=params)
@@ -81,14 +96,9 @@ class Slice:
             _, y0, _, y1 = bbox_of(inst.pins["TAP"])
             self.rect(0, y0, self.width, y1, "li1")  # full width, so the tap vias and the next slice join it
         tap_grid = grids.taps()
-        for net, track in (("VGND", 0), ("VPWR", 1)):
-            y0, y1 = st.BANDS[net]
-            for layer in ("met1", "met2"):
-                self.rect(0, y0, self.width, y1, layer)
-                self.labels.append(Label(net, layer, (0, y0, self.width, y1)))
+        for track in (0, 1):  # VGND, VPWR
             for m in range(self.steps):
                 self.append(tap_grid.via(mn=[m, track]))
-        self.rect(0, 0, self.width, st.HEIGHT, "prBoundary")
 
     # DEVICES
     def fet(self, kind, w, nf, l, column, name):

@@ -38,7 +38,7 @@ def build(name, sizes):
     pitch_n, pitch_p = finger_pitch(out_n["l"]), finger_pitch(out_p["l"])
     out_x = COLUMNS["out"] * st.GRID_STEP
     right = out_x + max(out_n["nf"] * pitch_n, out_p["nf"] * pitch_p) + 145 + 135
-    cell = Slice(name, steps=-(-right // st.GRID_STEP), hvt=True)
+    cell = Slice(name, steps=st.row_steps(right), hvt=True)
     cell.frame()
 
     # PREDRIVER: enable inverter, NAND of A and OE, NOR of A and OEB

@@ -7,7 +7,9 @@ from kumo.tech.numbers import (
 from kumo.tech.rules import rule
 
 TRACK = 340  # met1 track pitch
-GRID_STEP = finger_pitch(rule("poly.1a"))  # slice grid, the site width
+GRID_STEP = finger_pitch(rule("poly.1a"))  # slice grid
+SITE_STEPS = 2  # one site holds the n-well width of nwell.1, so every gap that a placer leaves can be filled
+SITE_WIDTH = SITE_STEPS * GRID_STEP
 TRACKS = 17
 HEIGHT = TRACKS * TRACK
 
@@ -54,3 +56,9 @@ W_MAX = {"nfet_01v8": NFET_W_MAX, "pfet_01v8": PFET_W_MAX, "pfet_01v8_hvt": PFET
 
 PIN_LAYER = "met1"
 PIN_STRIPE = 230  # met1 stripe width over an mcon: ct.1 plus m1.4 on both sides
+
+
+def row_steps(width):
+    """Grid steps of a row slice that holds width (nm): whole sites, at least one."""
+    sites = max(1, -(-int(width) // SITE_WIDTH))
+    return sites * SITE_STEPS

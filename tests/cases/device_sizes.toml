@@ -46,3 +46,15 @@ pfet = { kind = "pfet_01v8", w = 1.705, nf = 1, l = 0.15 }
 [tap_steps1]
 family = "tap"
 steps = 1
+
+[tap_steps3]
+family = "tap"
+steps = 3
+
+[fill_steps3]
+family = "fill"
+steps = 3
+
+[fill_steps4]
+family = "fill"
+steps = 4
