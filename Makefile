@@ -1,45 +1,79 @@
 # kumo: every step writes under build/ only; `make views` copies into the committed folders.
 
-PYTHON ?= .venv/bin/python
+PYTHON3 ?= python3
+VENV = .venv
+VENV_READY = $(VENV)/.installed
+PYTHON = $(VENV)/bin/python
 KUMO = $(PYTHON) -m kumo
-CELLS := $(shell $(KUMO) cells 2>/dev/null)
-LIBRARY_CELLS := $(filter ku_%,$(CELLS))
+SOURCES = $(wildcard kumo/*.py kumo/*/*.py) sizes.toml
 
+.PHONY: library gds cdl lef extract views check test signoff clean
+.DELETE_ON_ERROR:
+
+library: gds cdl lef extract
+
+# VIRTUAL ENVIRONMENT
+# Made from pyproject.toml on first use, so a fresh clone needs only `make library`.
+$(VENV_READY): pyproject.toml
+	@$(PYTHON3) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || \
+		{ echo "kumo: $(PYTHON3) is not Python 3.11 or newer; give one as make PYTHON3=..." >&2; exit 1; }
+	rm -rf $(VENV)
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
+# CELL LIST
+# Read from sizes.toml by kumo itself; a sizes file that kumo refuses stops make with kumo's message.
+ifneq ($(MAKECMDGOALS),clean)
+include build/cells.mk
+endif
+
+build/cells.mk: sizes.toml $(wildcard kumo/*.py kumo/*/*.py) | $(VENV_READY)
+	@mkdir -p build
+	@cells=$$($(KUMO) cells) && echo "CELLS := $$cells" > $@
+
+LIBRARY_CELLS = $(filter ku_%,$(CELLS))
 GDS = $(CELLS:%=build/gds/%.gds)
 CDL = $(CELLS:%=build/cdl/%.cdl)
 LEF = $(LIBRARY_CELLS:%=build/lef/%.lef) build/lef/ku_site.lef
-SOURCES = $(wildcard kumo/*.py kumo/*/*.py) sizes.toml
 
-.PHONY: library gds cdl lef views check test signoff extract clean
-
-library: gds cdl lef
-
+# VIEWS
 gds: $(GDS)
 cdl: $(CDL)
 lef: $(LEF)
 
-build/gds/%.gds: $(SOURCES)
+build/gds/%.gds: $(SOURCES) | $(VENV_READY)
 	$(KUMO) gds $* --out $@
 
-build/cdl/%.cdl: $(SOURCES) $(wildcard cdl/templates/*.cdl)
+build/cdl/%.cdl: $(SOURCES) $(wildcard cdl/templates/*.cdl) | $(VENV_READY)
 	$(KUMO) cdl $* --out $@
 
-build/lef/ku_site.lef: $(SOURCES)
+build/lef/ku_site.lef: $(SOURCES) | $(VENV_READY)
 	$(KUMO) site --out $@
 
 build/lef/%.lef: build/gds/%.gds
 	$(KUMO) lef $* --out $@
 
+# EXTRACTION
+# signoff matches each layout against its committed CDL and writes the netlist that is characterised.
+extract: gds
+	signoff extract signoff/kumo.toml --to build/extracted --out build/signoff/extract
+
 views: cdl lef
 	cp $(CDL) cdl/
 	cp $(LEF) lef/
 
-test:
+# TESTS AND SIGN-OFF
+test: | $(VENV_READY)
 	$(PYTHON) -m pytest -q
 
+# Each configuration is signed off once, and a failed run fails the target after both have run.
 signoff:
-	signoff run signoff/kumo.toml
-	signoff run signoff/inverter.toml
+	@status=0; \
+	signoff run signoff/kumo.toml || status=1; \
+	signoff run signoff/inverter.toml || status=1; \
+	exit $$status
 
 check: test signoff
 

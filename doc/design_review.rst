@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of kumo was reviewed before any design work, and Design review of the kumo plan lists ten findings, R1 to R10. This is the project's own table of them. For each finding it gives the failing case, the severity, the fix and the test or run that covers it. The failing cases and their figures are those of the review. The project has not run them again.
+The plan of kumo was reviewed before any design work, and Design review of the kumo plan lists ten findings, R1 to R10. The first landing (ku_tap, ku_txoe_8 and the template) was reviewed once more, and the same document, section Review of the first landing, lists six more, R11 to R16. This is the project's own table of them. For each finding it gives the failing case, the severity, the fix and the test or run that covers it. The failing cases and their figures are those of the review. The project has not run them again.
 
-Most of the parts that carry these tests are not built yet. What is built is the layout of ku_tap and of the three inverters of the study, the build and views structure of the Makefile with its planted stale LEF (R7) and the CI script that signs off each configuration once (R8). A finding whose test is not built stands in signoff/pending under the key kumo-review:RN, so it is printed by every CI run and blocks a release until its test lands and passes.
+Most of the parts that carry these tests are not built yet. What is built is the layout of the four central cells, ku_fill and the three inverters of the study, the build and views structure of the Makefile with its planted stale LEF (R7), the CI script that signs off each configuration once (R8), the site of two grid steps with ku_fill (R11), the LEF whose pins carry their nets' wiring (R12) and the clamp's leakage bench (R13). A finding whose test is not built stands in signoff/pending under the key kumo-review:RN, so it is printed by every CI run and blocks a release until its test lands and passes.
 
 Findings
 --------
@@ -72,7 +72,7 @@ Findings
      - CI signs off twice, and datasheets run before any bench result exists.
      - serious
      - ``make library`` included the sign-off and ``make check`` ran it again, about 66 to 68 minutes against the 60 allowed. Datasheets read spec/values.csv, which only a sign-off run writes.
-     - ``make library`` ends at the block and runs no sign-off. ``make check`` runs pytest, one ``signoff run`` for each configuration, then the datasheets. The block is not built, so ``make library`` ends today at the LEF.
+     - ``make library`` ends at the block and runs no sign-off. ``make check`` runs pytest, one ``signoff run`` for each configuration, then the datasheets. The block is not built, so ``make library`` ends today at the extraction (``make extract``).
      - .ci/run runs ``make library`` and then ``make check``, which runs pytest and then ``signoff run`` once for each configuration (signoff/kumo.toml and signoff/inverter.toml). The CI log of each landing shows the runs. Datasheets are not built yet, so ``make check`` has no datasheet step. They stand in signoff/pending as kumo-view:datasheets.
      - none
    * - R9
@@ -89,6 +89,63 @@ Findings
      - One load per transient, with the step tied to the end time. 0.6 s per pad transient at ss is the benchmark figure.
      - The characterisation benchmark in kumo/char. kumo/char is not built.
      - kumo-review:R10
+
+Findings of the first landing
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 24 20 22 8
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+     - open item
+   * - R11
+     - A gap of one grid step cannot be filled.
+     - serious
+     - A placer leaves gaps of whole sites. With a site of 0.43 um, a one-site gap between two slices breaks the straps and notches the n-well and implant bands, and a fill slice of 0.43 um cannot hold the 0.84 um of n-well that nwell.1 asks.
+     - ku_site is two grid steps (0.86 um), every row slice is a whole number of sites (``kumo.tech.slice.row_steps``, and ``Slice`` refuses an odd number of steps), and ku_fill is one site with the template's bands and straps (doc/slice_template.rst, sections Height and grid and Fill slice). ku_txoe_8 grew from 21 to 22 grid steps.
+     - The abutment check of ``signoff run signoff/kumo.toml``, which puts ku_fill beside every row cell in every flip, and tests/test_device_sizes.py, which builds a tap and a fill slice of 3 grid steps and expects both refused. The routed block, filled with ku_fill, is not built.
+     - kumo-review:R11
+   * - R12
+     - The pins' own met2 wiring stands in the LEF as a blockage.
+     - serious
+     - kumo/views/lef.py wrote every unlabelled shape as OBS, so the met2 that carries A and OE of ku_txoe_8 to their gates covered each pin. A via1 fitted on 0.11 um of A's 0.97 um and on no met1 track. In ten cells on two rows OpenROAD reached A and OE 24 times of 24 only by wrong-way met1 stubs.
+     - Every shape connected to a port's net through mcon and via1 goes into that port's PIN on every metal, and each net's shapes are merged for each layer. Every signal pin offers at least two on-track via1 access points at every L of the loop (doc/slice_template.rst, section Routing tracks and access points).
+     - tests/test_access.py counts the access points of every signal pin of every row cell at L = 0.15, 0.18, 0.20 and 0.25 um of its cell's variable devices, and tests/test_lef.py holds the merged and connected PINs. The lef check of ``signoff run signoff/kumo.toml`` passes on the new LEF. The routed block, which shows the router reaching each pin by a via, is not built.
+     - kumo-review:R12
+   * - R13
+     - The clamp's leakage figure has no sign, and either reading breaks the row.
+     - serious
+     - The pad source's current is -5.5 pA at PAD = 0 and +38 pA at PAD = VPWR (ff, 100 C, a 4 um by 0.5 um pair). Taken point by point, the good clamp passes a lone max only by being negative, which fails. Taken as the largest signed value, a clamp whose nfet gate is tied to PAD gives -0.79 mA at ss and the row passes.
+     - The figure is the largest magnitude of the DC current of any source (pad, VPWR, VGND) at PAD = 0, VPWR/2 and VPWR, given as fractions of the corner's supply (doc/spec.rst).
+     - tests/test_clamp_benches.py, with currents of both signs on each source in turn and with a clamp whose nfet or pfet gate is tied to PAD, and the [[fault]] clamp_gate_to_pad of signoff/kumo.toml, which the spec row clamp_leakage must catch.
+     - none
+   * - R14
+     - Characterisation on rc netlists does not fit its budget.
+     - serious
+     - At ss a pad transient on an rc netlist takes 0.29 s (4 fingers), 0.87 s (ku_txoe_8) and 2.06 s (16 fingers) against the 0.6 s budgeted, and each session spends 10.6 s loading models, so the drivers alone need 42.8 core-minutes against 40 for the library. rc moves the delay by 14.6 %, so it stays.
+     - The A to PAD tables are 7 by 7 and the enable and disable tables 7 loads by 3 slews, about 133 transients a corner. The benchmark measures the largest driver, and table points are trimmed before rc is.
+     - The characterisation benchmark (``make bench-char``). kumo/char is not built.
+     - kumo-review:R14
+   * - R15
+     - One sizing evaluation takes about 30 s, not 20 s.
+     - minor
+     - Four sessions of 10.6 s model loading on 2 cores are 21 s before extraction and transients.
+     - The plan states 30 s an evaluation and a CI smoke run of about 90 s.
+     - The loop's report of evaluations and time. kumo/sizing is not built.
+     - kumo-review:R15
+   * - R16
+     - The predriver leaks in every sleep state.
+     - serious
+     - With OE low the enable inverter's nfet, the NAND's OE-gated nfet and the NOR's OEB-gated pfet are off at L = 0.15 um whatever A and PAD are, so the worst state cannot fall below their sum by sizing the output stage alone.
+     - The loop's variables include the predriver's devices that are off in sleep.
+     - The loop's rows for each driver. kumo/sizing is not built, and the driver's generator still draws the predriver at L = 0.15 um only (``txoe.check`` refuses any other L), so it must first learn to draw those three devices at the loop's L.
+     - kumo-review:R16
 
 What has been run
 -----------------

@@ -45,9 +45,11 @@ Height and grid
      - 230
      - ct.1 plus m1.4 on both sides
 
-The height is one value for every slice. Every slice is a whole number of grid steps wide. The site ku_site is one grid step by the height, 0.43 um by 5.78 um, and ``python -m kumo site`` writes it to lef/ku_site.lef (through build/lef and ``make views``).
+The height is one value for every slice. The site ku_site is two grid steps (``SITE_STEPS``) by the height, 0.86 um by 5.78 um, and ``python -m kumo site`` writes it to lef/ku_site.lef (through build/lef and ``make views``). Every row slice is a whole number of sites wide (``row_steps``), and ``Slice`` refuses a row slice of an odd number of grid steps.
 
-A slice is at least 2 grid steps wide. The n-well band runs across the full width, and nwell.1 needs 840 nm of n-well, which one step of 430 nm does not give. ``Slice`` refuses a narrower slice.
+The site is two grid steps because a placer leaves gaps of whole sites between cells, and every gap must be filled with ku_fill so that the straps and the full-width bands run on. A fill slice needs 840 nm of n-well (nwell.1). With a site of one grid step, a one-site gap of 430 nm could not be filled, and the straps and the n-well and implant bands would break there. This is finding R11 of doc/design_review.rst. ku_txoe_8 grew from 21 to 22 grid steps with this change, and its pins stayed on the same grid lines.
+
+A slice is at least 2 grid steps wide. The n-well band runs across the full width, and nwell.1 needs 840 nm of n-well, which one step of 430 nm does not give. ``Slice`` refuses a narrower slice. The three inverters of the study are not row cells, so they keep the width that their devices need in grid steps.
 
 Bands
 -----
@@ -169,7 +171,12 @@ The tap strips are inset by difftap.10 (180 nm) from every edge of the slice, so
 Tap policy
 ----------
 
-Every slice carries its p-tap and n-tap rows, so no transistor is farther than its own slice's width from a tap. ku_tap is the tap slice for row ends, and it is the tap that ``signoff`` places beside each cell (``tap = "ku_tap"`` in signoff/kumo.toml). Its LEF class is CORE WELLTAP.
+Every slice with devices carries its p-tap and n-tap rows, so no transistor is farther than its own slice's width from a tap. ku_tap is the tap slice for row ends, and it is the tap that ``signoff`` places beside each cell (``tap = "ku_tap"`` in signoff/kumo.toml). Its LEF class is CORE WELLTAP.
+
+Fill slice
+----------
+
+ku_fill is one site wide (0.86 um) and holds the template's bands and straps and nothing else: the implant, n-well and hvtp bands and the met1 and met2 straps, with no tap, contact or device (``Slice.frame(taps=False)``). It closes every gap that a placer leaves, so the straps and the bands of a row run without a break. Its wells are tied by the slices beside it. Its LEF class is CORE SPACER, and its CDL has the two supply ports and no device.
 
 Mirrored rows
 -------------
@@ -318,22 +325,22 @@ Two fingers side by side carry their contacts on the lower and upper rails, neve
      - x1
      - centre
    * - ku_txoe_8
-     - 21
-     - 9030
+     - 22
+     - 9460
      - OE
      - 315
      - 545
      - 430 (grid line 1)
    * - ku_txoe_8
-     - 21
-     - 9030
+     - 22
+     - 9460
      - A
      - 2895
      - 3125
      - 3010 (grid line 7)
    * - ku_txoe_8
-     - 21
-     - 9030
+     - 22
+     - 9460
      - PAD
      - 5475
      - 8285

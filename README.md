@@ -2,23 +2,22 @@
 
 kumo generates I/O slices for SKY130 at 1.8 V: tri-state pad drivers, receivers with enable, a secondary clamp, and the tap, fill and tie slices that complete a row. Every slice is drawn from laygo2 templates (`fet`, `tap` and two vias) placed and routed on laygo2 grids, on one slice template with fixed bands, so a change of size is a change of sizes.toml and never a redraw. The topology of each cell is written once more as a CDL template by hand, apart from the layout code, so LVS compares two independent descriptions.
 
-Today the library holds the tap slice ku_tap, the central pad driver ku_txoe_8 and, as a study of the templates, the three inverters of the SKY130 inverter (Argon guide), inv(1000, 1600, nf) for nf = 1, 4 and 5. The cells still to come are listed in signoff/pending.
+Today the library holds the four central cells, the pad driver ku_txoe_8, the receiver ku_rxen_1, the secondary clamp ku_clamp_gg and the tap slice ku_tap, with the filler ku_fill. As a study of the templates it also holds the three inverters of the SKY130 inverter (Argon guide), inv(1000, 1600, nf) for nf = 1, 4 and 5. The cells, views and studies still to come are listed in signoff/pending.
 
 ## Set-up and use
 
-On a fresh machine of this kind, with the EDA tools below on PATH:
+On a fresh clone, with the tools below on PATH:
 
 ```
-python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
-make library    # every view of every cell under build/: GDS, CDL, LEF
+make library    # every view of every cell under build/: GDS, CDL, LEF and the extracted netlists
 make check      # pytest, then signoff run once for each configuration
 ```
 
-`make views` copies the built CDL and LEF into the committed folders cdl/ and lef/. It is the only step that writes outside build/, and signoff's [[rebuilt]] check fails when a committed view differs from the one just built. .ci/run does all of the above in a fresh virtual environment and prints the open items.
+`make library` first makes the virtual environment .venv from pyproject.toml with `python3` (3.11 or newer; `make PYTHON3=...` names another). `make views` copies the built CDL and LEF into the committed folders cdl/ and lef/. It is the only step that writes outside build/, and signoff's [[rebuilt]] check fails when a committed view differs from the one just built. .ci/run installs the system packages that it needs and then runs the two commands above as written.
 
 ## Tools
 
-kumo needs `signoff`, the sign-off command of this machine, with Magic, Netgen, KLayout and ngspice, and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/kumo.toml` signs off the library and `signoff run signoff/inverter.toml` the inverter study. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the one list of what is not met or not built yet.
+kumo needs `signoff`, the sign-off command of this machine, with Magic, Netgen, KLayout and ngspice, and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/kumo.toml` signs off the library and `signoff run signoff/inverter.toml` the inverter study. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the one list of what is not met or not built yet. `make extract` runs `signoff extract signoff/kumo.toml`, which writes the netlist of each cell with its parasitics into build/extracted, and the benches and tests simulate that netlist.
 
 Python packages come from PyPI: laygo2 0.6.9, gdspy, gdstk, numpy, scipy, PyYAML and matplotlib (laygo2 imports the last two), and pytest for the tests. Every package that kumo needs is served.
 
