@@ -340,3 +340,59 @@ Two fingers side by side carry their contacts on the lower and upper rails, neve
      - a met1 bar on the middle rail (2470 to 2700) over the drain stripes on grid lines 13, 15, 17 and 19
 
 OE and A are stripes from 2100 to 3070 like the pins of the inverters. PAD is the met1 bar that joins the drain stripes of the output stage, and the stripes run on the grid lines while the output nfet keeps L = 0.15 um. A longer output nfet moves its drain columns off the grid, and the bar still joins them.
+
+ku_clamp_gg
+-----------
+
+ku_clamp_gg fits the template as it stands. It holds one nfet and one pfet, both off in operation, with their column 0 on grid line 1 (``COLUMN`` in ``kumo/cells/clamp.py``). The body of the nfet is the slice's p-tap and the body of the pfet its n-tap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 14 26 24
+
+   * - device
+     - kind
+     - drain
+     - gate, source and body
+     - gate contacts
+   * - MN
+     - nfet_01v8
+     - PAD
+     - VGND
+     - lower rail
+   * - MP
+     - pfet_01v8_hvt
+     - PAD
+     - VPWR
+     - upper rail
+
+The columns of both devices are used as follows:
+
+- The gate fingers of each device run into the route band and meet one poly pad on the device's rail, as in the output stage of ku_txoe_8. The li1 rail runs left to column 0, a source, whose li1 is drawn on into the route band to meet it. Each gate is therefore tied to its source in li1.
+- The even columns are the sources, strapped in li1 to the tap strips and through the tap contacts to the supply straps.
+- The odd columns are the drains. Each carries mcons and a met1 stripe that ends on the PAD bar.
+
+PAD is a met1 bar on the via1 track at y = 2550 (half a met1 track plus 7 tracks), 260 nm tall, which is the via1 cut with via.4a on both sides. The bar runs from the grid line at or left of the first drain to the grid line at or right of the last drain, over at least two grid lines, and reaches via.5a plus half the cut past both end lines. A via1 with its met1 enclosure therefore fits on every grid line that the bar crosses, at any L, although a longer L moves the drain columns off the grid. The slice is made wide enough that the bar keeps half of m1.2 from the right edge.
+
+The generator takes any nf, any w that the band takes and any L on the 5 nm grid from 0.15 um up to 2 um (``L_MAX``). It refuses a longer L, and it refuses a pfet that is not pfet_01v8_hvt. The drawn checks of ``signoff run signoff/kumo.toml`` (drc, abutment, lvs, pex, lef and original) were run with both devices at L = 2 um and nf = 8 in a copy of the project whose sizes.toml held those sizes, and they passed.
+
+The seed sizes of sizes.toml give the slice below, as the command in section Pins prints it at the commit that adds this section:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 10 20 10 10 20
+
+   * - cell
+     - steps
+     - width
+     - pin
+     - x0
+     - x1
+     - centre
+   * - ku_clamp_gg
+     - 10
+     - 4300
+     - PAD
+     - 700
+     - 3170
+     - a met1 bar from 2420 to 2680 over the drain stripes at 1210 and 2770 (off the grid), across grid lines 2 to 7

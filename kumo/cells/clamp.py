@@ -1,11 +1,95 @@
 """ku_clamp_gg: the secondary clamp, a grounded-gate nfet and a pfet with its gate on VPWR."""
 
+from kumo.cells.slice import Slice, bbox_of
 from kumo.errors import SizeError
+from kumo.tech import grids
+from kumo.tech import slice as st
+from kumo.tech.numbers import finger_pitch
+from kumo.tech.rules import rule
+from kumo.tech.templates import DIFF_PAST_LICON, VIA_MCON
+
+COLUMN = 1  # grid line of column 0 of both devices
+KINDS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8_hvt"}
+L_MAX = 2000  # longest L drawn; the drawn checks were run at this L with nf = 8
+MCON_PITCH = rule("ct.1") + rule("ct.2")
+R1, R3 = 0, 2
+
+# PAD BAR on the via1 track y = 2550, holding a via1 with its met1 enclosure at every grid line it crosses
+PAD_Y = st.TRACK // 2 + 7 * st.TRACK
+PAD_HALF_HEIGHT = rule("via.1a") // 2 + rule("via.4a")
+PAD_END = rule("via.1a") // 2 + rule("via.5a")
 
 
 def check(name, sizes):
-    raise SizeError(f"{name}: the clamp's generator is not drawn yet")
+    for key, kind in KINDS.items():
+        fet = sizes[key]
+        if fet["kind"] != kind:
+            raise SizeError(f"{name}: {key} is {fet['kind']}, and the clamp's {key} must be {kind}")
+        if fet["l"] > L_MAX:
+            raise SizeError(f"{name}: l = {fet['l'] / 1000:g} um of {key} is above the {L_MAX / 1000:g} um "
+                            f"that the clamp's generator draws")
 
 
 def build(name, sizes):
     check(name, sizes)
+    step = st.GRID_STEP
+    x0 = COLUMN * step
+    pitch = {key: finger_pitch(sizes[key]["l"]) for key in KINDS}
+
+    # PAD BAR AND WIDTH
+    drains = sorted({x0 + i * pitch[key] for key in KINDS for i in range(1, sizes[key]["nf"] + 1, 2)})
+    first = drains[0] // step
+    last = max(-(-drains[-1] // step), first + 1)  # two grid lines at least, so PAD has two via1 points
+    bar = (first * step - PAD_END, PAD_Y - PAD_HALF_HEIGHT, last * step + PAD_END, PAD_Y + PAD_HALF_HEIGHT)
+
+    diff_edge = rule("li.1") // 2 + DIFF_PAST_LICON + -(-rule("difftap.3") // 2)
+    right = max(x0 + max(sizes[key]["nf"] * pitch[key] for key in KINDS) + diff_edge,
+                bar[2] + rule("m1.2") // 2)
+    cell = Slice(name, steps=st.row_steps(right), hvt=True)
+    cell.frame()
+
+    # DEVICES
+    fets = {}
+    for key in KINDS:
+        fet = sizes[key]
+        fets[key] = cell.fet(fet["kind"], fet["w"], fet["nf"], fet["l"], COLUMN, f"M{key[0].upper()}")
+    fingers = {key: [bbox_of(fets[key].pins[f"G{j}"]) for j in range(sizes[key]["nf"])] for key in KINDS}
+
+    # GATES: each device's gate rail joined to its source column 0 in li1
+    route_y0, route_y1 = st.BANDS["route"]
+    half_li = rule("li.1") // 2
+    for gx0, _, gx1, _ in fingers["nfet"]:
+        cell.rect(gx0, st.NFET_ANCHOR, gx1, st.RAILS[R1], "poly")
+    for gx0, _, gx1, _ in fingers["pfet"]:
+        cell.rect(gx0, st.RAILS[R3], gx1, st.PFET_ANCHOR, "poly")
+    cell.gate_rail(fingers["nfet"], R1, x0)
+    cell.gate_rail(fingers["pfet"], R3, x0)
+    cell.rect(x0 - half_li, route_y0, x0 + half_li, st.RAILS[R1], "li1")
+    cell.rect(x0 - half_li, st.RAILS[R3], x0 + half_li, route_y1, "li1")
+
+    # SOURCES: even columns strapped to the taps
+    for key, tracks in (("nfet", (grids.TRACK_PTAP, grids.TRACK_NFET)),
+                        ("pfet", (grids.TRACK_PFET, grids.TRACK_NTAP))):
+        grid = grids.li(pitch[key], x0)
+        for i in range(0, sizes[key]["nf"] + 1, 2):
+            m = grids.grid_m(grid, x0 + i * pitch[key])
+            cell.append(grid.route(mn=[[m, tracks[0]], [m, tracks[1]]]))
+
+    # DRAINS: mcons up to met1 stripes that end on the PAD bar
+    for key, start, sign in (("nfet", grids.N_CONTACT, -1), ("pfet", grids.P_CONTACT, 1)):
+        for i in range(1, sizes[key]["nf"] + 1, 2):
+            column_x = x0 + i * pitch[key]
+            _, ly0, _, ly1 = bbox_of(fets[key].pins[f"D{i}"])
+            ys = []
+            y = start
+            while ly0 + rule("ct.1") // 2 <= y <= ly1 - rule("ct.1") // 2:
+                ys.append(y)
+                y += sign * MCON_PITCH
+            for y in ys:
+                cell.via(VIA_MCON, column_x, y)
+            far = ys[-1] + sign * (rule("m1.5") + rule("ct.1") // 2)
+            low, high = sorted((far, PAD_Y))
+            cell.rect(column_x - st.PIN_STRIPE // 2, low, column_x + st.PIN_STRIPE // 2, high, "met1")
+    cell.rect(*bar, "met1")
+    cell.pin("PAD", "met1", *bar)
+    return cell
