@@ -1,0 +1,107 @@
+import math
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+from kumo.errors import KumoError
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+PROCESSES = ("tt", "ss", "ff")
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
+LIMITS = "signoff/kumo.limits.toml"
+TIMEOUT = 600  # s
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:nan|inf|(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?))(?![\w.])",
+                    re.IGNORECASE)
+ERROR = re.compile(r"\berror\b|\bfatal\b|simulation interrupted|timestep too small", re.IGNORECASE)
+
+
+class Corner:
+    def __init__(self, name, process, vdd, temp):
+        if process not in PROCESSES:
+            raise KumoError(f"corner {name}: process {process!r} is not one of {', '.join(PROCESSES)}")
+        self.name, self.process, self.vdd, self.temp = name, process, float(vdd), float(temp)
+
+
+def corners(path=LIMITS):
+    """The [[corner]] tables of the limits file, by name."""
+    try:
+        with open(path, "rb") as handle:
+            tables = tomllib.load(handle).get("corner", [])
+    except FileNotFoundError:
+        raise KumoError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise KumoError(f"{path}: not valid TOML ({error})") from None
+    try:
+        result = {t["name"]: Corner(t["name"], t["process"], t["vdd"], t["temp"]) for t in tables}
+    except KeyError as missing:
+        raise KumoError(f"{path}: a [[corner]] lacks {missing}") from None
+    if not result:
+        raise KumoError(f"{path}: holds no [[corner]]")
+    return result
+
+
+def models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KumoError("PDK_ROOT is not set, so the sky130A models cannot be found")
+    path = Path(root) / MODELS
+    if not path.is_file():
+        raise KumoError(f"{path}: no such file")
+    return path
+
+
+def compose(deck, corner, netlist=None, params=None):
+    """The deck's title line, then models, temperature, vdd, parameters and netlist, then the deck's body."""
+    lines = Path(deck).read_text().splitlines()
+    if not lines:
+        raise KumoError(f"{deck}: empty deck")
+    head = [lines[0],
+            f".lib {models()} {corner.process}",
+            f".temp {corner.temp:g}",
+            f".param vdd = {corner.vdd:g}"]
+    head += [f".param {name} = {value}" for name, value in (params or {}).items()]
+    if netlist is not None:
+        if not Path(netlist).is_file():
+            raise KumoError(f"{netlist}: no such netlist")
+        head.append(f".include {Path(netlist).resolve()}")
+    return "\n".join(head + lines[1:]) + "\n"
+
+
+def run(deck, folder, corner, netlist=None, params=None, figures=()):
+    """Runs ngspice -b on the composed deck in folder and returns every "name = number" that it prints."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(compose(deck, corner, netlist, params))
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise KumoError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise KumoError(f"{deck} at {corner.name}: ngspice ran past {TIMEOUT} s") from None
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+
+    where = f"{deck} at {corner.name} (log {folder / 'ngspice.log'})"
+    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    if errors:
+        raise KumoError(f"{where}: {errors[0]}")
+    if done.returncode:
+        raise KumoError(f"{where}: ngspice exited with {done.returncode}")
+
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in figures if name.lower() not in found]
+    if missing:
+        raise KumoError(f"{where}: printed no {', '.join(missing)}")
+    unusable = [name for name in figures if not math.isfinite(found[name.lower()])]
+    if unusable:
+        raise KumoError(f"{where}: {', '.join(unusable)} is not a finite number")
+    return found
