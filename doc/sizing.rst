@@ -72,3 +72,103 @@ The pull-up is a high-threshold pfet, so we expect it to be the weaker of the tw
 The predriver is sized for the edges that switch the output on. A rising edge at PAD needs PG to fall through the NAND's two series nfets, so they are as wide as an output finger. A falling edge at PAD needs NG to rise through the NOR's two series pfets, which are high-threshold and in series, so they take the pfet width of an output finger. The devices that turn an output device off, and the enable inverter, which loads only two gates, are smaller. Every predriver device has one finger at L = 0.15 um, because the predriver is drawn on the slice grid.
 
 The seed is 21 grid steps wide, 9.03 um by 5.78 um. ``signoff run signoff/kumo.toml`` reports an area of 52.193 um2 for it at the commit that adds this note. No delay, energy or leakage of the seed has been characterised yet, so the delay bound that the seed will set is not known.
+
+ku_clamp_gg
+-----------
+
+Both devices of the clamp are off in normal operation, so its seed is set by its leakage at ff_100C_1v95, where both leak most. The rows that it must meet are in doc/spec.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 10 10 10 28
+
+   * - device
+     - kind
+     - w
+     - nf
+     - l
+     - clamps
+   * - nfet
+     - nfet_01v8
+     - 1.0
+     - 4
+     - 0.6
+     - PAD to VGND
+   * - pfet
+     - pfet_01v8_hvt
+     - 1.6
+     - 4
+     - 0.6
+     - PAD to VPWR
+
+The fingers take the widths of the driver's output stage, 1.0 um for the nfet and 1.6 um for the pfet, both inside the bands of the slice template. Four fingers give 4 um of nfet and 6.4 um of pfet, which we take as the least clamp worth having.
+
+The nfet sets the leakage figure, with PAD at VPWR. Its off current falls with L, as the bare device of the seed's four fingers of 1.0 um shows at ff_100C_1v95:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30
+
+   * - l (um)
+     - off current (pA)
+   * - 0.15
+     - 324.3
+   * - 0.5
+     - 43.4
+   * - 0.6
+     - 32.1
+   * - 0.8
+     - 20.9
+
+At L = 0.5 um the nfet alone takes 43 pA of the 100 pA limit, and the schematic has no junction area, so extraction will add the leakage of the drain junctions on top. L = 0.6 um keeps the figure near a third of the limit. A longer L would lower it further, but the finger pitch grows with L, so the slice grows wider while the clamp gets weaker. The pfet_01v8_hvt leaks far less than the nfet at the same L. We give it the same L all the same, so that both rows have one finger pitch (0.88 um) and the drains of both devices line up under PAD.
+
+The seed's figures on its schematic (tests/cases/clamp_bench/ku_clamp_gg.spice) are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - pad_leakage_pA
+     - largest at
+     - pad_capacitance_fF
+   * - tt_025C_1v80
+     - 0.763
+     - PAD at 0 (pfet)
+     - 3.22
+   * - ss_n40C_1v60
+     - 0.207
+     - PAD at 0 (pfet)
+     - 3.39
+   * - ff_100C_1v95
+     - 32.3
+     - PAD at VPWR (nfet)
+     - 3.08
+
+Both rows hold at every corner with more than half of each limit to spare. The worst leakage is a third of its limit and the worst capacitance is 7 % of its limit, so the capacitance sets nothing here. These are schematic figures, and the extracted ones come with the layout.
+
+The figures above come from the benches and decks of the commit that adds this section. The off currents are printed by:
+
+.. code-block:: sh
+
+   .venv/bin/python -c "from kumo import spice
+   ff = spice.corners()['ff_100C_1v95']
+   for l in (0.15, 0.5, 0.6, 0.8):
+       print(l, spice.run('tests/cases/clamp_bench/nfet_off.sp', f'build/seed/nfet_off/{l}', ff,
+                          params={'finger_w': 1.0, 'finger_l': l, 'fingers': 4}, figures=['nfet_off_pA'])['nfet_off_pa'])"
+
+and the seed's figures by:
+
+.. code-block:: sh
+
+   .venv/bin/python -c "import os, subprocess
+   from kumo import spice
+   netlist = 'tests/cases/clamp_bench/ku_clamp_gg.spice'
+   for name, corner in spice.corners().items():
+       folder = f'build/seed/clamp_leakage/{name}'
+       spice.run('benches/clamp_leakage.sp', folder, corner, netlist=netlist)
+       leakage = subprocess.run(['python3', 'benches/clamp_leakage.py'], env={**os.environ, 'SIGNOFF_DIR': folder},
+                                capture_output=True, text=True, check=True).stdout.splitlines()
+       capacitance = spice.run('benches/clamp_capacitance.sp', f'build/seed/clamp_capacitance/{name}', corner,
+                               netlist=netlist, figures=['pad_capacitance_fF'])['pad_capacitance_ff']
+       print(name, *leakage, f'pad_capacitance_fF = {capacitance}')"
