@@ -72,3 +72,66 @@ The pull-up is a high-threshold pfet, so we expect it to be the weaker of the tw
 The predriver is sized for the edges that switch the output on. A rising edge at PAD needs PG to fall through the NAND's two series nfets, so they are as wide as an output finger. A falling edge at PAD needs NG to rise through the NOR's two series pfets, which are high-threshold and in series, so they take the pfet width of an output finger. The devices that turn an output device off, and the enable inverter, which loads only two gates, are smaller. Every predriver device has one finger at L = 0.15 um, because the predriver is drawn on the slice grid.
 
 The seed is 21 grid steps wide, 9.03 um by 5.78 um. ``signoff run signoff/kumo.toml`` reports an area of 52.193 um2 for it at the commit that adds this note. No delay, energy or leakage of the seed has been characterised yet, so the delay bound that the seed will set is not known.
+
+ku_rxen_1
+---------
+
+The receiver is held to a delay from PAD to Y into a core load (kumo architecture, section Specification). We size the seed for 10 fF at Y, a few gate inputs of a 1.8 V core and their wire. Every device has one finger, and the NAND and the output pull-down have L = 0.15 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 10 10 10 28
+
+   * - device
+     - kind
+     - w
+     - nf
+     - l
+     - drives
+   * - pad_n
+     - nfet_01v8
+     - 0.84
+     - 1
+     - 0.15
+     - X low, in series with en_n
+   * - en_n
+     - nfet_01v8
+     - 0.84
+     - 1
+     - 0.15
+     - X low, and cuts the NAND's path to VGND while EN is low
+   * - pad_p
+     - pfet_01v8_hvt
+     - 1.7
+     - 1
+     - 0.15
+     - X high when PAD falls
+   * - en_p
+     - pfet_01v8_hvt
+     - 0.65
+     - 1
+     - 0.15
+     - X high when EN falls
+   * - out_n
+     - nfet_01v8
+     - 0.65
+     - 1
+     - 0.15
+     - Y low
+   * - out_p
+     - pfet_01v8_hvt
+     - 1.7
+     - 1
+     - 0.15
+     - Y high
+
+Both edges of PAD pass through two stages. A rising PAD pulls X low through the two series nfets, and out_p then pulls Y high. A falling PAD pulls X high through pad_p alone, and out_n then pulls Y low.
+
+- The series nfets are 0.84 um each, so the stack drives X about as well as one nfet of 0.42 um. X carries only the gates of out_n and out_p.
+- pad_p is a high-threshold pfet that works against the stack, so we expect the NAND's switching point below half of VPWR. A slow falling edge at PAD must then go further before X turns. We give pad_p the largest w that the pfet band takes (1.7 um), which raises the switching point as far as one finger allows.
+- en_p only pulls X high when EN falls and puts the receiver to sleep. No delay is specified for this edge, so it gets a small device.
+- The output inverter drives the core load. Its pull-up is a high-threshold pfet, so we give it the band's largest w against 0.65 um for the pull-down, a larger ratio than the 1.6 of the driver's output stage.
+
+With EN low, X is high and Y is low, so the sleep leakage flows through out_p, which is off, and through the NAND's stack, whose en_n is off. These two devices are the loop's variables. The seed gives them L = 0.15 um, and the generator draws them at any nf, any w that the band takes and any L from 0.15 to 0.25 um.
+
+The seed is 10 grid steps wide, 4.3 um by 5.78 um. ``signoff run signoff/kumo.toml --only lvs`` reports an area of 24.854 um2 for it at the commit that adds this section. No delay, energy or leakage of the seed has been characterised by a committed bench yet, so the delay bound that the seed will set is not known.

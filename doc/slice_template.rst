@@ -340,3 +340,109 @@ Two fingers side by side carry their contacts on the lower and upper rails, neve
      - a met1 bar on the middle rail (2470 to 2700) over the drain stripes on grid lines 13, 15, 17 and 19
 
 OE and A are stripes from 2100 to 3070 like the pins of the inverters. PAD is the met1 bar that joins the drain stripes of the output stage, and the stripes run on the grid lines while the output nfet keeps L = 0.15 um. A longer output nfet moves its drain columns off the grid, and the bar still joins them.
+
+ku_rxen_1
+---------
+
+ku_rxen_1 fits the template as it stands. A NAND of PAD and EN drives the net X, and an inverter drives Y from X. The NAND and the output pull-down keep L = 0.15 um and sit on fixed grid lines. The two devices that are off in sleep, the EN-gated series nfet ``en_n`` and the output pull-up ``out_p``, are the variables of the sizing loop, so we place them at the right end of the slice, one above the other. A longer L moves only their own columns, and the pins and every other column keep their grid lines. The wiring uses li1 rails and the two metals of ku_txoe_8, with its own met2 only on the nfet and pfet contact tracks (1590 and 3580).
+
+The stages sit on these grid lines (``kumo/cells/rxen.py``), where n is the number of fingers of ``out_n`` (1 in the seed):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 14 40
+
+   * - stage
+     - devices
+     - column 0
+     - gate contacts
+   * - NAND, PAD input
+     - pad_n, pad_p
+     - 2
+     - PAD on the middle rail, one straight finger through the route band
+   * - NAND, EN pull-up
+     - en_p
+     - 5
+     - EN on the upper rail
+   * - output pull-down
+     - out_n
+     - 5
+     - X on the lower rail, one pad across the fingers
+   * - NAND, EN series nfet
+     - en_n
+     - n + 7
+     - EN on the lower rail, one pad across the fingers
+   * - output pull-up
+     - out_p
+     - n + 7
+     - X on the upper rail, one pad across the fingers
+
+The source and drain columns carry these nets:
+
+- pad_n has X on grid line 2 and the stack's middle node M on grid line 3. pad_p has VPWR on grid line 2 and X on grid line 3. en_p has X on grid line 5 and VPWR on grid line 6.
+- out_n has VGND on its even columns and Y on its odd columns. en_n has VGND on its even columns and M on its odd columns, and out_p has VPWR on its even columns and Y on its odd columns.
+- X runs on the lower rail from pad_n's column on grid line 2 to the gate pad of out_n. A met1 stripe on grid line 3 takes it up to pad_p's drain, and a met1 bar on the pfet contact track joins en_p's drain.
+- X reaches out_p on the upper rail, and EN reaches en_n on the lower rail, so the two nets cross at the EN pin (grid line n + 6). EN changes rail through its own pin stripe, which has an mcon on the lower and on the upper rail. X passes under the stripe on the middle rail. It leaves the lower rail on grid line n + 5 and enters the upper rail one li.1 width plus one li.3 spacing right of the EN pin, where the gate rail of out_p begins.
+- M runs on met2 along the nfet contact track from grid line 3 to every drain of en_n.
+- Y runs on met1 up every drain of out_n from the nfet contact to the pfet contact, and on met2 along the pfet contact track to every drain of out_p.
+
+The seed is 10 grid steps wide (4300 nm). The slice takes whole sites up to grid line n + 7, plus the wider of en_n and out_p, plus 280 nm for the diffusion past the last column and half of difftap.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 10 20 10 10 20
+
+   * - cell
+     - steps
+     - width
+     - pin
+     - x0
+     - x1
+     - centre
+   * - ku_rxen_1
+     - 10
+     - 4300
+     - PAD
+     - 315
+     - 545
+     - 430 (grid line 1)
+   * - ku_rxen_1
+     - 10
+     - 4300
+     - Y
+     - 2465
+     - 2695
+     - 2580 (grid line 6)
+   * - ku_rxen_1
+     - 10
+     - 4300
+     - EN
+     - 2895
+     - 3125
+     - 3010 (grid line 7, n + 6)
+
+Every pin is a met1 stripe from 2100 to 3070, like the pins of ku_txoe_8. The Y stripe is part of the met1 on out_n's first drain. With more fingers of out_n, EN and the variable devices move right by one grid line for each finger, and PAD and Y stay where they are.
+
+Access points
+~~~~~~~~~~~~~
+
+A via1 access point is a crossing of a vertical track (x = k * 430) and a horizontal track (y = 170 + k * 340) where the via1 cut lies inside the pin's met1, the via's met1 enclosure keeps 140 nm from met1 of every other net, and its met2 landing keeps 140 nm from met2 of every other net and lies inside the cell. We expect these points at every L of en_n and out_p:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - pin
+     - points (x, y)
+     - nearest metal of another net
+   * - PAD
+     - (430, 2210), (430, 2550), (430, 2890)
+     - X on grid line 3, two grid lines away
+   * - Y
+     - (2580, 2210), (2580, 2550), (2580, 2890)
+     - the EN stripe on the next grid line, 185 nm from the via's met1 enclosure
+   * - EN
+     - (3010, 2210), (3010, 2550), (3010, 2890)
+     - the Y stripe on the next grid line, and the drains of the variable devices on the contact tracks
+
+Y's met1 continues along out_n's drain up to the pfet contact track, and the crossings above the stripe at (2580, 3230) and (2580, 3570) are clear as well when the whole of Y's met1 is taken as the pin. The variable devices keep their met1 and met2 between 1430 and 1750 and between 3420 and 3740, on the contact tracks, and a via enclosure at the pins reaches from 2050 to 3050. A longer L therefore cannot come near an access point. M's met2 passes under Y and EN at 1590, 360 nm below the lowest landing.

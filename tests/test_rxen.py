@@ -1,0 +1,86 @@
+import pytest
+
+from conftest import CASES, kumo_many, sizes_tables
+from kumo import cells, sizes
+from kumo.tech import slice as st
+from test_cdl import devices_of, nm
+
+RECEIVER = "ku_rxen_1"
+VIEWS = ["gds", "cdl"]
+CDL_DEVICES = {"XMPADN": "pad_n", "XMPADP": "pad_p", "XMENN": "en_n", "XMENP": "en_p", "XMOUTN": "out_n",
+               "XMOUTP": "out_p"}
+REFUSED = [
+    ("en_n_l0255.toml", "en_n has l = 0.255 um, above the 0.25 um"),
+    ("out_p_l0255.toml", "out_p has l = 0.255 um, above the 0.25 um"),
+    ("en_n_l0182.toml", "l = 0.182 um is off the 5 nm grid"),
+    ("en_n_w1065.toml", "w = 1.065 um of en_n"),
+    ("out_p_w1705.toml", "w = 1.705 um of out_p"),
+    ("no_en_n.toml", "[ku_rxen_1]: lacks en_n"),
+    ("out_pp.toml", "[ku_rxen_1]: lacks out_p"),
+    ("pad_n_l0180.toml", "pad_n has l = 0.18 um; only en_n and out_p"),
+    ("out_n_l0180.toml", "out_n has l = 0.18 um; only en_n and out_p"),
+    ("pad_p_nf2.toml", "pad_p has nf = 2"),
+    ("out_p_pfet_01v8.toml", "out_p must be pfet_01v8_hvt"),
+]
+BUILT = ["en_n_w1060.toml", "out_p_w1700_nf3.toml", "l0180_nf3.toml", "l0200_nf3.toml", "l0250_nf3.toml",
+         "l0250_nf1.toml", "out_n_nf2_l0250.toml"]
+
+
+# COMMAND LINE
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Each receiver case through both views, each run into a folder of its own, all at once."""
+    cases = [(name, view) for name in [name for name, _ in REFUSED] + BUILT for view in VIEWS]
+    folders = [tmp_path_factory.mktemp(f"{name.removesuffix('.toml')}_{view}") for name, view in cases]
+    results = kumo_many([(view, RECEIVER, "--sizes", CASES / "rxen" / name, "--out", folder / f"{RECEIVER}.{view}")
+                         for (name, view), folder in zip(cases, folders)])
+    return {case: (result, folder) for case, result, folder in zip(cases, results, folders)}
+
+
+@pytest.mark.parametrize("view", VIEWS)
+@pytest.mark.parametrize("name, named", REFUSED)
+def test_receiver_refused_and_nothing_written(runs, name, named, view):
+    result, folder = runs[name, view]
+    assert result.returncode != 0
+    assert result.stderr.startswith("kumo: "), result.stderr
+    assert named in result.stderr
+    assert list(folder.iterdir()) == []
+
+
+@pytest.mark.parametrize("view", VIEWS)
+@pytest.mark.parametrize("name", BUILT)
+def test_receiver_builds(runs, name, view):
+    result, folder = runs[name, view]
+    assert result.returncode == 0, result.stderr
+    assert [path.name for path in folder.iterdir()] == [f"{RECEIVER}.{view}"]
+
+
+# PINS STAY PUT
+def pins_of(name):
+    built = cells.build(RECEIVER, sizes.cell(RECEIVER, CASES / "rxen" / name))
+    return {label.name: label.xy for label in built.labels if label.name not in ("VPWR", "VGND")}
+
+
+def test_pins_on_grid_lines():
+    pins = pins_of("l0250_nf1.toml")
+    assert sorted(pins) == ["EN", "PAD", "Y"]
+    for x0, y0, x1, y1 in pins.values():
+        assert (x0 + x1) // 2 % st.GRID_STEP == 0
+        assert (x1 - x0, y0, y1) == (st.PIN_STRIPE, 2100, 3070)
+
+
+@pytest.mark.parametrize("name", ["en_n_w1060.toml", "l0180_nf3.toml", "l0200_nf3.toml", "l0250_nf3.toml"])
+def test_pins_do_not_move_with_l(name):
+    assert pins_of(name) == pins_of("l0250_nf1.toml")
+
+
+# SCHEMATIC
+def test_cdl_matches_sizes(built):
+    table = sizes_tables()[RECEIVER]
+    devices = devices_of((built / f"{RECEIVER}.cdl").read_text())
+    assert sorted(devices) == sorted(CDL_DEVICES)
+    for name, key in CDL_DEVICES.items():
+        model, parameters = devices[name]
+        assert model == f"sky130_fd_pr__{table[key]['kind']}"
+        assert (nm(parameters["w"]), nm(parameters["l"]), int(parameters["m"])) == \
+            (nm(table[key]["w"]), nm(table[key]["l"]), table[key]["nf"])
