@@ -206,7 +206,7 @@ Every row slice draws the hvtp band and uses pfet_01v8_hvt for every pull-up. ``
 Pins
 ----
 
-Signal pins are on met1 (``PIN_LAYER``). Each pin is a stripe 230 nm wide over an mcon on the middle rail, from 2100 to 3070, so it spans the three rails. The supplies are labelled on their straps. The positions below are those of the generated labels, and are printed by:
+Signal pins are labelled on met1 (``PIN_LAYER``). Each pin of the inverters is a stripe 230 nm wide over an mcon on the middle rail, from 2100 to 3070, so it spans the three rails. The supplies are labelled on their straps. The positions below are those of the generated labels, and are printed by:
 
 .. code-block:: sh
 
@@ -276,6 +276,10 @@ Signal pins are on met1 (``PIN_LAYER``). Each pin is a stripe 230 nm wide over a
      - 2785 (off the grid)
 
 ku_tap has only its supplies. In every inverter A lies on grid line 1. Y lies on the output strap, one li.3 spacing past the end of the input rail, and falls between grid lines. The inverters are not row cells, and a row cell must put every signal pin on a grid line (kumo architecture, section Slice template).
+
+A label marks one shape of a port, and the LEF takes the port's whole net from it. ``python -m kumo lef`` follows the metal from the labelled shape through mcon (li1 to met1) and via1 (met1 to met2), never through licon or poly, and writes every li1, met1 and met2 shape that it reaches into the port's PIN. A signal pin therefore carries its net's inner wiring. A of ku_txoe_8, for example, holds its met2 wire to the NAND and the NOR and the met1 and li1 of their gate contacts. The supply pins hold the tap strips and the source columns on li1 as well as the straps. The shapes of all other nets go into OBS.
+
+On each metal the shapes of a net are merged and written as rectangles that do not overlap, in horizontal or in vertical slabs, whichever gives fewer. Two labels on one net stop the command with an error, whether they share one shape or are joined through a cut.
 
 ku_txoe_8
 ---------
