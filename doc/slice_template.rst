@@ -343,4 +343,73 @@ Two fingers side by side carry their contacts on the lower and upper rails, neve
      - 8285
      - a met1 bar on the middle rail (2470 to 2700) over the drain stripes on grid lines 13, 15, 17 and 19
 
-OE and A are stripes from 2100 to 3070 like the pins of the inverters. PAD is the met1 bar that joins the drain stripes of the output stage, and the stripes run on the grid lines while the output nfet keeps L = 0.15 um. A longer output nfet moves its drain columns off the grid, and the bar still joins them.
+OE and A are stripes from 1445 to 3070. They reach below the rails to the nfet contact track, which section Routing tracks and access points explains. PAD is the met1 bar that joins the drain stripes of the output stage, and the stripes run on the grid lines while the output nfet keeps L = 0.15 um. A longer output nfet moves its drain columns off the grid, and the bar still joins them.
+
+Routing tracks and access points
+--------------------------------
+
+A block of slices is routed on fixed tracks, and a router reaches a pin with a via1 on a track crossing. The vertical tracks lie on the slice grid lines, at x = k × 430 (``VERTICAL_TRACK_PITCH``). The horizontal tracks lie at y = 170 + k × 340 (``HORIZONTAL_TRACK_OFFSET``, ``HORIZONTAL_TRACK_PITCH``). Both are counted from the cell's origin, and only the tracks strictly inside the cell are used.
+
+An access point of a signal pin is a track crossing where a via1 fits, that is where all of the following hold:
+
+- The cut, via.1a square and centred on the crossing, lies inside the pin's own met1.
+- The met1 enclosure keeps m1.2 from every met1 shape of another net. It is the cut grown by via.5a on two opposite sides and by via.4a on the other two, in either orientation.
+- The met2 landing keeps m2.2 from every met2 shape of another net, the supply straps included, and lies inside the cell's boundary. It is the cut grown by m2.5 on two opposite sides and by m2.4 on the other two, in either orientation.
+
+Spacings are measured edge to edge (corner to corner, on the diagonal, where two shapes do not face each other), and a shape at exactly the rule's distance does not block. The nets are those of the LEF, so the pin's own wiring never blocks its access points. Every signal pin of a row cell must offer at least two access points at each L that the sizing loop may give the variable devices of its cell (0.15, 0.18, 0.20 and 0.25 um), and tests/test_access.py builds each of these cases. ``kumo.views.access`` finds the points. The command below prints them for each signal pin, and it fails when a pin offers fewer than two:
+
+.. code-block:: sh
+
+   .venv/bin/python -m kumo access ku_txoe_8 [--gds build/gds/ku_txoe_8.gds] [--sizes sizes.toml]
+
+The access points count only the metal of other nets. Each input stripe of ku_txoe_8 has its own via1 to met2 on the middle rail at y = 2585, 35 nm off the track at 2550. A via1 at 2550 overlaps it, and a via1 at 2890 comes closer to it than via.2. At 2210 the via1's landing leaves a notch narrower than m1.2 beside the landing of the own via. The input stripes therefore reach down to the nfet contact track, and the tracks at y = 1530 and 1870 give each of them two access points away from their own via.
+
+The access points of ku_txoe_8, with both output devices at L = 0.15 um and at L = 0.25 um, are listed below in nm. They were printed at the commit that adds this section by the commands below, with ``l0150`` in place of ``l0250`` for L = 0.15 um:
+
+.. code-block:: sh
+
+   .venv/bin/python -m kumo gds ku_txoe_8 --sizes tests/cases/txoe/out_n_out_p_l0250.toml --out build/access/ku_txoe_8.gds
+   .venv/bin/python -m kumo access ku_txoe_8 --sizes tests/cases/txoe/out_n_out_p_l0250.toml --gds build/access/ku_txoe_8.gds
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 30 44
+
+   * - pin
+     - L of out_n, out_p
+     - x
+     - y
+   * - OE
+     - 0.15, 0.25
+     - 430
+     - 1530, 1870, 2210, 2550, 2890
+   * - OE
+     - 0.15, 0.25
+     - 1720
+     - 2210, 2550
+   * - A
+     - 0.15, 0.25
+     - 2150
+     - 2550, 2890
+   * - A
+     - 0.15, 0.25
+     - 3010
+     - 1530, 1870, 2210, 2550, 2890
+   * - A
+     - 0.15, 0.25
+     - 3440
+     - 2210, 2550
+   * - PAD
+     - 0.15
+     - 5590, 6450, 7310, 8170
+     - every track from 1190 to 4590 (11 tracks)
+   * - PAD
+     - 0.15
+     - 6020, 6880, 7740
+     - 2550
+   * - PAD
+     - 0.25
+     - every grid line from 6020 to 8600 (7 lines)
+     - 2550
+
+OE has 7 access points, A has 9, and PAD has 47 at L = 0.15 um and 7 at L = 0.25 um. The points of OE at x = 1720 and of A at x = 2150 and 3440 lie on the met1 of the gate contacts that the pins' met2 wires reach. At L = 0.25 um no drain stripe of the output stage holds a cut on a grid line, so every access point of PAD lies on its bar.

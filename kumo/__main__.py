@@ -1,4 +1,4 @@
-"""python -m kumo {gds,cdl,lef} CELL [--out PATH] | site [--out PATH] | cells."""
+"""python -m kumo {gds,cdl,lef} CELL [--out PATH] | access CELL [--gds PATH] | site [--out PATH] | cells."""
 
 import argparse
 import os
@@ -6,7 +6,7 @@ import sys
 
 from kumo import cells, sizes
 from kumo.errors import KumoError
-from kumo.views import cdl, gds, lef
+from kumo.views import access, cdl, gds, lef
 
 
 def _write(path, content):
@@ -17,13 +17,23 @@ def _write(path, content):
     os.replace(part, path)
 
 
+def _access(source, name, ports):
+    found = access.cell_points(source, name, ports)
+    for pin, points in found.items():
+        print(f"{pin} {len(points)}: " + " ".join(f"({x}, {y})" for x, y in points))
+    short = [pin for pin, points in found.items() if len(points) < access.LEAST_POINTS]
+    if short:
+        raise KumoError(f"{name}: fewer than {access.LEAST_POINTS} access points on {', '.join(short)}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kumo")
-    parser.add_argument("view", choices=["gds", "cdl", "lef", "site", "cells"])
+    parser.add_argument("view", choices=["gds", "cdl", "lef", "access", "site", "cells"])
     parser.add_argument("cell", nargs="?")
     parser.add_argument("--out")
     parser.add_argument("--sizes", default="sizes.toml")
-    parser.add_argument("--gds", help="GDS to read for lef (default build/gds/CELL.gds)")
+    parser.add_argument("--gds", help="GDS to read for lef and access (default build/gds/CELL.gds)")
     args = parser.parse_args(argv)
     try:
         if args.view == "cells":
@@ -47,6 +57,8 @@ def main(argv=None):
             source = args.gds or f"build/gds/{args.cell}.gds"
             if not os.path.exists(source):
                 raise KumoError(f"{source}: no such file; run make gds first")
+            if args.view == "access":
+                return _access(source, args.cell, cells.PORTS[family])
             content = lef.text(source, args.cell, cells.PORTS[family], cells.LEF_CLASS[family])
             _write(args.out or f"build/lef/{args.cell}.lef", content)
     except KumoError as error:

@@ -80,8 +80,10 @@ def build(name, sizes):
         cell.append(m2.via(mn=[column, track]))
     for track, first, last in ((W2, 1, 4), (W2, 5, 8), (P2, 2, 9), (P, 4, 12), (N, 9, 12)):
         cell.append(m2.route(mn=[[first, track], [last, track]]))
+    # The input stripes reach down to the nfet contact track. A router's via1 on a track next to a stripe's own
+    # via1 on a rail comes closer than via.2 or leaves a notch below m1.2, and two tracks below are clear of both.
     for pin, column in (("OE", 1), ("A", 7)):
-        wire = m1.route(mn=[[column, W1], [column, W3]])
+        wire = m1.route(mn=[[column, N], [column, W3]])
         cell.append(wire)
         cell.pin(pin, "met1", *bbox_of_wire(wire))
 

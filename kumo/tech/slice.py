@@ -57,6 +57,11 @@ W_MAX = {"nfet_01v8": NFET_W_MAX, "pfet_01v8": PFET_W_MAX, "pfet_01v8_hvt": PFET
 PIN_LAYER = "met1"
 PIN_STRIPE = 230  # met1 stripe width over an mcon: ct.1 plus m1.4 on both sides
 
+# ROUTING TRACKS, where a router's vias land on the pins
+VERTICAL_TRACK_PITCH = GRID_STEP  # on the slice grid lines, from x = 0
+HORIZONTAL_TRACK_PITCH = TRACK
+HORIZONTAL_TRACK_OFFSET = TRACK // 2  # from y = 0
+
 
 def row_steps(width):
     """Grid steps of a row slice that holds width (nm): whole sites, at least one."""

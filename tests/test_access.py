@@ -1,0 +1,210 @@
+import pytest
+
+from conftest import CASES, ROOT, kumo, kumo_many, sizes_tables
+from kumo import cells, sizes
+from kumo.errors import KumoError
+from kumo.views import access, lef
+from test_lef import write_layout
+
+PORTS = [("A", "INPUT"), ("Y", "OUTPUT")]
+PIN = ("met1", 745, 2435, 975, 2665)  # A around the one crossing (860, 2550)
+LABELS = [("A", 860, 2550, "met1"), ("Y", 215, 4500, "met1")]
+OTHER_PIN = ("met1", 100, 4000, 330, 5000)
+
+
+def points_of(tmp_path, shapes, labels=LABELS, boundary=(0, 0, 1720, 5780)):
+    path = write_layout(tmp_path / "small.gds", shapes, labels, boundary=boundary)
+    return access.cell_points(str(path), "small", PORTS)["A"]
+
+
+# TRACKS
+def test_tracks_of_a_slice():
+    xs, ys = access.tracks((0, 0, 9460, 5780))
+    assert xs == [430 * k for k in range(1, 22)]
+    assert ys == [170 + 340 * k for k in range(17)]
+
+
+def test_tracks_leave_out_the_edges():
+    xs, ys = access.tracks((0, 0, 860, 680))
+    assert xs == [430]
+    assert ys == [170, 510]
+
+
+def test_lone_crossing_is_an_access_point(tmp_path):
+    assert points_of(tmp_path, [PIN, OTHER_PIN]) == [(860, 2550)]
+
+
+# CUT INSIDE THE PIN
+@pytest.mark.parametrize("pin, counted", [
+    (("met1", 745, 2435, 935, 2665), True),  # the cut's right edge on the pin's edge
+    (("met1", 745, 2435, 930, 2665), False),  # the cut 5 nm past the pin's edge
+    (("met1", 785, 2475, 975, 2665), True),  # the cut's lower left corner on the pin's corner
+    (("met1", 790, 2475, 975, 2665), False),
+    (("met1", 785, 2480, 975, 2665), False),
+], ids=["edge", "5 nm past", "corner", "5 nm past left", "5 nm past below"])
+def test_cut_must_lie_inside_the_pin(tmp_path, pin, counted):
+    assert points_of(tmp_path, [pin, OTHER_PIN]) == ([(860, 2550)] if counted else [])
+
+
+def test_cut_over_two_abutting_pin_shapes_counts(tmp_path):
+    halves = [("met1", 745, 2435, 860, 2665), ("met1", 860, 2435, 975, 2665)]
+    assert points_of(tmp_path, halves + [OTHER_PIN]) == [(860, 2550)]
+
+
+# SPACING TO OTHER NETS: 130 nm of landing (75 + 55) plus 140 nm of m1.2 or m2.2 on the narrow side
+@pytest.mark.parametrize("metal", ["met1", "met2"])
+@pytest.mark.parametrize("shape, counted", [
+    ((1130, 1500, 1360, 3500), True),  # right, at exactly the spacing
+    ((1125, 1500, 1360, 3500), False),  # right, 5 nm closer
+    ((360, 1500, 590, 3500), True),  # left, at exactly the spacing
+    ((360, 1500, 595, 3500), False),
+    ((200, 2820, 1500, 3050), True),  # above
+    ((200, 2815, 1500, 3050), False),
+    ((200, 2050, 1500, 2280), True),  # below
+    ((200, 2050, 1500, 2285), False),
+], ids=["right", "right 5 nm closer", "left", "left 5 nm closer", "above", "above 5 nm closer", "below",
+        "below 5 nm closer"])
+def test_other_net_keeps_its_spacing(tmp_path, metal, shape, counted):
+    assert points_of(tmp_path, [PIN, OTHER_PIN, (metal, *shape)]) == ([(860, 2550)] if counted else [])
+
+
+@pytest.mark.parametrize("metal", ["met1", "met2"])
+def test_one_orientation_must_clear_every_side(tmp_path, metal):
+    right, above = (metal, 1130, 1500, 1360, 2500), (metal, 200, 2820, 1000, 3050)
+    assert points_of(tmp_path, [PIN, OTHER_PIN, right]) == [(860, 2550)]
+    assert points_of(tmp_path, [PIN, OTHER_PIN, above]) == [(860, 2550)]
+    assert points_of(tmp_path, [PIN, OTHER_PIN, right, above]) == []
+
+
+@pytest.mark.parametrize("y0, counted", [(2820, True), (2815, False)])
+def test_supply_strap_on_met2_keeps_its_spacing(tmp_path, y0, counted):
+    strap = ("met2", 0, y0, 1720, y0 + 480)
+    labels = LABELS + [("VPWR", 860, y0 + 240, "met2")]
+    path = write_layout(tmp_path / "small.gds", [PIN, OTHER_PIN, strap], labels)
+    found = access.cell_points(str(path), "small", PORTS + [("VPWR", "INOUT")])
+    assert found == {"A": [(860, 2550)] if counted else [], "Y": []}
+
+
+def test_own_met2_through_a_via_does_not_block(tmp_path):
+    wire = [("met2", 700, 2445, 1500, 2705)]
+    assert points_of(tmp_path, [PIN, OTHER_PIN] + wire) == []
+    assert points_of(tmp_path, [PIN, OTHER_PIN, ("via", 785, 2475, 935, 2625)] + wire) == [(860, 2550)]
+
+
+@pytest.mark.parametrize("top, counted", [(2680, True), (2675, False)])
+def test_met2_landing_stays_inside_the_boundary(tmp_path, top, counted):
+    assert points_of(tmp_path, [PIN, OTHER_PIN], boundary=(0, 0, 1720, top)) == ([(860, 2550)] if counted else [])
+
+
+# UNREADABLE INPUT
+def test_missing_gds_is_refused(tmp_path):
+    with pytest.raises(KumoError, match="not a readable GDS file"):
+        access.cell_points(str(tmp_path / "none.gds"), "small", PORTS)
+
+
+def test_garbled_gds_is_refused():
+    with pytest.raises(KumoError, match="not a readable GDS file"):
+        access.cell_points(str(CASES / "access" / "garbled_gds.txt"), "small", PORTS)
+
+
+def test_pin_without_met1_is_refused(tmp_path):
+    path = write_layout(tmp_path / "small.gds", [("li1", 745, 2435, 975, 2665), OTHER_PIN],
+                        [("A", 860, 2550, "li1"), LABELS[1]])
+    with pytest.raises(KumoError, match="pin A has no met1"):
+        access.cell_points(str(path), "small", PORTS)
+
+
+def test_unlabelled_pin_is_refused(tmp_path):
+    path = write_layout(tmp_path / "small.gds", [PIN, OTHER_PIN], LABELS[1:])
+    with pytest.raises(KumoError, match="port A has no labelled metal"):
+        access.cell_points(str(path), "small", PORTS)
+
+
+# COMMAND LINE
+def driver_layout(path, pad):
+    """ku_txoe_8 as three met1 pins: A and OE over three crossings each, PAD as given."""
+    shapes = [("met1", 315, 2100, 545, 3070), ("met1", 2895, 2100, 3125, 3070), pad]
+    labels = [("OE", 430, 2550, "met1"), ("A", 3010, 2550, "met1"), ("PAD", 5590, 2550, "met1")]
+    return write_layout(path, shapes, labels, name="ku_txoe_8", boundary=(0, 0, 9460, 5780))
+
+
+@pytest.mark.parametrize("pad_top, status", [(2665, 1), (3005, 0)], ids=["one point", "two points"])
+def test_command_line_fails_below_two_points(tmp_path, pad_top, status):
+    path = driver_layout(tmp_path / "ku_txoe_8.gds", ("met1", 5475, 2435, 5705, pad_top))
+    result = kumo("access", "ku_txoe_8", "--gds", path)
+    assert result.returncode == status, result.stderr
+    assert result.stdout.splitlines()[:2] == ["A 3: (3010, 2210) (3010, 2550) (3010, 2890)",
+                                               "OE 3: (430, 2210) (430, 2550) (430, 2890)"]
+    if status:
+        assert "ku_txoe_8: fewer than 2 access points on PAD" in result.stderr
+    else:
+        assert result.stdout.splitlines()[2] == "PAD 2: (5590, 2550) (5590, 2890)"
+
+
+@pytest.mark.parametrize("garbled, named", [(False, "no such file"), (True, "not a readable GDS file")],
+                         ids=["missing", "garbled"])
+def test_command_line_refuses_unreadable_gds(tmp_path, garbled, named):
+    gds = CASES / "access" / "garbled_gds.txt" if garbled else tmp_path / "none.gds"
+    result = kumo("access", "ku_txoe_8", "--gds", gds)
+    assert result.returncode == 1
+    assert named in result.stderr and result.stdout == ""
+
+
+# EVERY ROW CELL AT EVERY L OF ITS VARIABLE DEVICES
+VARIABLE = {"tap": (), "fill": (), "txoe": ("out_n", "out_p")}  # devices whose L the sizing loop steps
+LENGTHS = (150, 180, 200, 250)  # nm
+ROW_CELLS = {name: table["family"] for name, table in sizes_tables().items()
+             if cells.LEF_CLASS[table["family"]] != "BLOCK"}
+
+
+def changed(family):
+    """Each variable device alone, then all of them together."""
+    devices = VARIABLE.get(family, ())
+    return [(device,) for device in devices] + ([devices] if len(devices) > 1 else [])
+
+
+CASES_OF = [(name, devices, l) for name, family in ROW_CELLS.items() for devices in changed(family) for l in LENGTHS]
+
+
+def case_file(name, devices, l):
+    return CASES / ROW_CELLS[name] / f"{'_'.join(devices)}_l{l:04d}.toml"
+
+
+def case_params(cases):
+    return [pytest.param(*case, id=f"{case[0]}-{'-'.join(case[1]) or 'seed'}-{case[2] or ''}".rstrip("-"))
+            for case in cases]
+
+
+def test_every_row_family_names_its_variable_devices():
+    assert sorted(set(ROW_CELLS.values()) - set(VARIABLE)) == []
+
+
+@pytest.mark.parametrize("name, devices, l", case_params(CASES_OF))
+def test_case_is_the_cell_with_its_lengths_changed(name, devices, l):
+    expected = sizes.cell(name, ROOT / "sizes.toml")
+    for device in devices:
+        expected[device] = dict(expected[device], l=l)
+    assert sizes.cell(name, case_file(name, devices, l)) == expected
+
+
+@pytest.fixture(scope="module")
+def row_builds(tmp_path_factory, built):
+    """The GDS of each case, built by the command line into a folder of its own; the seed cells from built."""
+    folders = [tmp_path_factory.mktemp(case_file(*case).stem) for case in CASES_OF]
+    runs = [("gds", case[0], "--sizes", case_file(*case), "--out", folder / f"{case[0]}.gds")
+            for case, folder in zip(CASES_OF, folders)]
+    result = {(name, (), None): (built / f"{name}.gds", None) for name in ROW_CELLS}
+    for case, folder, done in zip(CASES_OF, folders, kumo_many(runs)):
+        result[case] = (folder / f"{case[0]}.gds", done)
+    return result
+
+
+@pytest.mark.parametrize("name, devices, l", case_params([(name, (), None) for name in ROW_CELLS] + CASES_OF))
+def test_every_signal_pin_offers_two_access_points(row_builds, name, devices, l):
+    path, done = row_builds[name, devices, l]
+    if done is not None:
+        assert done.returncode == 0, done.stderr
+    found = access.cell_points(str(path), name, cells.PORTS[ROW_CELLS[name]])
+    signal = [port for port, _ in cells.PORTS[ROW_CELLS[name]] if port not in lef.SUPPLIES]
+    assert list(found) == signal
+    assert {pin: len(points) for pin, points in found.items() if len(points) < access.LEAST_POINTS} == {}
