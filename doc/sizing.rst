@@ -71,7 +71,7 @@ The pull-up is a high-threshold pfet, so we expect it to be the weaker of the tw
 
 The predriver is sized for the edges that switch the output on. A rising edge at PAD needs PG to fall through the NAND's two series nfets, so they are as wide as an output finger. A falling edge at PAD needs NG to rise through the NOR's two series pfets, which are high-threshold and in series, so they take the pfet width of an output finger. The devices that turn an output device off, and the enable inverter, which loads only two gates, are smaller. Every predriver device has one finger at L = 0.15 um, because the predriver is drawn on the slice grid.
 
-The seed is 21 grid steps wide, 9.03 um by 5.78 um. ``signoff run signoff/kumo.toml`` reports an area of 52.193 um2 for it at the commit that adds this note. No delay, energy or leakage of the seed has been characterised yet, so the delay bound that the seed will set is not known.
+The seed is 22 grid steps wide, 9.46 um by 5.78 um, since every row slice is a whole number of sites of two grid steps (doc/slice_template.rst). ``signoff run signoff/kumo.toml`` reports an area of 54.679 um2 for it at the commit that lands ku_rxen_1 and ku_clamp_gg. No delay, energy or leakage of the seed has been characterised yet, so the delay bound that the seed will set is not known.
 
 ku_rxen_1
 ---------

@@ -437,26 +437,7 @@ Every pin is a met1 stripe from 2100 to 3070, like the pins of ku_txoe_8. The Y 
 Access points
 ~~~~~~~~~~~~~
 
-A via1 access point is a crossing of a vertical track (x = k * 430) and a horizontal track (y = 170 + k * 340) where the via1 cut lies inside the pin's met1, the via's met1 enclosure keeps 140 nm from met1 of every other net, and its met2 landing keeps 140 nm from met2 of every other net and lies inside the cell. We expect these points at every L of en_n and out_p:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 30 58
-
-   * - pin
-     - points (x, y)
-     - nearest metal of another net
-   * - PAD
-     - (430, 2210), (430, 2550), (430, 2890)
-     - X on grid line 3, two grid lines away
-   * - Y
-     - (2580, 2210), (2580, 2550), (2580, 2890)
-     - the EN stripe on the next grid line, 185 nm from the via's met1 enclosure
-   * - EN
-     - (3010, 2210), (3010, 2550), (3010, 2890)
-     - the Y stripe on the next grid line, and the drains of the variable devices on the contact tracks
-
-Y's met1 continues along out_n's drain up to the pfet contact track, and the crossings above the stripe at (2580, 3230) and (2580, 3570) are clear as well when the whole of Y's met1 is taken as the pin. The variable devices keep their met1 and met2 between 1430 and 1750 and between 3420 and 3740, on the contact tracks, and a via enclosure at the pins reaches from 2050 to 3050. A longer L therefore cannot come near an access point. M's met2 passes under Y and EN at 1590, 360 nm below the lowest landing.
+The access points of the three pins are listed in section Routing tracks and access points. The variable devices keep their met1 and met2 between 1430 and 1750 and between 3420 and 3740, on the contact tracks, while a via's enclosure at the pins reaches from 2050 to 3050, so a longer L of en_n or out_p cannot come near an access point. The met2 of the NAND's middle node passes under Y and EN at 1590, 360 nm below the lowest landing.
 
 ku_clamp_gg
 -----------
@@ -517,68 +498,72 @@ The seed sizes of sizes.toml give the slice below, as the command in section Pin
 Routing tracks and access points
 --------------------------------
 
-A block of slices is routed on fixed tracks, and a router reaches a pin with a via1 on a track crossing. The vertical tracks lie on the slice grid lines, at x = k × 430 (``VERTICAL_TRACK_PITCH``). The horizontal tracks lie at y = 170 + k × 340 (``HORIZONTAL_TRACK_OFFSET``, ``HORIZONTAL_TRACK_PITCH``). Both are counted from the cell's origin, and only the tracks strictly inside the cell are used.
+A block of slices is routed on fixed tracks, and a router reaches a pin with a via1 on a track crossing. The vertical tracks lie on the slice grid lines, at x = k × 430 (``VERTICAL_TRACK_PITCH``). The horizontal tracks lie at y = 170 + k × 340 (``HORIZONTAL_TRACK_OFFSET``, ``HORIZONTAL_TRACK_PITCH``). Both are counted from the cell's origin, and only the tracks strictly inside the cell are used. Both sets map onto themselves when a slice is flipped in x or y, because every slice is a whole number of grid steps wide and 17 tracks tall.
 
 An access point of a signal pin is a track crossing where a via1 fits, that is where all of the following hold:
 
-- The cut, via.1a square and centred on the crossing, lies inside the pin's own met1.
+- The cut, via.1a square and centred on the crossing, lies inside the pin's own met1, and keeps via.2 from every via1 cut of the cell that is not the same cut.
 - The met1 enclosure keeps m1.2 from every met1 shape of another net. It is the cut grown by via.5a on two opposite sides and by via.4a on the other two, in either orientation.
 - The met2 landing keeps m2.2 from every met2 shape of another net, the supply straps included, and lies inside the cell's boundary. It is the cut grown by m2.5 on two opposite sides and by m2.4 on the other two, in either orientation.
+- Neither the enclosure nor the landing leaves a notch in the pin's own metal. A shape of the pin's own net that the enclosure or the landing does not touch keeps m1.2 or m2.2 from it, unless the pin's own metal fills the gap between them.
 
-Spacings are measured edge to edge (corner to corner, on the diagonal, where two shapes do not face each other), and a shape at exactly the rule's distance does not block. The nets are those of the LEF, so the pin's own wiring never blocks its access points. Every signal pin of a row cell must offer at least two access points at each L that the sizing loop may give the variable devices of its cell (0.15, 0.18, 0.20 and 0.25 um), and tests/test_access.py builds each of these cases. ``kumo.views.access`` finds the points. The command below prints them for each signal pin, and it fails when a pin offers fewer than two:
-
-.. code-block:: sh
-
-   .venv/bin/python -m kumo access ku_txoe_8 [--gds build/gds/ku_txoe_8.gds] [--sizes sizes.toml]
-
-The access points count only the metal of other nets. Each input stripe of ku_txoe_8 has its own via1 to met2 on the middle rail at y = 2585, 35 nm off the track at 2550. A via1 at 2550 overlaps it, and a via1 at 2890 comes closer to it than via.2. At 2210 the via1's landing leaves a notch narrower than m1.2 beside the landing of the own via. The input stripes therefore reach down to the nfet contact track, and the tracks at y = 1530 and 1870 give each of them two access points away from their own via.
-
-The access points of ku_txoe_8, with both output devices at L = 0.15 um and at L = 0.25 um, are listed below in nm. They were printed at the commit that adds this section by the commands below, with ``l0150`` in place of ``l0250`` for L = 0.15 um:
+Spacings are measured edge to edge (corner to corner, on the diagonal, where two shapes do not face each other), and a shape at exactly the rule's distance does not block. The nets are those of the LEF, so the pin's own wiring is never taken as another net's. ``kumo.views.access`` finds the points, and the command below prints them for each signal pin. It fails when a pin offers fewer than two.
 
 .. code-block:: sh
 
-   .venv/bin/python -m kumo gds ku_txoe_8 --sizes tests/cases/txoe/out_n_out_p_l0250.toml --out build/access/ku_txoe_8.gds
-   .venv/bin/python -m kumo access ku_txoe_8 --sizes tests/cases/txoe/out_n_out_p_l0250.toml --gds build/access/ku_txoe_8.gds
+   .venv/bin/python -m kumo access CELL [--gds build/gds/CELL.gds] [--sizes sizes.toml]
+
+Every signal pin of a row cell must offer at least two access points at each L that its cell's variable devices may take. tests/test_access.py builds each row cell of sizes.toml with the L of each variable device, alone and together, set to 0.15, 0.18, 0.20 and 0.25 um (ku_clamp_gg: 0.15, 0.25, 0.5 and 2 um), and holds every signal pin to two points. The same file places a via1 with the shapes above on every access point of ku_txoe_8 and runs the kit's KLayout deck (sky130A_mr.drc, back-end rules) on the cell, which must find nothing, and places one on a crossing that the rules refuse, where the deck must find a violation.
+
+The LEF gives each signal pin its own mcon and via1 cuts as well as its metal, because a router's via merges with the pin's metal and must keep via.2 from the pin's own cuts. Other nets need no cuts in the LEF, since their metal already keeps a router's via further away than via.2.
+
+Each input stripe of ku_txoe_8 has its own via1 to met2 on the middle rail at y = 2585, 35 nm off the track at 2550. A via1 at 2550 overlaps it, and a via1 at 2890 comes closer to it than via.2. At 2210 the via's landing leaves a notch narrower than m1.2 beside the landing of the own via. The input stripes therefore reach down to the nfet contact track, and the tracks at y = 1530 and 1870 give each of them two access points away from their own via.
+
+The access points of the seed cells are listed below in nm, as ``make gds`` and the command above print them at the commit that adds this table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 16 30 44
+   :widths: 16 8 36 40
 
-   * - pin
-     - L of out_n, out_p
+   * - cell
+     - pin
      - x
      - y
-   * - OE
-     - 0.15, 0.25
+   * - ku_txoe_8
+     - OE
      - 430
-     - 1530, 1870, 2210, 2550, 2890
-   * - OE
-     - 0.15, 0.25
-     - 1720
-     - 2210, 2550
-   * - A
-     - 0.15, 0.25
-     - 2150
-     - 2550, 2890
-   * - A
-     - 0.15, 0.25
+     - 1530, 1870
+   * - ku_txoe_8
+     - A
      - 3010
-     - 1530, 1870, 2210, 2550, 2890
-   * - A
-     - 0.15, 0.25
-     - 3440
-     - 2210, 2550
-   * - PAD
-     - 0.15
+     - 1530, 1870
+   * - ku_txoe_8
+     - PAD
      - 5590, 6450, 7310, 8170
-     - every track from 1190 to 4590 (11 tracks)
-   * - PAD
-     - 0.15
+     - every track from 1190 to 4590 but 2210 and 2890 (9 tracks)
+   * - ku_txoe_8
+     - PAD
      - 6020, 6880, 7740
      - 2550
-   * - PAD
-     - 0.25
-     - every grid line from 6020 to 8600 (7 lines)
+   * - ku_rxen_1
+     - PAD
+     - 430
+     - 2210, 2550, 2890
+   * - ku_rxen_1
+     - Y
+     - 2580
+     - 2210, 2550, 2890
+   * - ku_rxen_1
+     - EN
+     - 3010
+     - 2210, 2550, 2890
+   * - ku_clamp_gg
+     - PAD
+     - 1290
+     - every track from 1190 to 4590 but 2210 and 2890 (9 tracks)
+   * - ku_clamp_gg
+     - PAD
+     - 1720, 2150, 2580, 3010, 3440
      - 2550
 
-OE has 7 access points, A has 9, and PAD has 47 at L = 0.15 um and 7 at L = 0.25 um. The points of OE at x = 1720 and of A at x = 2150 and 3440 lie on the met1 of the gate contacts that the pins' met2 wires reach. At L = 0.25 um no drain stripe of the output stage holds a cut on a grid line, so every access point of PAD lies on its bar.
+With L = 0.25 um on its variable devices, no drain stripe of ku_txoe_8 or ku_clamp_gg holds a cut on a grid line, so the access points of PAD all lie on its bar at y = 2550. The points of OE and A of ku_txoe_8 and of the three pins of ku_rxen_1 do not move.

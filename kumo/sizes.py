@@ -45,9 +45,11 @@ def _cell(path, name, table):
     if family not in FAMILIES:
         raise SizesFileError(f"{where}: family {family!r} is not one of {', '.join(FAMILIES)}")
     result = {"family": family}
+    extra = set(table) - set(FAMILIES[family]) - {"family"}
     for key, kind in FAMILIES[family].items():
         if key not in table:
-            raise SizesFileError(f"{where}: lacks {key}")
+            also = f" (unknown keys {', '.join(sorted(extra))})" if extra else ""
+            raise SizesFileError(f"{where}: lacks {key}{also}")
         value = table[key]
         if kind == "fet":
             result[key] = _fet(f"{where} {key}", value)
@@ -55,7 +57,6 @@ def _cell(path, name, table):
             raise SizesFileError(f"{where}: {key} = {value!r} is not a whole number")
         else:
             result[key] = value
-    extra = set(table) - set(FAMILIES[family]) - {"family"}
     if extra:
         raise SizesFileError(f"{where}: unknown keys {', '.join(sorted(extra))}")
     return result

@@ -53,13 +53,34 @@ def models():
     return path
 
 
+def model_lines(process):
+    """The cards of the kit's model section for process, with whole paths. ngspice reads the section's files
+    several times faster through .include than through .lib, and the models are the same."""
+    path = models()
+    match = re.search(rf"^\.lib {process}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+    if not match:
+        raise KumoError(f"{path}: no section {process}")
+    lines = []
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("."):
+            continue
+        if words[0] == ".include":
+            lines.append(f".include {path.parent / words[1].strip(chr(34) + chr(39))}")
+        elif words[0] == ".param":
+            lines.append(line)
+        else:
+            raise KumoError(f"{path}: section {process} holds {words[0]}, which kumo does not follow")
+    return lines
+
+
 def compose(deck, corner, netlist=None, params=None):
     """The deck's title line, then models, temperature, vdd, parameters and netlist, then the deck's body."""
     lines = Path(deck).read_text().splitlines()
     if not lines:
         raise KumoError(f"{deck}: empty deck")
     head = [lines[0],
-            f".lib {models()} {corner.process}",
+            *model_lines(corner.process),
             f".temp {corner.temp:g}",
             f".param vdd = {corner.vdd:g}"]
     head += [f".param {name} = {value}" for name, value in (params or {}).items()]
@@ -96,7 +117,7 @@ def run(deck, folder, corner, netlist=None, params=None, figures=()):
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
-        if match:
+        if match and not line.rstrip().endswith("bytes."):
             found[match.group(1).lower()] = float(match.group(2))
     missing = [name for name in figures if name.lower() not in found]
     if missing:

@@ -1,3 +1,9 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import gdstk
 import pytest
 
 from conftest import CASES, ROOT, kumo, kumo_many, sizes_tables
@@ -91,6 +97,34 @@ def test_own_met2_through_a_via_does_not_block(tmp_path):
     assert points_of(tmp_path, [PIN, OTHER_PIN, ("via", 785, 2475, 935, 2625)] + wire) == [(860, 2550)]
 
 
+# THE PIN'S OWN VIAS AND METAL
+TALL_PIN = ("met1", 745, 2435, 975, 3300)  # A over the crossings at 2550 and 2890
+
+
+@pytest.mark.parametrize("y0, counted", [(2795, True), (2790, False)])
+def test_own_via_keeps_via_spacing(tmp_path, y0, counted):
+    # the own via's met2 reaches down over the new landing, so only the cuts' spacing is at stake
+    via = ("via", 785, y0, 935, y0 + 150)
+    met2 = ("met2", 745, 2400, 975, y0 + 205)
+    assert ((860, 2550) in points_of(tmp_path, [TALL_PIN, OTHER_PIN, via, met2])) == counted
+
+
+@pytest.mark.parametrize("metal", ["met1", "met2"])
+@pytest.mark.parametrize("y0, counted", [(2820, True), (2815, False)])
+def test_own_wider_metal_leaves_no_notch(tmp_path, metal, y0, counted):
+    # A's own metal, wider than the landing and joined to the pin, above the crossing at 2550: the gap
+    # between it and the via's landing would be a notch of the merged shape narrower than m1.2 or m2.2.
+    wide = (metal, 600, y0, 1120, y0 + 300)
+    shapes = [TALL_PIN, OTHER_PIN, wide]
+    if metal == "met2":
+        shapes.append(("via", 785, y0 + 75, 935, y0 + 225))
+    assert ((860, 2550) in points_of(tmp_path, shapes)) == counted
+
+
+def test_own_metal_that_fills_the_gap_leaves_no_notch(tmp_path):
+    assert points_of(tmp_path, [TALL_PIN, OTHER_PIN]) == [(860, 2550), (860, 2890)]
+
+
 @pytest.mark.parametrize("top, counted", [(2680, True), (2675, False)])
 def test_met2_landing_stays_inside_the_boundary(tmp_path, top, counted):
     assert points_of(tmp_path, [PIN, OTHER_PIN], boundary=(0, 0, 1720, top)) == ([(860, 2550)] if counted else [])
@@ -151,55 +185,60 @@ def test_command_line_refuses_unreadable_gds(tmp_path, garbled, named):
 
 
 # EVERY ROW CELL AT EVERY L OF ITS VARIABLE DEVICES
-VARIABLE = {"tap": (), "fill": (), "txoe": ("out_n", "out_p")}  # devices whose L the sizing loop steps
-LENGTHS = (150, 180, 200, 250)  # nm
+LOOP_LENGTHS = (150, 180, 200, 250)  # nm, the L that the sizing loop steps
+VARIABLE = {  # devices whose L may change, with the lengths to try
+    "tap": ((), ()),
+    "fill": ((), ()),
+    "txoe": (("out_n", "out_p"), LOOP_LENGTHS),
+    "rxen": (("en_n", "out_p"), LOOP_LENGTHS),
+    "clamp": (("nfet", "pfet"), (150, 250, 500, 2000)),  # up to the generator's limit
+}
 ROW_CELLS = {name: table["family"] for name, table in sizes_tables().items()
              if cells.LEF_CLASS[table["family"]] != "BLOCK"}
 
 
 def changed(family):
     """Each variable device alone, then all of them together."""
-    devices = VARIABLE.get(family, ())
+    devices = VARIABLE[family][0]
     return [(device,) for device in devices] + ([devices] if len(devices) > 1 else [])
 
 
-CASES_OF = [(name, devices, l) for name, family in ROW_CELLS.items() for devices in changed(family) for l in LENGTHS]
+CASES_OF = [(name, devices, l) for name, family in ROW_CELLS.items() for devices in changed(family)
+            for l in VARIABLE[family][1]]
 
 
-def case_file(name, devices, l):
-    return CASES / ROW_CELLS[name] / f"{'_'.join(devices)}_l{l:04d}.toml"
-
-
-def case_params(cases):
-    return [pytest.param(*case, id=f"{case[0]}-{'-'.join(case[1]) or 'seed'}-{case[2] or ''}".rstrip("-"))
-            for case in cases]
+def case_id(name, devices, l):
+    return f"{name}-{'-'.join(devices)}-{l}" if devices else f"{name}-seed"
 
 
 def test_every_row_family_names_its_variable_devices():
     assert sorted(set(ROW_CELLS.values()) - set(VARIABLE)) == []
 
 
-@pytest.mark.parametrize("name, devices, l", case_params(CASES_OF))
-def test_case_is_the_cell_with_its_lengths_changed(name, devices, l):
-    expected = sizes.cell(name, ROOT / "sizes.toml")
-    for device in devices:
-        expected[device] = dict(expected[device], l=l)
-    assert sizes.cell(name, case_file(name, devices, l)) == expected
-
-
 @pytest.fixture(scope="module")
 def row_builds(tmp_path_factory, built):
-    """The GDS of each case, built by the command line into a folder of its own; the seed cells from built."""
-    folders = [tmp_path_factory.mktemp(case_file(*case).stem) for case in CASES_OF]
-    runs = [("gds", case[0], "--sizes", case_file(*case), "--out", folder / f"{case[0]}.gds")
-            for case, folder in zip(CASES_OF, folders)]
+    """The GDS of each case, built by the command line from sizes.toml with the lengths changed, each into a
+    folder of its own; the seed cells from built."""
+    runs, paths = [], {}
+    for name, devices, l in CASES_OF:
+        folder = tmp_path_factory.mktemp(case_id(name, devices, l))
+        table = sizes_tables()[name]
+        lines = [f"[{name}]", f'family = "{table["family"]}"']
+        for key, value in table.items():
+            if isinstance(value, dict):
+                fet = dict(value, l=l / 1000) if key in devices else value
+                lines.append(f'{key} = {{ kind = "{fet["kind"]}", w = {fet["w"]}, nf = {fet["nf"]}, l = {fet["l"]} }}')
+        (folder / "sizes.toml").write_text("\n".join(lines) + "\n")
+        runs.append(("gds", name, "--sizes", folder / "sizes.toml", "--out", folder / f"{name}.gds"))
+        paths[name, devices, l] = folder / f"{name}.gds"
     result = {(name, (), None): (built / f"{name}.gds", None) for name in ROW_CELLS}
-    for case, folder, done in zip(CASES_OF, folders, kumo_many(runs)):
-        result[case] = (folder / f"{case[0]}.gds", done)
+    for case, done in zip(CASES_OF, kumo_many(runs)):
+        result[case] = (paths[case], done)
     return result
 
 
-@pytest.mark.parametrize("name, devices, l", case_params([(name, (), None) for name in ROW_CELLS] + CASES_OF))
+@pytest.mark.parametrize("name, devices, l", [pytest.param(*case, id=case_id(*case))
+                                              for case in [(name, (), None) for name in ROW_CELLS] + CASES_OF])
 def test_every_signal_pin_offers_two_access_points(row_builds, name, devices, l):
     path, done = row_builds[name, devices, l]
     if done is not None:
@@ -208,3 +247,62 @@ def test_every_signal_pin_offers_two_access_points(row_builds, name, devices, l)
     signal = [port for port, _ in cells.PORTS[ROW_CELLS[name]] if port not in lef.SUPPLIES]
     assert list(found) == signal
     assert {pin: len(points) for pin, points in found.items() if len(points) < access.LEAST_POINTS} == {}
+
+
+# SECOND METHOD: VIAS ON THE POINTS THROUGH THE KIT'S KLAYOUT DECK
+DECK = "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
+VIA_LAYERS = ((68, 44), (68, 20), (69, 20))  # via, met1, met2: cut, enclosure, landing
+
+
+def with_vias(source, name, shapes, path):
+    """The cell of source with each (cut, met1, met2) of shapes added, written to path."""
+    library = gdstk.read_gds(str(source))
+    cell = next(c for c in library.cells if c.name == name)
+    for via in shapes:
+        for (x0, y0, x1, y1), (layer, datatype) in zip(via, VIA_LAYERS):
+            cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer, datatype=datatype))
+    library.write_gds(str(path))
+    return path
+
+
+def deck_rules(path, name):
+    """The rules that the kit's back-end deck finds broken in the cell, one entry for each violation."""
+    report = path.with_suffix(".lyrdb")
+    done = subprocess.run(["klayout", "-b", "-r", str(Path(os.environ["PDK_ROOT"]) / DECK), "-rd", f"input={path}",
+                           "-rd", f"report={report}", "-rd", f"top_cell={name}", "-rd", "thr=1", "-rd", "feol=0",
+                           "-rd", "beol=1", "-rd", "offgrid=1"], capture_output=True, text=True)
+    assert done.returncode == 0 and report.is_file(), done.stdout[-2000:] + done.stderr[-2000:]
+    text = report.read_text()
+    items = re.findall(r"<item>.*?</item>", text, re.S)
+    rules = [re.search(r"<category>'?([^<']*)'?</category>", item)[1] for item in items]
+    assert len(rules) == len(items)
+    return rules
+
+
+def spread(points, gap=680):
+    """The points in groups whose members lie at least gap apart in x or y, so that their vias never meet."""
+    groups = []
+    for point in points:
+        group = next((g for g in groups if all(max(abs(point[0] - o[0]), abs(point[1] - o[1])) >= gap for o in g)),
+                     None)
+        (group.append(point) if group is not None else groups.append([point]))
+    return groups
+
+
+def test_vias_on_every_access_point_of_the_driver_pass_the_kit_deck(built, tmp_path):
+    layout = lef.read(built / "ku_txoe_8.gds", "ku_txoe_8")
+    found = {point: via for pin in ("A", "OE", "PAD") for point, via in access.vias(layout, pin).items()}
+    assert len(found) >= 3 * access.LEAST_POINTS
+    for index, group in enumerate(spread(sorted(found))):
+        path = with_vias(built / "ku_txoe_8.gds", "ku_txoe_8", [found[point] for point in group],
+                         tmp_path / f"vias{index}.gds")
+        assert deck_rules(path, "ku_txoe_8") == [], group
+
+
+def test_via_on_a_refused_crossing_fails_the_kit_deck(built, tmp_path):
+    # A at y = 2550 is refused because the pin's own via1 sits 35 nm above the crossing
+    layout = lef.read(built / "ku_txoe_8.gds", "ku_txoe_8")
+    assert (3010, 2550) not in access.points(layout, "A")
+    via = (access._box(3010, 2550, 75, 75), access._box(3010, 2550, 160, 130), access._box(3010, 2550, 160, 130))
+    path = with_vias(built / "ku_txoe_8.gds", "ku_txoe_8", [via], tmp_path / "refused.gds")
+    assert deck_rules(path, "ku_txoe_8") != []

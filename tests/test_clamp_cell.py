@@ -17,7 +17,7 @@ REFUSED = [
     ("nfet_w1065.toml", "w = 1.065 um of nfet"),
     ("pfet_w1705.toml", "w = 1.705 um of pfet"),
     ("no_pfet.toml", "[ku_clamp_gg]: lacks pfet"),
-    ("pfet_misspelt.toml", "[ku_clamp_gg]: lacks pfet"),
+    ("pfet_misspelt.toml", "[ku_clamp_gg]: lacks pfet (unknown keys ptef)"),
     ("pfet_01v8.toml", "pfet is pfet_01v8, and the clamp's pfet must be pfet_01v8_hvt"),
 ]
 BUILT = ["l2000.toml", "l2000_nf8.toml", "nfet_w1060.toml", "pfet_w1700.toml"]

@@ -240,3 +240,32 @@ def test_via_joins_only_met2_that_covers_part_of_it(tmp_path, met2_x0, joined):
     text = lef.text(str(path), "small", PORTS, "BLOCK")
     assert bool(rects_of(section(text, "  PIN A", "  END A"), "met2")) == joined
     assert ("OBS" in text) != joined
+
+
+# CUTS
+def test_signal_pin_carries_its_own_cuts(tmp_path):
+    wire = [("via", 140, 2500, 290, 2650), ("met2", 85, 2445, 1000, 2705), ("mcon", 130, 2100, 300, 2270),
+            ("li1", 130, 1500, 300, 2270)]
+    path = write_layout(tmp_path / "small.gds", TWO_PINS + wire, TWO_LABELS)
+    pin = section(lef.text(str(path), "small", PORTS, "BLOCK"), "  PIN A", "  END A")
+    assert rects_of(pin, "via") == [(0.14, 2.5, 0.29, 2.65)]
+    assert rects_of(pin, "mcon") == [(0.13, 2.1, 0.3, 2.27)]
+    assert [line.strip() for line in pin if line.strip().startswith("LAYER")] == [
+        "LAYER li1 ;", "LAYER mcon ;", "LAYER met1 ;", "LAYER via ;", "LAYER met2 ;"]
+
+
+def test_supply_pin_and_obs_carry_no_cuts(tmp_path):
+    strap = [("met1", 0, 0, 1720, 480), ("met2", 0, 0, 1720, 480), ("via", 140, 160, 290, 310)]
+    inner = [("met1", 600, 1000, 830, 1500), ("met2", 600, 1000, 830, 1500), ("via", 640, 1100, 790, 1250)]
+    path = write_layout(tmp_path / "small.gds", TWO_PINS + strap + inner, TWO_LABELS + [("VGND", 860, 240, "met2")])
+    text = lef.text(str(path), "small", PORTS + [("VGND", "INOUT")], "BLOCK")
+    assert rects_of(section(text, "  PIN VGND", "  END VGND"), "via") == []
+    assert rects_of(section(text, "  OBS", "  END"), "via") == []
+    assert rects_of(section(text, "  OBS", "  END"), "met2") == [(0.6, 1.0, 0.83, 1.5)]
+
+
+@pytest.mark.parametrize("cut", ["mcon", "via"])
+def test_cut_on_no_metal_is_refused(tmp_path, cut):
+    path = write_layout(tmp_path / "small.gds", TWO_PINS + [(cut, 600, 1000, 770, 1170)], TWO_LABELS)
+    with pytest.raises(KumoError, match=f"a {cut} cut at .* lands on no metal"):
+        lef.text(str(path), "small", PORTS, "BLOCK")

@@ -16,7 +16,7 @@ REFUSED = [
     ("en_n_w1065.toml", "w = 1.065 um of en_n"),
     ("out_p_w1705.toml", "w = 1.705 um of out_p"),
     ("no_en_n.toml", "[ku_rxen_1]: lacks en_n"),
-    ("out_pp.toml", "[ku_rxen_1]: lacks out_p"),
+    ("out_pp.toml", "[ku_rxen_1]: lacks out_p (unknown keys out_pp)"),
     ("pad_n_l0180.toml", "pad_n has l = 0.18 um; only en_n and out_p"),
     ("out_n_l0180.toml", "out_n has l = 0.18 um; only en_n and out_p"),
     ("pad_p_nf2.toml", "pad_p has nf = 2"),

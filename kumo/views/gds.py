@@ -8,6 +8,7 @@ import laygo2.interface
 from laygo2.object.database import Library
 
 from kumo.tech.layers import gds_number, layermap_text
+from kumo.tech.rules import GRID
 
 NOTE = ("GDS written by laygo2's gdspy exporter; gdstk then rescales it from the exporter's um unit to nm "
         "and writes the pin labels on the kit's label purpose, because laygo2 0.6.9 writes nm coordinates "
@@ -42,7 +43,8 @@ def _fix(raw, cell):
     for label in cell.labels:
         layer, datatype = gds_number(label.layer, "label")
         x0, y0, x1, y1 = label.xy
-        target.add(gdstk.Label(label.name, ((x0 + x1) / 2000, (y0 + y1) / 2000), layer=layer, texttype=datatype))
+        centre = [(a + b) // 2 // GRID * GRID for a, b in ((x0, x1), (y0, y1))]  # on the manufacturing grid
+        target.add(gdstk.Label(label.name, (centre[0] / 1000, centre[1] / 1000), layer=layer, texttype=datatype))
         layer, datatype = gds_number(label.layer, "pin")
         target.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer, datatype=datatype))
     return out

@@ -24,6 +24,7 @@ class Layout:
     name: str
     boundary: tuple  # (x0, y0, x1, y1) nm
     nets: list
+    cuts: dict = field(default_factory=dict)  # cut layer: [(x0, y0, x1, y1)] nm
 
     def shapes(self, metal, names):
         """Every drawn rect on metal of the nets named in names (None for the inner nets)."""
@@ -165,10 +166,15 @@ def read(gds_path, name):
             raise KumoError(f"{name}: labels {', '.join(sorted(names))} share one {key[0]} shape")
 
     # JOINED THROUGH THE CUTS
+    cuts = {cut: _rects(cell, cut) for cut in CUTS}
+    landed = {}  # (cut, index): a metal piece that the cut lands on
     for cut, (lower, upper) in CUTS.items():
-        for rect in _rects(cell, cut):
+        for index, rect in enumerate(cuts[cut]):
             joined = [(metal, i) for metal in (lower, upper) for i, other in enumerate(shapes[metal])
                       if _overlap(rect, other)]
+            if not joined:
+                raise KumoError(f"{name}: a {cut} cut at {rect} lands on no metal")
+            landed[cut, index] = joined[0]
             for key in joined[1:]:
                 sets.join(joined[0], key)
     names = {}
@@ -185,14 +191,18 @@ def read(gds_path, name):
             if root not in nets:
                 nets[root] = Net(next(iter(names[root])) if root in names else None)
             nets[root].shapes.setdefault(metal, []).append(rect)
-    return Layout(name, boundary[0], list(nets.values()))
+    for (cut, index), key in landed.items():
+        nets[sets.find(key)].shapes.setdefault(cut, []).append(cuts[cut][index])
+    return Layout(name, boundary[0], list(nets.values()), cuts)
 
 
 # LEF TEXT
-def _layers(layout, names, indent):
+def _layers(layout, names, indent, cuts=False):
+    """Each metal of the nets in names, merged, bottom up, with the cuts between them as drawn if cuts."""
     lines = []
-    for metal in PIN_METALS:
-        rects = merged(layout.shapes(metal, names))
+    for metal in ("li1", "mcon", "met1", "via", "met2") if cuts else PIN_METALS:
+        rects = layout.shapes(metal, names)
+        rects = sorted(rects, key=lambda rect: (rect[1], rect[0])) if metal in CUTS else merged(rects)
         if rects:
             lines.append(f"{indent}LAYER {metal} ;")
             lines += [f"{indent}  RECT {' '.join(_um(v) for v in rect)} ;" for rect in rects]
@@ -216,7 +226,9 @@ def text(gds_path, name, ports, lef_class="CORE"):
             lines += [f"    USE {SUPPLIES[port]} ;", "    SHAPE ABUTMENT ;"]
         else:
             lines.append("    USE SIGNAL ;")
-        lines += ["    PORT", *_layers(layout, {port}, "      "), "    END", f"  END {port}"]
+        # A router's via on a signal pin merges with the pin's metal, so it must see the pin's own cuts to keep
+        # via.2 from them. Elsewhere the metal keeps it away from the cuts, and a supply strap takes no via1.
+        lines += ["    PORT", *_layers(layout, {port}, "      ", cuts=port not in SUPPLIES), "    END", f"  END {port}"]
     stray = {net.name for net in layout.nets} - {port for port, _ in ports} - {None}
     if stray:
         raise KumoError(f"{name}: labels {', '.join(sorted(stray))} are not ports of the cell")
