@@ -155,4 +155,9 @@ At the commit that adds ku_txoe_8, ``make library`` followed by these two runs w
 - ``signoff run signoff/kumo.toml`` judges ku_tap and ku_txoe_8. Its lock, drc, abutment, lvs, pex, lef, original, rebuilt and faults checks pass, and rebuilt passes on both [[rebuilt]] entries of R7. The run ends SIGNOFF OPEN, with routed, logic, liberty and arcs open on signoff/pending.
 - ``signoff run signoff/inverter.toml`` judges the three inverters. Its lock, drc, lvs, pex and rebuilt checks pass, and rebuilt compares ``cdl/inv_*.cdl`` with ``build/cdl/inv_*.cdl``. The run ends SIGNOFF OPEN, with spec open on signoff/pending.
 
-The stale LEF of R7 is planted by the [[fault]] stale_lef of signoff/kumo.toml, and ``signoff run signoff/kumo.toml --only faults,rebuilt`` reported it caught by rebuilt on lef/ku_tap.lef. For R8, .ci/run was run on a clean clone of the commit that added ku_txoe_8, with an empty HOME. Its log shows pytest, then one ``signoff run`` of signoff/kumo.toml and one of signoff/inverter.toml, each ending SIGNOFF OPEN, and the script exited 0. None of the failing cases of R1 to R6, R9 and R10 has been run by the project, and none of these findings is verified.
+The stale LEF of R7 is planted by the [[fault]] stale_lef of signoff/kumo.toml, and ``signoff run signoff/kumo.toml --only faults,rebuilt`` reported it caught by rebuilt on lef/ku_tap.lef. For R8, .ci/run was run on a clean clone of the commit that added ku_txoe_8, with an empty HOME. Its log shows pytest, then one ``signoff run`` of signoff/kumo.toml and one of signoff/inverter.toml, each ending SIGNOFF OPEN, and the script exited 0. At the commit that lands ku_rxen_1, ku_clamp_gg and ku_fill, .ci/run was run on a clean clone with an empty HOME. It ran ``make library`` and ``make check`` as the README gives them, and exited 0:
+
+- ``signoff run signoff/kumo.toml`` judges ku_tap, ku_fill, ku_txoe_8, ku_rxen_1 and ku_clamp_gg. Its drc, abutment, lvs, pex, lef, original, rebuilt, spec and faults checks pass, and the run ends SIGNOFF OPEN, with routed, logic, liberty and arcs open on signoff/pending. The abutment check puts ku_fill beside every row cell in every flip (R11). The faults stale_lef, split_gate_cut and clamp_gate_to_pad are caught by rebuilt, lvs and spec:clamp_leakage (R13).
+- pytest runs tests/test_access.py (R12) and tests/test_clamp_benches.py (R13) with the rest of the suite.
+
+The failing case of R11 (a one-site gap) and of R12 (a router's via on A and OE of ku_txoe_8) were not run again, because the routed block is not built. The failing case of R13 is the reduction's own test, with currents of both signs and with either gate tied to PAD. None of the failing cases of R1 to R6, R9, R10 and R14 to R16 has been run by the project, and none of these findings is verified.

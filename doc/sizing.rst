@@ -208,7 +208,26 @@ The seed's figures on its schematic (tests/cases/clamp_bench/ku_clamp_gg.spice) 
      - PAD at VPWR (nfet)
      - 3.08
 
-Both rows hold at every corner with more than half of each limit to spare. The worst leakage is a third of its limit and the worst capacitance is 7 % of its limit, so the capacitance sets nothing here. These are schematic figures, and the extracted ones come with the layout.
+Both rows hold at every corner with more than half of each limit to spare. The worst leakage is a third of its limit and the worst capacitance is 7 % of its limit, so the capacitance sets nothing here.
+
+On the extracted netlist of the layout (``parasitics = "c"``), ``signoff sim signoff/kumo.toml clamp_leakage --corner CORNER`` and the same for clamp_capacitance print the figures below at the commit that lands the clamp's layout. The wiring and the drain junctions of the layout double the capacitance of the schematic and add about 2 pA of leakage at ff_100C_1v95.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - corner
+     - pad_leakage_pA
+     - pad_capacitance_fF
+   * - tt_025C_1v80
+     - 0.723
+     - 6.30
+   * - ss_n40C_1v60
+     - 0.167
+     - 6.56
+   * - ff_100C_1v95
+     - 34.7
+     - 6.04
 
 The figures above come from the benches and decks of the commit that adds this section. The off currents are printed by:
 

@@ -10,7 +10,7 @@ from kumo.tech.templates import DIFF_PAST_LICON, VIA_MCON
 
 COLUMN = 1  # grid line of column 0 of both devices
 KINDS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8_hvt"}
-L_MAX = 2000  # longest L drawn; the drawn checks were run at this L with nf = 8
+L_MAX = 2000  # longest L that the generator draws
 MCON_PITCH = rule("ct.1") + rule("ct.2")
 R1, R3 = 0, 2
 
