@@ -6,8 +6,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from conftest import CASES, ROOT, kumo, kumo_many, sizes_tables
-from kumo import cells, sizes
+from conftest import CASES, kumo, kumo_many, sizes_tables
+from kumo import cells
 from kumo.errors import KumoError
 from kumo.views import access, lef
 from test_lef import write_layout

@@ -6,12 +6,11 @@ from kumo.tech import grids
 from kumo.tech import slice as st
 from kumo.tech.numbers import finger_pitch
 from kumo.tech.rules import rule
-from kumo.tech.templates import DIFF_PAST_LICON, VIA_MCON
+from kumo.tech.templates import DIFF_PAST_LICON
 
 COLUMN = 1  # grid line of column 0 of both devices
 KINDS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8_hvt"}
 L_MAX = 2000  # longest L that the generator draws
-MCON_PITCH = rule("ct.1") + rule("ct.2")
 R1, R3 = 0, 2
 
 # PAD BAR on the via1 track y = 2550, holding a via1 with its met1 enclosure at every grid line it crosses
@@ -76,20 +75,9 @@ def build(name, sizes):
             cell.append(grid.route(mn=[[m, tracks[0]], [m, tracks[1]]]))
 
     # DRAINS: mcons up to met1 stripes that end on the PAD bar
-    for key, start, sign in (("nfet", grids.N_CONTACT, -1), ("pfet", grids.P_CONTACT, 1)):
+    for key in KINDS:
         for i in range(1, sizes[key]["nf"] + 1, 2):
-            column_x = x0 + i * pitch[key]
-            _, ly0, _, ly1 = bbox_of(fets[key].pins[f"D{i}"])
-            ys = []
-            y = start
-            while ly0 + rule("ct.1") // 2 <= y <= ly1 - rule("ct.1") // 2:
-                ys.append(y)
-                y += sign * MCON_PITCH
-            for y in ys:
-                cell.via(VIA_MCON, column_x, y)
-            far = ys[-1] + sign * (rule("m1.5") + rule("ct.1") // 2)
-            low, high = sorted((far, PAD_Y))
-            cell.rect(column_x - st.PIN_STRIPE // 2, low, column_x + st.PIN_STRIPE // 2, high, "met1")
+            cell.drain_stripe(fets[key], i, x0 + i * pitch[key], PAD_Y)
     cell.rect(*bar, "met1")
     cell.pin("PAD", "met1", *bar)
     return cell

@@ -10,7 +10,7 @@ from kumo.errors import SizeError
 from kumo.tech import grids
 from kumo.tech import slice as st
 from kumo.tech.rules import rule
-from kumo.tech.templates import fet, tap
+from kumo.tech.templates import VIA_MCON, fet, tap
 
 
 @dataclass
@@ -157,6 +157,22 @@ class Slice:
             licon_x = gx0 + ((gx1 - gx0) // 2 - half) // 5 * 5
             self.rect(licon_x, y - half, licon_x + 2 * half, y + half, "licon1")
         self.rect(min(x0, column_x - rule("li.1") // 2), y - rule("li.1") // 2, x1, y + rule("li.1") // 2, "li1")
+
+    def drain_stripe(self, device, i, column_x, target_y):
+        """mcons down the li1 of drain column i of device from its contact track, and a met1 stripe from the
+        farthest of them to target_y."""
+        nfet = device.params["kind"].startswith("nfet")
+        start, sign = (grids.N_CONTACT, -1) if nfet else (grids.P_CONTACT, 1)
+        _, ly0, _, ly1 = bbox_of(device.pins[f"D{i}"])
+        ys, y = [], start
+        while ly0 + rule("ct.1") // 2 <= y <= ly1 - rule("ct.1") // 2:
+            ys.append(y)
+            y += sign * (rule("ct.1") + rule("ct.2"))
+        for y in ys:
+            self.via(VIA_MCON, column_x, y)
+        far = ys[-1] + sign * (rule("m1.5") + rule("ct.1") // 2)
+        low, high = sorted((far, target_y))
+        self.rect(column_x - st.PIN_STRIPE // 2, low, column_x + st.PIN_STRIPE // 2, high, "met1")
 
     def pin(self, name, layer, x0, y0, x1, y1):
         self.design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], netname=name,

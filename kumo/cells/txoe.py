@@ -7,12 +7,10 @@ from kumo.tech import grids
 from kumo.tech import slice as st
 from kumo.tech.numbers import finger_pitch
 from kumo.tech.rules import rule
-from kumo.tech.templates import VIA_MCON
 
 # column 0 of each stage on the slice grid
 COLUMNS = {"inv": 1, "nand": 4, "nor": 8, "out": 12}
 FINGERS = {"inv": 1, "nand": 2, "nor": 2}
-MCON_PITCH = rule("ct.1") + rule("ct.2")
 R1, R2, R3 = 0, 1, 2
 
 
@@ -109,18 +107,7 @@ def build(name, sizes):
                 tracks = ((grids.TRACK_PTAP, grids.TRACK_NFET) if sign < 0 else (grids.TRACK_PFET, grids.TRACK_NTAP))
                 cell.append(grid.route(mn=[[m, tracks[0]], [m, tracks[1]]]))
                 continue
-            _, ly0, _, ly1 = bbox_of(fet.pins[f"D{i}"])
-            start = grids.N_CONTACT if sign < 0 else grids.P_CONTACT
-            ys = []
-            y = start
-            while ly0 + rule("ct.1") // 2 <= y <= ly1 - rule("ct.1") // 2:
-                ys.append(y)
-                y += sign * MCON_PITCH
-            for y in ys:
-                cell.via(VIA_MCON, column_x, y)
-            far = ys[-1] + sign * (rule("m1.5") + rule("ct.1") // 2)
-            low, high = sorted((far, st.RAILS[R2]))
-            cell.rect(column_x - st.PIN_STRIPE // 2, low, column_x + st.PIN_STRIPE // 2, high, "met1")
+            cell.drain_stripe(fet, i, column_x, st.RAILS[R2])
             drains.append(column_x)
     bar = (min(drains) - st.PIN_STRIPE // 2, st.RAILS[R2] - st.PIN_STRIPE // 2,
            max(drains) + st.PIN_STRIPE // 2, st.RAILS[R2] + st.PIN_STRIPE // 2)

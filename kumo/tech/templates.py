@@ -9,7 +9,7 @@ from kumo.tech.numbers import (
     DIFF_IMPLANT_OVERHANG, LI_PAST_DIFF, MODEL_L_MAX, MODEL_L_MIN, MODEL_W_MAX, MODEL_W_MIN,
     TAP_IMPLANT_OVERHANG, finger_pitch,
 )
-from kumo.tech.rules import GRID, rule, snap_up
+from kumo.tech.rules import GRID, rule
 
 FET_KINDS = {
     "nfet_01v8": {"implant": "nsdm", "hvt": False, "grows": -1},
