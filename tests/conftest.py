@@ -37,3 +37,13 @@ def built(tmp_path_factory):
     for (view, cell, *_), result in zip(runs, kumo_many(runs)):
         assert result.returncode == 0, f"{view} of {cell} failed: {result.stderr}"
     return folder
+
+
+def views_of_cases(tmp_path_factory, cell, folder, names, views=("gds", "cdl")):
+    """Each sizes file of folder through each view of cell by the command line, each run into a folder of its
+    own, all at once: {(name, view): (result, its folder)}."""
+    cases = [(name, view) for name in names for view in views]
+    folders = [tmp_path_factory.mktemp(f"{name.removesuffix('.toml')}_{view}") for name, view in cases]
+    results = kumo_many([(view, cell, "--sizes", folder / name, "--out", out / f"{cell}.{view}")
+                         for (name, view), out in zip(cases, folders)])
+    return {case: (result, out) for case, result, out in zip(cases, results, folders)}

@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import CASES, kumo_many, sizes_tables
+from conftest import CASES, sizes_tables, views_of_cases
 from kumo import cells
 from kumo.cells import clamp
 from kumo.cells.slice import bbox_of
@@ -42,12 +42,7 @@ def drain_columns(cell):
 # COMMAND LINE
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """Each clamp case through both views, each run into a folder of its own, all at once."""
-    cases = [(sizes, view) for sizes in [sizes for sizes, _ in REFUSED] + BUILT for view in VIEWS]
-    folders = [tmp_path_factory.mktemp(f"{sizes.removesuffix('.toml')}_{view}") for sizes, view in cases]
-    results = kumo_many([(view, CELL, "--sizes", CASES / "clamp" / sizes, "--out", folder / f"{CELL}.{view}")
-                         for (sizes, view), folder in zip(cases, folders)])
-    return {case: (result, folder) for case, result, folder in zip(cases, results, folders)}
+    return views_of_cases(tmp_path_factory, CELL, CASES / "clamp", [sizes for sizes, _ in REFUSED] + BUILT, VIEWS)
 
 
 @pytest.mark.parametrize("view", VIEWS)

@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import CASES, kumo_many
+from conftest import CASES, kumo_many, views_of_cases
 from kumo import cells
 from kumo.errors import SizeError
 from kumo.tech import slice as st
@@ -123,13 +123,8 @@ DRIVER_BUILT = ["out_n_w1060.toml", "out_p_w1700.toml", "out_n_l0150.toml", "out
 
 @pytest.fixture(scope="module")
 def driver_runs(tmp_path_factory):
-    """Each driver case through both views, each run into a folder of its own, all at once."""
-    files = [sizes for sizes, _ in DRIVER_REFUSED] + DRIVER_BUILT
-    cases = [(sizes, view) for sizes in files for view in VIEWS]
-    folders = [tmp_path_factory.mktemp(f"{sizes.removesuffix('.toml')}_{view}") for sizes, view in cases]
-    results = kumo_many([(view, DRIVER, "--sizes", CASES / "txoe" / sizes, "--out", folder / f"{DRIVER}.{view}")
-                         for (sizes, view), folder in zip(cases, folders)])
-    return {case: (result, folder) for case, result, folder in zip(cases, results, folders)}
+    names = [sizes for sizes, _ in DRIVER_REFUSED] + DRIVER_BUILT
+    return views_of_cases(tmp_path_factory, DRIVER, CASES / "txoe", names, VIEWS)
 
 
 @pytest.mark.parametrize("view", VIEWS)

@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import CASES, kumo_many, sizes_tables
+from conftest import CASES, sizes_tables, views_of_cases
 from kumo import cells, sizes
 from kumo.tech import slice as st
 from test_cdl import devices_of, nm
@@ -29,12 +29,7 @@ BUILT = ["en_n_w1060.toml", "out_p_w1700_nf3.toml", "l0180_nf3.toml", "l0200_nf3
 # COMMAND LINE
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """Each receiver case through both views, each run into a folder of its own, all at once."""
-    cases = [(name, view) for name in [name for name, _ in REFUSED] + BUILT for view in VIEWS]
-    folders = [tmp_path_factory.mktemp(f"{name.removesuffix('.toml')}_{view}") for name, view in cases]
-    results = kumo_many([(view, RECEIVER, "--sizes", CASES / "rxen" / name, "--out", folder / f"{RECEIVER}.{view}")
-                         for (name, view), folder in zip(cases, folders)])
-    return {case: (result, folder) for case, result, folder in zip(cases, results, folders)}
+    return views_of_cases(tmp_path_factory, RECEIVER, CASES / "rxen", [name for name, _ in REFUSED] + BUILT, VIEWS)
 
 
 @pytest.mark.parametrize("view", VIEWS)
