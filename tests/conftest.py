@@ -47,3 +47,17 @@ def views_of_cases(tmp_path_factory, cell, folder, names, views=("gds", "cdl")):
     results = kumo_many([(view, cell, "--sizes", folder / name, "--out", out / f"{cell}.{view}")
                          for (name, view), out in zip(cases, folders)])
     return {case: (result, out) for case, result, out in zip(cases, results, folders)}
+
+
+def assert_refused(result, folder, named):
+    """kumo stopped with its own message naming the fault, and wrote nothing."""
+    assert result.returncode != 0
+    assert result.stderr.startswith("kumo: "), result.stderr
+    assert named in result.stderr
+    assert list(folder.iterdir()) == []
+
+
+def assert_built(result, folder, name):
+    """kumo wrote exactly the file name."""
+    assert result.returncode == 0, result.stderr
+    assert [path.name for path in folder.iterdir()] == [name]

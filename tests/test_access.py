@@ -122,7 +122,9 @@ def test_own_wider_metal_leaves_no_notch(tmp_path, metal, y0, counted):
 
 
 def test_own_metal_that_fills_the_gap_leaves_no_notch(tmp_path):
-    assert points_of(tmp_path, [TALL_PIN, OTHER_PIN]) == [(860, 2550), (860, 2890)]
+    # A's own met1 as wide as the pin, 135 nm above the landing: the pin stripe fills the gap, so no notch
+    same_width = ("met1", 745, 2815, 975, 3100)
+    assert (860, 2550) in points_of(tmp_path, [TALL_PIN, OTHER_PIN, same_width])
 
 
 @pytest.mark.parametrize("top, counted", [(2680, True), (2675, False)])

@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import CASES, sizes_tables, views_of_cases
+from conftest import CASES, assert_built, assert_refused, sizes_tables, views_of_cases
 from kumo import cells
 from kumo.cells import clamp
 from kumo.cells.slice import bbox_of
@@ -48,19 +48,13 @@ def runs(tmp_path_factory):
 @pytest.mark.parametrize("view", VIEWS)
 @pytest.mark.parametrize("sizes, named", REFUSED)
 def test_refused_and_nothing_written(runs, sizes, named, view):
-    result, folder = runs[sizes, view]
-    assert result.returncode != 0
-    assert result.stderr.startswith("kumo: "), result.stderr
-    assert named in result.stderr
-    assert list(folder.iterdir()) == []
+    assert_refused(*runs[sizes, view], named)
 
 
 @pytest.mark.parametrize("view", VIEWS)
 @pytest.mark.parametrize("sizes", BUILT)
 def test_built_at_limit(runs, sizes, view):
-    result, folder = runs[sizes, view]
-    assert result.returncode == 0, result.stderr
-    assert [path.name for path in folder.iterdir()] == [f"{CELL}.{view}"]
+    assert_built(*runs[sizes, view], f"{CELL}.{view}")
 
 
 # PAD BAR

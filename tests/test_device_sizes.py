@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import CASES, kumo_many, views_of_cases
+from conftest import CASES, assert_built, assert_refused, kumo_many, views_of_cases
 from kumo import cells
 from kumo.errors import SizeError
 from kumo.tech import slice as st
@@ -93,17 +93,12 @@ def runs(tmp_path_factory):
 
 @pytest.mark.parametrize("sizes, cell, named", REFUSED)
 def test_command_line_refuses_and_writes_nothing(runs, sizes, cell, named):
-    result, folder = runs[cell]
-    assert result.returncode != 0
-    assert named in result.stderr
-    assert list(folder.iterdir()) == []
+    assert_refused(*runs[cell], named)
 
 
 @pytest.mark.parametrize("cell", AT_LIMIT)
 def test_command_line_builds_at_limit(runs, cell):
-    result, folder = runs[cell]
-    assert result.returncode == 0, result.stderr
-    assert [path.name for path in folder.iterdir()] == [f"{cell}.gds"]
+    assert_built(*runs[cell], f"{cell}.gds")
 
 
 # DRIVER ON THE COMMAND LINE
@@ -130,16 +125,10 @@ def driver_runs(tmp_path_factory):
 @pytest.mark.parametrize("view", VIEWS)
 @pytest.mark.parametrize("sizes, named", DRIVER_REFUSED)
 def test_driver_refused_and_nothing_written(driver_runs, sizes, named, view):
-    result, folder = driver_runs[sizes, view]
-    assert result.returncode != 0
-    assert result.stderr.startswith("kumo: "), result.stderr
-    assert named in result.stderr
-    assert list(folder.iterdir()) == []
+    assert_refused(*driver_runs[sizes, view], named)
 
 
 @pytest.mark.parametrize("view", VIEWS)
 @pytest.mark.parametrize("sizes", DRIVER_BUILT)
 def test_driver_builds(driver_runs, sizes, view):
-    result, folder = driver_runs[sizes, view]
-    assert result.returncode == 0, result.stderr
-    assert [path.name for path in folder.iterdir()] == [f"{DRIVER}.{view}"]
+    assert_built(*driver_runs[sizes, view], f"{DRIVER}.{view}")

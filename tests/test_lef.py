@@ -143,19 +143,14 @@ def test_merged_rects_cover_the_union_once(rects):
     assert sorted(covered) == sorted(cells)
 
 
-def test_wiring_through_a_via_goes_into_the_pin(tmp_path):
-    wire = [("via", 140, 2500, 290, 2650), ("met2", 85, 2445, 1000, 2705)]
+@pytest.mark.parametrize("wire, metal, expected", [
+    ([("via", 140, 2500, 290, 2650), ("met2", 85, 2445, 1000, 2705)], "met2", (0.085, 2.445, 1.0, 2.705)),
+    ([("mcon", 130, 2100, 300, 2270), ("li1", 130, 1500, 300, 2270)], "li1", (0.13, 1.5, 0.3, 2.27)),
+], ids=["met2 through a via", "li1 through an mcon"])
+def test_wiring_through_a_cut_goes_into_the_pin(tmp_path, wire, metal, expected):
     path = write_layout(tmp_path / "small.gds", TWO_PINS + wire, TWO_LABELS)
     text = lef.text(str(path), "small", PORTS, "BLOCK")
-    assert rects_of(section(text, "  PIN A", "  END A"), "met2") == [(0.085, 2.445, 1.0, 2.705)]
-    assert "OBS" not in text
-
-
-def test_wiring_through_an_mcon_goes_into_the_pin(tmp_path):
-    wire = [("mcon", 130, 2100, 300, 2270), ("li1", 130, 1500, 300, 2270)]
-    path = write_layout(tmp_path / "small.gds", TWO_PINS + wire, TWO_LABELS)
-    text = lef.text(str(path), "small", PORTS, "BLOCK")
-    assert rects_of(section(text, "  PIN A", "  END A"), "li1") == [(0.13, 1.5, 0.3, 2.27)]
+    assert rects_of(section(text, "  PIN A", "  END A"), metal) == [expected]
     assert "OBS" not in text
 
 

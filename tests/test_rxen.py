@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import CASES, sizes_tables, views_of_cases
+from conftest import CASES, assert_built, assert_refused, sizes_tables, views_of_cases
 from kumo import cells, sizes
 from kumo.tech import slice as st
 from test_cdl import devices_of, nm
@@ -35,19 +35,13 @@ def runs(tmp_path_factory):
 @pytest.mark.parametrize("view", VIEWS)
 @pytest.mark.parametrize("name, named", REFUSED)
 def test_receiver_refused_and_nothing_written(runs, name, named, view):
-    result, folder = runs[name, view]
-    assert result.returncode != 0
-    assert result.stderr.startswith("kumo: "), result.stderr
-    assert named in result.stderr
-    assert list(folder.iterdir()) == []
+    assert_refused(*runs[name, view], named)
 
 
 @pytest.mark.parametrize("view", VIEWS)
 @pytest.mark.parametrize("name", BUILT)
 def test_receiver_builds(runs, name, view):
-    result, folder = runs[name, view]
-    assert result.returncode == 0, result.stderr
-    assert [path.name for path in folder.iterdir()] == [f"{RECEIVER}.{view}"]
+    assert_built(*runs[name, view], f"{RECEIVER}.{view}")
 
 
 # PINS STAY PUT
