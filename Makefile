@@ -7,10 +7,11 @@ PYTHON = $(VENV)/bin/python
 KUMO = $(PYTHON) -m kumo
 SOURCES = $(wildcard kumo/*.py kumo/*/*.py) sizes.toml
 
-.PHONY: library gds cdl lef extract views check test signoff clean
+.PHONY: library gds cdl lef extract lib verilog views layout-views model-views check test signoff \
+	bench-char seed-table clean
 .DELETE_ON_ERROR:
 
-library: gds cdl lef extract
+library: gds cdl lef extract lib verilog
 
 # VIRTUAL ENVIRONMENT
 # Made from pyproject.toml on first use, so a fresh clone needs only `make library`.
@@ -57,12 +58,48 @@ build/lef/%.lef: build/gds/%.gds
 
 # EXTRACTION
 # signoff matches each layout against its committed CDL and writes the netlist that is characterised.
-extract: gds
-	signoff extract signoff/kumo.toml --to build/extracted --out build/signoff/extract
+extract: build/extracted/.done
 
-views: cdl lef
+build/extracted/.done: $(GDS) $(wildcard cdl/*.cdl) signoff/kumo.toml
+	signoff extract signoff/kumo.toml --to build/extracted --out build/signoff/extract
+	touch $@
+
+# CHARACTERISATION
+# One ngspice session for each cell and corner, KUMO_JOBS at once (default: one a core).
+CHAR_SOURCES = $(wildcard kumo/char/*.py) signoff/kumo.limits.toml
+
+lib: build/lib/.done
+verilog: build/verilog/.done
+
+build/lib/.done: build/extracted/.done $(LEF) $(CHAR_SOURCES)
+	rm -rf build/lib build/char
+	$(KUMO) lib --out build/lib --work build/char
+	touch $@
+
+build/verilog/.done: build/lib/.done
+	rm -rf build/verilog
+	$(KUMO) verilog --lib build/lib/kumo__tt_025C_1v80.lib --out build/verilog
+	touch $@
+
+# Timing of the characterisation; never part of CI's gate.
+bench-char: extract lef
+	$(KUMO) bench-char --work build/bench-char
+
+# The seed figures of doc/characterisation.rst, from build/lib and one more session at ss, 1.6 V, 100 C.
+seed-table: lib
+	$(KUMO) seed-table --work build/seed
+
+# COMMITTED VIEWS
+views: layout-views model-views
+
+layout-views: cdl lef
 	cp $(CDL) cdl/
 	cp $(LEF) lef/
+
+model-views: lib verilog
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # TESTS AND SIGN-OFF
 test: | $(VENV_READY)

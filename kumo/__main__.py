@@ -1,10 +1,11 @@
-"""python -m kumo {gds,cdl,lef} CELL [--out PATH] | access CELL [--gds PATH] | site [--out PATH] | cells."""
+"""python -m kumo {gds,cdl,lef} CELL [--out PATH] | access CELL [--gds PATH] | site [--out PATH] | cells
+| lib [--out FOLDER] | verilog [--out FOLDER]."""
 
 import argparse
 import os
 import sys
 
-from kumo import cells, sizes
+from kumo import cells, sizes, spice
 from kumo.errors import KumoError
 from kumo.views import access, cdl, gds, lef
 
@@ -27,15 +28,49 @@ def _access(source, name, ports):
     return 0
 
 
+def _lib(args):
+    from kumo import char
+    from kumo.char.setup import SETUPS
+
+    library = {name: table for name, table in sizes.load(args.sizes).items() if table["family"] in SETUPS}
+    corners = list(spice.corners().values())
+    job_list = char.jobs(library, corners, args.extracted, args.work)
+    outcomes = char.run(job_list)
+    texts = char.libraries(library, corners, outcomes, args.lef, "python -m kumo lib")
+    for corner, content in texts.items():
+        _write(os.path.join(args.out or "build/lib", f"{char.liberty.name(corner)}.lib"), content)
+    transients = sum(o.transients for o in outcomes)
+    seconds = sum(o.seconds for o in outcomes)
+    print(f"kumo lib: {len(outcomes)} sessions, {transients} transients, {seconds:.0f} s of ngspice, "
+          f"{char.workers()} workers")
+    return 0
+
+
+def _verilog(args):
+    from kumo.char import verilog
+
+    for cell, content in verilog.texts(args.lib, args.sizes).items():
+        _write(os.path.join(args.out or "build/verilog", f"{cell}.v"), content)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kumo")
-    parser.add_argument("view", choices=["gds", "cdl", "lef", "access", "site", "cells"])
+    parser.add_argument("view", choices=["gds", "cdl", "lef", "access", "site", "cells", "lib", "verilog"])
     parser.add_argument("cell", nargs="?")
     parser.add_argument("--out")
     parser.add_argument("--sizes", default="sizes.toml")
     parser.add_argument("--gds", help="GDS to read for lef and access (default build/gds/CELL.gds)")
+    parser.add_argument("--extracted", default="build/extracted", help="netlists that lib characterises")
+    parser.add_argument("--lef", default="build/lef", help="LEF that lib reads each cell's area from")
+    parser.add_argument("--work", default="build/char", help="run folders of lib")
+    parser.add_argument("--lib", default="build/lib/kumo__tt_025C_1v80.lib", help="Liberty that verilog reads")
     args = parser.parse_args(argv)
     try:
+        if args.view == "lib":
+            return _lib(args)
+        if args.view == "verilog":
+            return _verilog(args)
         if args.view == "cells":
             print(" ".join(sizes.load(args.sizes)))
             return 0

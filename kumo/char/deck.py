@@ -1,0 +1,236 @@
+"""One ngspice deck for one cell at one corner: the circuit once, then every table point in its control block."""
+
+from dataclasses import dataclass, field
+
+from kumo import spice
+from kumo.char.setup import DISABLE_OHMS
+
+# Delay at 50 %, slew between 20 % and 80 %, both of the swing.
+DELAY_SHARE = 0.5
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+# A slew index is the 20 % to 80 % time of a straight ramp, so the whole ramp is longer by 1 / 0.6.
+RAMP_PER_SLEW = 1 / (SLEW_HIGH - SLEW_LOW)
+# A disable arc ends when PAD has moved this share of the swing from its driven level.
+DISABLE_SHARE = 0.1
+
+START_NS = 0.5  # first input edge
+RELEASE_NS = 0.3  # the precharge switch opens
+CAPACITANCE_SLEW_NS = 0.2
+STEPS_PER_TRANSIENT = 1000  # the largest step is this fraction of the end time
+LEAKAGE_GMIN = 1e-15
+TRANSIENT_GMIN = 1e-12
+OPEN_OHMS = 1e18
+SWITCH = ".model kumo_switch sw vt=0.5 vh=0.1 ron=1 roff=1e18"
+
+
+@dataclass(frozen=True)
+class Point:
+    kind: str  # leakage, capacitance, combinational, three_state_enable or three_state_disable
+    arc: object = None
+    slew: float = 0.0  # ns
+    load: float = 0.0  # pF
+    edge: str = ""  # rise or fall, for enable and disable points
+    pin: str = ""  # capacitance
+    state: dict = field(default_factory=dict)  # leakage
+
+    def label(self):
+        if self.kind == "leakage":
+            return "leakage " + " ".join(f"{pin}={level}" for pin, level in self.state.items())
+        if self.kind == "capacitance":
+            return f"capacitance of {self.pin}"
+        edge = f" {self.edge}" if self.edge else ""
+        return (f"{self.arc.related} to {self.arc.output} {self.kind}{edge}, slew {self.slew:g} ns, "
+                f"load {self.load:g} pF")
+
+
+def points(setup):
+    """Every point of the cell's session: leakage first, then pin capacitances, then the arcs' tables."""
+    result = [Point("leakage", state=state) for state in setup.states]
+    result += [Point("capacitance", pin=pin) for pin in setup.capacitance]
+    for arc in setup.arcs:
+        edges = ("",) if arc.kind == "combinational" else ("rise", "fall")
+        result += [Point(arc.kind, arc, slew, load, edge) for slew in arc.slews for load in arc.loads
+                   for edge in edges]
+    return result
+
+
+def _pulse(low, high, start_ns=0.0, ramp_ns=1e-3, width_ns=1e6):
+    return f"[ {low:g} {high:g} {start_ns * 1e-9:g} {ramp_ns * 1e-9:g} {ramp_ns * 1e-9:g} {width_ns * 1e-9:g} 1 ]"
+
+
+def _level(setup, vdd, state):
+    return {pin: vdd * state.get(pin, 0) for pin in setup.inputs}
+
+
+class Deck:
+    """The control lines of each point, and the names that each point echoes."""
+
+    def __init__(self, cell, setup, corner):
+        self.cell, self.setup, self.corner = cell, setup, corner
+        self.vdd = corner.vdd
+        self.switched = tuple(setup.three_state) + tuple(
+            pin for pin in setup.capacitance if pin not in setup.inputs and pin not in setup.three_state)
+
+    # CIRCUIT
+    def circuit(self, netlist):
+        setup = self.setup
+        lines = [f"* kumo characterisation of {self.cell} at {self.corner.name}",
+                 *spice.model_lines(self.corner.process),
+                 f".temp {self.corner.temp:g}",
+                 f".include {netlist}",
+                 f"xdut {' '.join(setup.ports)} {self.cell}",
+                 f"vvpwr VPWR 0 {self.vdd:g}",
+                 "vvgnd VGND 0 0"]
+        lines += [f"v_{pin} {pin} 0 pulse(0 0 0 1p 1p 1 2)" for pin in setup.inputs]
+        lines += [f"c_{pin} {pin} 0 1e-18" for pin in setup.outputs]
+        for pin in self.switched:
+            lines += [f"r_pull_{pin} {pin} pull_{pin} {OPEN_OHMS:g}",
+                      f"v_pull_{pin} pull_{pin} 0 0",
+                      f"s_pre_{pin} {pin} pre_{pin} ctl_{pin} 0 kumo_switch",
+                      f"v_pre_{pin} pre_{pin} 0 pulse(0 0 0 1p 1p 1 2)",
+                      f"v_ctl_{pin} ctl_{pin} 0 pulse(0 0 0 1p 1p 1 2)"]
+        if self.switched:
+            lines.append(SWITCH)
+        return lines
+
+    def saved(self):
+        setup = self.setup
+        nodes = [f"v({pin})" for pin in (*setup.inputs, *setup.outputs, *self.switched)]
+        currents = ["i(vvpwr)", *(f"i(v_{pin})" for pin in setup.inputs), *(f"i(v_pre_{pin})" for pin in self.switched)]
+        return "save " + " ".join(dict.fromkeys(nodes + currents))
+
+    # POINTS
+    def _quiet(self, state, load=None):
+        """Inputs at their levels, loads set, switches open and pull resistors off."""
+        lines = [f"alter @v_{pin}[pulse] = {_pulse(v, v)}" for pin, v in _level(self.setup, self.vdd, state).items()]
+        for pin in self.setup.outputs:
+            lines.append(f"alter c_{pin} {(load or 1e-6) * 1e-12:g}")
+        for pin in self.switched:
+            lines += [f"alter @v_ctl_{pin}[pulse] = {_pulse(0, 0)}", f"alter r_pull_{pin} {OPEN_OHMS:g}",
+                      f"alter @v_pull_{pin}[dc] = 0", f"alter @v_pre_{pin}[pulse] = {_pulse(0, 0)}"]
+        return lines
+
+    def point(self, point):
+        """(control lines, names echoed) of one point."""
+        return getattr(self, "_" + point.kind)(point)
+
+    def _tran(self, end_ns):
+        step = end_ns / STEPS_PER_TRANSIENT * 1e-9
+        return f"tran {step:g} {end_ns * 1e-9:g} 0 {step:g}"
+
+    def _leakage(self, point):
+        lines = self._quiet(point.state)
+        lines += ["op", "let leak_a = -i(vvpwr)"]
+        return lines, ["leak_a"]
+
+    def _capacitance(self, point):
+        setup, vdd = self.setup, self.vdd
+        ramp = CAPACITANCE_SLEW_NS * RAMP_PER_SLEW
+        loads = [arc.loads.points[0] for arc in setup.arcs] or [0]
+        settle = setup.settle_ns(max(loads))
+        rise_at = START_NS
+        fall_at = rise_at + ramp + settle
+        end = fall_at + ramp + settle
+        lines = self._quiet(setup.capacitance[point.pin], min(loads) if setup.arcs else None)
+        wave = _pulse(0, vdd, rise_at, ramp, settle)
+        if point.pin in setup.inputs:
+            lines.append(f"alter @v_{point.pin}[pulse] = {wave}")
+            source = f"v_{point.pin}"
+        else:
+            lines += [f"alter @v_ctl_{point.pin}[pulse] = {_pulse(1, 1)}", f"alter @v_pre_{point.pin}[pulse] = {wave}"]
+            if point.pin in setup.outputs:
+                lines.append(f"alter c_{point.pin} 1e-18")
+            source = f"v_pre_{point.pin}"
+        lines += [self._tran(end),
+                  f"meas tran q_rise integ i({source}) from={rise_at * 1e-9:g} to={fall_at * 1e-9:g}",
+                  f"meas tran q_fall integ i({source}) from={fall_at * 1e-9:g} to={end * 1e-9:g}",
+                  "let c_rise = -q_rise / " + f"{vdd:g}",
+                  "let c_fall = q_fall / " + f"{vdd:g}"]
+        return lines, ["c_rise", "c_fall"]
+
+    def _edges(self, out, rising, tag, trigger, trigger_edge):
+        vdd = self.vdd
+        sense = "rise" if rising else "fall"
+        low, high = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
+        return [f"meas tran delay_{tag} trig v({trigger}) val={vdd * DELAY_SHARE:g} {trigger_edge}=1 "
+                f"targ v({out}) val={vdd * DELAY_SHARE:g} {sense}=1",
+                f"meas tran slew_{tag} trig v({out}) val={vdd * low:g} {sense}=1 targ v({out}) val={vdd * high:g} {sense}=1"]
+
+    def _energy(self, tag, begin, end, out, rising, load, last):
+        """Supply energy of one window, less leakage and the load's CV2 where the supply charges it. The
+        leakage and the settled level are read one step before the window ends, since a search at the
+        transient's very end time finds no point."""
+        vdd = self.vdd
+        probe = (end - last / STEPS_PER_TRANSIENT) * 1e-9
+        charge = f"{load * 1e-12 * vdd * vdd:g}" if rising else "0"
+        return [f"meas tran q_{tag} integ i(vvpwr) from={begin * 1e-9:g} to={end * 1e-9:g}",
+                f"meas tran i_{tag} find i(vvpwr) at={probe:g}",
+                f"meas tran v_{tag} find v({out}) at={probe:g}",
+                f"let energy_{tag} = -{vdd:g} * (q_{tag} - i_{tag} * {(end - begin) * 1e-9:g}) - {charge}"]
+
+    def _combinational(self, point):
+        arc, setup, vdd = point.arc, self.setup, self.vdd
+        ramp = point.slew * RAMP_PER_SLEW
+        settle = setup.settle_ns(point.load)
+        rise_at = START_NS
+        fall_at = rise_at + ramp + settle
+        end = fall_at + ramp + settle
+        lines = self._quiet(arc.side, point.load)
+        lines.append(f"alter @v_{arc.related}[pulse] = {_pulse(0, vdd, rise_at, ramp, settle)}")
+        positive = arc.sense == "positive_unate"
+        lines.append(self._tran(end))
+        lines += self._edges(arc.output, positive, "a", arc.related, "rise")
+        lines += self._edges(arc.output, not positive, "b", arc.related, "fall")
+        lines += self._energy("a", rise_at, fall_at, arc.output, positive, point.load, end)
+        lines += self._energy("b", fall_at, end, arc.output, not positive, point.load, end)
+        return lines, ["delay_a", "slew_a", "delay_b", "slew_b", "energy_a", "energy_b", "v_a", "v_b"]
+
+    def _three_state_enable(self, point):
+        arc, setup, vdd = point.arc, self.setup, self.vdd
+        rising = point.edge == "rise"
+        ramp = point.slew * RAMP_PER_SLEW
+        end = START_NS + ramp + setup.settle_ns(point.load)
+        out = arc.output
+        lines = self._quiet({"A": int(rising)}, point.load)
+        lines += [f"alter @v_pre_{out}[pulse] = {_pulse(0 if rising else vdd, 0 if rising else vdd)}",
+                  f"alter @v_ctl_{out}[pulse] = {_pulse(1, 0, RELEASE_NS)}",
+                  f"alter @v_{arc.related}[pulse] = {_pulse(0, vdd, START_NS, ramp)}",
+                  self._tran(end)]
+        lines += self._edges(out, rising, "a", arc.related, "rise")
+        lines += self._energy("a", START_NS, end, out, rising, point.load, end)
+        return lines, ["delay_a", "slew_a", "energy_a", "v_a"]
+
+    def _three_state_disable(self, point):
+        arc, setup, vdd = point.arc, self.setup, self.vdd
+        rising = point.edge == "rise"  # 0 to Z: PAD was low and the resistor pulls it up
+        ramp = point.slew * RAMP_PER_SLEW
+        end = START_NS + ramp + setup.fixed_ns + 0.5 * DISABLE_OHMS * point.load * 1e-3
+        out = arc.output
+        lines = self._quiet({"A": int(not rising)}, point.load)
+        lines += [f"alter r_pull_{out} {DISABLE_OHMS:g}",
+                  f"alter @v_pull_{out}[dc] = {vdd if rising else 0:g}",
+                  f"alter @v_{arc.related}[pulse] = {_pulse(vdd, 0, START_NS, ramp)}",
+                  self._tran(end),
+                  f"meas tran level_a find v({out}) at={START_NS * 1e-9:g}",
+                  f"let target_a = level_a {'+' if rising else '-'} {DISABLE_SHARE * vdd:g}",
+                  f"meas tran delay_a trig v({arc.related}) val={vdd * DELAY_SHARE:g} fall=1 "
+                  f"targ v({out}) val=$&target_a {'rise' if rising else 'fall'}=1"]
+        return lines, ["delay_a", "level_a"]
+
+    # WHOLE DECK
+    def text(self, netlist, points):
+        lines = self.circuit(netlist)
+        lines += [".control", "set noaskquit", self.saved(), f"option gmin={LEAKAGE_GMIN:g}"]
+        gmin = LEAKAGE_GMIN
+        for number, point in enumerate(points):
+            wanted = LEAKAGE_GMIN if point.kind == "leakage" else TRANSIENT_GMIN
+            if wanted != gmin:
+                lines.append(f"option gmin={wanted:g}")
+                gmin = wanted
+            body, names = self.point(point)
+            lines.append(f"* point {number}: {point.label()}")
+            lines += body
+            lines += [f"echo kumo {number} {name} $&{name}" for name in names]
+            lines.append("destroy all")
+        lines += ["echo kumo done", ".endc", ".end"]
+        return "\n".join(lines) + "\n"

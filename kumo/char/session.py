@@ -1,0 +1,105 @@
+"""One ngspice session for one cell at one corner, and the figures that it echoes."""
+
+import math
+import re
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from kumo import spice
+from kumo.char import deck as decks
+from kumo.char.netlist import read_subckt
+from kumo.char.setup import setup as cell_setup
+from kumo.errors import KumoError
+
+TIMEOUT = 3600  # s, for the largest session
+ECHO = re.compile(r"^kumo (\d+) (\w+) ?(.*)$")
+ERROR = re.compile(r"\berror\b|\bfatal\b|simulation interrupted|timestep too small|failed!", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    sizes: dict
+    corner: spice.Corner
+    netlist: str
+    folder: str
+    points: tuple = ()  # the points to run; every point of the cell when empty
+
+
+@dataclass
+class Outcome:
+    cell: str
+    corner: str
+    points: list
+    values: list  # one dict of figures for each point
+    transients: int
+    seconds: float
+
+
+def parse(log, points):
+    """The echoed figures of each point. A point that echoed nothing, an empty value or a word fails."""
+    values = [{} for _ in points]
+    done = False
+    for line in log.splitlines():
+        if line.strip() == "kumo done":
+            done = True
+            continue
+        match = ECHO.match(line.strip())
+        if not match:
+            continue
+        number, name, text = int(match.group(1)), match.group(2), match.group(3).strip()
+        if number >= len(points):
+            raise KumoError(f"ngspice echoed point {number}, but the deck has {len(points)} points")
+        try:
+            value = float(text)
+        except ValueError:
+            raise KumoError(f"point {number} ({points[number].label()}): no {name} was measured"
+                            + (f" (ngspice printed {text!r})" if text else "")) from None
+        if not math.isfinite(value):
+            raise KumoError(f"point {number} ({points[number].label()}): {name} is {text}")
+        values[number][name] = value
+    if not done:
+        raise KumoError("ngspice stopped before the last point")
+    for number, (point, found) in enumerate(zip(points, values)):
+        if not found:
+            raise KumoError(f"point {number} ({point.label()}): ngspice echoed no figure")
+    return values
+
+
+def run(job):
+    """Writes the deck into the job's own folder, runs ngspice on one thread, and returns the figures."""
+    setup = cell_setup(job.cell, job.sizes)
+    read_subckt(job.netlist, job.cell, setup.ports)
+    points = list(job.points) or decks.points(setup)
+    folder = Path(job.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
+    deck = decks.Deck(job.cell, setup, job.corner)
+    (folder / "deck.sp").write_text(deck.text(Path(job.netlist).resolve(), points))
+
+    began = time.monotonic()
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise KumoError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise KumoError(f"{job.cell} at {job.corner.name}: ngspice ran past {TIMEOUT} s") from None
+    seconds = time.monotonic() - began
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+
+    where = f"{job.cell} at {job.corner.name} (log {folder / 'ngspice.log'})"
+    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    if errors:
+        raise KumoError(f"{where}: {errors[0]}")
+    if done.returncode:
+        raise KumoError(f"{where}: ngspice exited with {done.returncode}")
+    try:
+        values = parse(log, points)
+    except KumoError as error:
+        raise KumoError(f"{where}: {error}") from None
+    transients = sum(1 for p in points if p.kind != "leakage")
+    return Outcome(job.cell, job.corner.name, points, values, transients, seconds)
