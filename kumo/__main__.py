@@ -1,5 +1,5 @@
 """python -m kumo {gds,cdl,lef} CELL [--out PATH] | access CELL [--gds PATH] | site [--out PATH] | cells
-| lib [--out FOLDER] | verilog [--out FOLDER]."""
+| lib [--out FOLDER] | verilog [--out FOLDER] | bench-char [--work FOLDER] | seed-table [--work FOLDER]."""
 
 import argparse
 import os
@@ -56,7 +56,8 @@ def _verilog(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kumo")
-    parser.add_argument("view", choices=["gds", "cdl", "lef", "access", "site", "cells", "lib", "verilog"])
+    parser.add_argument("view", choices=["gds", "cdl", "lef", "access", "site", "cells", "lib", "verilog",
+                                         "bench-char", "seed-table"])
     parser.add_argument("cell", nargs="?")
     parser.add_argument("--out")
     parser.add_argument("--sizes", default="sizes.toml")
@@ -71,6 +72,12 @@ def main(argv=None):
             return _lib(args)
         if args.view == "verilog":
             return _verilog(args)
+        if args.view == "bench-char":
+            from kumo.char import bench
+            return bench.main(args)
+        if args.view == "seed-table":
+            from kumo.char import seed
+            return seed.main(args)
         if args.view == "cells":
             print(" ".join(sizes.load(args.sizes)))
             return 0
