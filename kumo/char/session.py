@@ -68,6 +68,16 @@ def parse(log, points):
     return values
 
 
+def _point_of(lines, index, points):
+    """The point whose control lines printed line index: the first point echoed after it."""
+    for line in lines[index:]:
+        match = ECHO.match(line.strip())
+        if match:
+            number = int(match.group(1))
+            return f"point {number} ({points[number].label()}): " if number < len(points) else ""
+    return ""
+
+
 def run(job):
     """Writes the deck into the job's own folder, runs ngspice on one thread, and returns the figures."""
     setup = cell_setup(job.cell, job.sizes)
@@ -92,9 +102,10 @@ def run(job):
     (folder / "ngspice.log").write_text(log)
 
     where = f"{job.cell} at {job.corner.name} (log {folder / 'ngspice.log'})"
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    lines = log.splitlines()
+    errors = [i for i, line in enumerate(lines) if ERROR.search(line)]
     if errors:
-        raise KumoError(f"{where}: {errors[0]}")
+        raise KumoError(f"{where}: {_point_of(lines, errors[0], points)}{lines[errors[0]].strip()}")
     if done.returncode:
         raise KumoError(f"{where}: ngspice exited with {done.returncode}")
     try:

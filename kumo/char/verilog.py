@@ -55,6 +55,9 @@ MODELS = {
 }
 
 SPECPARAM = re.compile(r"^\s*specparam\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*;\s*//\s*(.*)$")
+COMMENT = re.compile(r"^(\S+) (\w+) from (\w+) (\w+) (\w+) slew ([0-9.eE+-]+) load ([0-9.eE+-]+)$")
+PATH = re.compile(r"^\s*\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(([^)]*)\)\s*;")
+DIGITS = 4
 
 
 def value(library, cell, entry):
@@ -81,7 +84,7 @@ def text(cell, family, library, library_path):
              "    specify"]
     library_name = library.args[0]
     for entry in ENTRIES[family]:
-        lines.append(f"        specparam {entry.name} = {value(library, cell, entry):.4f};  "
+        lines.append(f"        specparam {entry.name} = {value(library, cell, entry):.{DIGITS}f};  "
                      f"// {entry.comment(library_name)}")
     lines += [f"        {path}" for path in paths]
     lines += ["    endspecify", "endmodule", "`endcelldefine"]
@@ -102,3 +105,40 @@ def specparams(verilog_text):
     """(name, value, comment) of each specparam line."""
     return [(m.group(1), float(m.group(2)), m.group(3).strip())
             for m in map(SPECPARAM.match, verilog_text.splitlines()) if m]
+
+
+def check(verilog_text, library, cell):
+    """Holds every specify delay of cell to the Liberty entry that its comment names, at the stated slew and
+    load, and every delay of a path to a specparam. Returns the number of delays held; any miss raises."""
+    found = specparams(verilog_text)
+    if not found:
+        raise KumoError(f"{cell}: the Verilog holds no specparam")
+    named = {}
+    for name, number, comment in found:
+        match = COMMENT.match(comment)
+        if not match:
+            raise KumoError(f"{cell}: specparam {name} names no Liberty entry ({comment!r})")
+        library_name, output, related, kind, figure, slew, load = match.groups()
+        if library_name != library.args[0]:
+            raise KumoError(f"{cell}: specparam {name} names library {library_name}, not {library.args[0]}")
+        if float(slew) != STATED_SLEW_NS.get(related) or float(load) != STATED_LOAD_PF.get(output):
+            raise KumoError(f"{cell}: specparam {name} is taken at slew {slew} and load {load}, "
+                            f"not at the stated slew and load")
+        entry = Entry(name, output, related, kind, figure)
+        expected = round(value(library, cell, entry), DIGITS)
+        if abs(number - expected) > 0.5 * 10 ** -DIGITS:
+            raise KumoError(f"{cell}: specparam {name} = {number:g}, but its entry is {expected:g}")
+        named[name] = entry
+    paths = [m for m in map(PATH.match, verilog_text.splitlines()) if m]
+    if not paths:
+        raise KumoError(f"{cell}: the Verilog holds no specify path")
+    for match in paths:
+        related, output = match.group(1), match.group(2)
+        for name in (word.strip() for word in match.group(3).split(",")):
+            entry = named.get(name)
+            if entry is None:
+                raise KumoError(f"{cell}: path ({related} => {output}) uses {name}, which is no specparam")
+            if (entry.related, entry.output) != (related, output):
+                raise KumoError(f"{cell}: path ({related} => {output}) uses {name}, the entry of "
+                                f"{entry.related} to {entry.output}")
+    return len(named)

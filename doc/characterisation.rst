@@ -1,0 +1,102 @@
+Characterisation
+================
+
+kumo characterises the netlists that ``signoff extract signoff/kumo.toml`` writes into build/extracted (``make extract``), with the kit's libs.tech/combined models, and writes one Liberty file for each corner of the locked limits file. ``make lib`` writes build/lib/kumo__CORNER.lib, ``make verilog`` writes build/verilog/CELL.v from the typical Liberty file, and ``make model-views`` (part of ``make views``) copies both into lib/ and verilog/. Two [[rebuilt]] entries of signoff/kumo.toml hold the committed copies to the built ones, and each [[corner]] of signoff/kumo.toml names its Liberty file in lib/.
+
+Netlists
+--------
+
+Every cell with devices is extracted with ``parasitics = "rc"`` (``[library]`` of signoff/kumo.toml), because finding R14 of the design review measured the delay of ku_txoe_8 into 5 pF 14.6 % slower on rc than on c. ku_tap and ku_fill keep ``parasitics = "c"``, since Magic's resistance extraction needs a MOS device, and they have no session anyway. rc extraction succeeded on ku_txoe_8, ku_rxen_1 and ku_clamp_gg. Before a session starts, kumo checks that the netlist holds exactly one ``.subckt`` of the cell, with the port order of the cell's family and an ``.ends``.
+
+Sessions
+--------
+
+kumo/char writes one ngspice deck for each cell and corner. The deck holds the models, the extracted cell, an ideal supply and one pulse source for each input. Its control block runs every point of the cell in turn, changing sources and loads with ``alter`` between points, so the models are loaded once. Each point is one transient with one load, and its end time follows its slew and load:
+
+- the input ramp, which lasts the slew index divided by 0.6 (a straight ramp whose 20 % to 80 % time is the index),
+- a fixed 3 ns for the predriver,
+- five times the load times a drive estimate of the output stage, 20 kohm um over the total width of the output pull-up.
+
+The largest step is 1/1000 of the end time. A point echoes its figures as ``kumo N NAME VALUE``. A session fails with the point's name when ngspice prints an error or a failed measurement, when a point echoes no value, or when the echo of the last point is missing, and ``make lib`` then writes no Liberty file at all.
+
+Sessions run through a ``concurrent.futures`` executor. By default this is a local process pool with one worker a core (``KUMO_JOBS`` sets the count), and each session has its own run folder under build/char and one ngspice thread. ``kumo.char.run(jobs, executor)`` also takes any executor whose ``submit`` returns futures with ``result()``, such as a ``dask.distributed`` client. tests/test_char.py passes an in-process stand-in and gets the same results as the pool for the same jobs.
+
+Tables and conventions
+----------------------
+
+Units and thresholds follow the kit's sky130_fd_sc_hd Liberty files. Time is in ns, capacitance in pF, energy in pJ and leakage in nW. Delays are taken at 50 % of the swing and slews from 20 % to 80 %, with ``slew_derate_from_library`` at 1. Every input is a straight ramp.
+
+.. list-table:: Index grids
+   :header-rows: 1
+
+   * - axis
+     - points
+   * - input slew on A, OE and EN (ns)
+     - 0.05, 0.1, 0.2, 0.4, 0.7, 1.0, 1.5
+   * - input slew on PAD (ns)
+     - 0.05, 0.2, 0.5, 1.0, 2.0, 3.5, 5.0
+   * - OE slew of the enable and disable tables (ns)
+     - 0.05, 0.4, 1.5
+   * - load on PAD (pF)
+     - 0.5, 1, 2, 5, 10, 15, 20
+   * - load on Y (pF)
+     - 0.001, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2
+
+The points are denser at the low end, where delay bends against slew and load. A grid that is not strictly rising, or that does not run exactly over its span, is refused.
+
+.. list-table:: Arcs and figures
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - figures
+   * - ku_txoe_8
+     - PAD, function ``A``, three_state ``!OE``
+     - A to PAD combinational (7 by 7, with rise_power and fall_power), OE to PAD three_state_enable and three_state_disable (3 slews by 7 loads), capacitance with the driver off
+   * - ku_txoe_8
+     - A, OE
+     - capacitance
+   * - ku_rxen_1
+     - Y, function ``PAD & EN``
+     - PAD to Y and EN to Y combinational (7 by 7, with rise_power and fall_power)
+   * - ku_rxen_1
+     - PAD, EN
+     - capacitance
+   * - ku_clamp_gg
+     - PAD (inout)
+     - capacitance, cell leakage with PAD floating
+   * - ku_tap, ku_fill
+     - none
+     - area and power pins
+
+Each cell has pg_pin VPWR and VGND, and its area is the width times the height of its LEF, which equals the area that ``signoff``'s lvs check reports.
+
+Enable arcs start from the other rail. A switch holds PAD at that rail until 0.3 ns, opens, and OE rises at 0.5 ns, so the enable arc starts from a pad that floats at the opposite level.
+
+Pin capacitance is the charge that the pin's source delivers on a ramp of 0.2 ns (20 % to 80 %), over the swing, for the rising and the falling edge. The capacitance of PAD on ku_txoe_8 is taken through the closed switch with A and OE low, so the driver is off.
+
+Leakage is the power that VPWR delivers in each input state, from an operating point at gmin = 1e-15, with a ``when`` for each state. cell_leakage_power is the mean of the states. Internal power is the energy that VPWR delivers from the input edge to the end of the window, less the leakage over the window and less the load's CV\ :sup:`2` on a rising output.
+
+Disable arcs
+------------
+
+A disable arc has no 50 % crossing, because PAD keeps its level once both output devices are off. kumo measures it with a 10 kohm resistor from PAD to the opposite rail. The arc's delay is the time from OE at 50 % until PAD has moved 10 % of the swing from the level that the driver held before OE fell. The resistor sags the driven level a little (to about 1.5 V of 1.6 V at ss), so the start level is read from the run, and the table entry is cell_rise for a pad that was low (0 to Z) and cell_fall for a pad that was high (1 to Z). The transitions are 0, as in the kit's own three-state cells, since PAD then floats.
+
+The delay is mostly the RC decay, R C ln(1 / 0.9) = 0.105 R C, which is 21.07 ns at 20 pF, plus the driver's turn-off. tests/test_char.py runs both edges at tt, 0.05 ns and 20 pF on the extracted ku_txoe_8 and holds them within 10 % of that hand figure, and within 1 ns above the exact decay from the driven level that the run found. A stand-in driver that ignores OE must fail with the point's name. ``signoff`` does not simulate disable arcs, so these tests are their only check.
+
+Verilog
+-------
+
+verilog/CELL.v models ku_txoe_8 with ``bufif1`` and ku_rxen_1 with ``and``. Each delay of the specify block is a ``specparam`` whose comment names one entry of the typical Liberty file: the library, the output and related pin, the timing type, the table, and the stated slew and load. The delay is taken at 0.4 ns on A, OE and EN, 0.5 ns on PAD, 5 pF on PAD and 10 fF on Y. The OE path of the driver gives the six delays of a three-state path (0 to 1, 1 to 0, 0 to Z, Z to 1, 1 to Z, Z to 0) from the enable and disable entries. tests/test_char.py holds each specparam to its entry, and fails on a missing entry, a changed value, a name that is no specparam, and an entry used on another pin's path.
+
+Seed figures
+------------
+
+The table gives the seed figures of the central driver and receiver, as ``make seed-table`` prints them. The three Liberty corners are read from build/lib at the stated slews (0.4 ns on A, 0.5 ns on PAD). The column ss_100C_1v60 comes from one more pair of sessions at ss, 1.6 V and 100 C with the same decks, since no Liberty corner holds it.
+
+SEED_TABLE
+
+Run time
+--------
+
+RUN_TIME

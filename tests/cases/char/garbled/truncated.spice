@@ -1,0 +1,2 @@
+* ku_txoe_8, extracted by Magic
+.subckt ku_txoe_8 A OE

@@ -1,0 +1,7 @@
+* ku_txoe_8, extracted by Magic
+.subckt ku_txoe_8 A OE PAD VPWR VGND
+R0 A OE 1
+.ends
+.subckt ku_txoe_8 A OE PAD VPWR VGND
+R0 A OE 1
+.ends

@@ -1,0 +1,349 @@
+import math
+import os
+import shutil
+from concurrent.futures import ProcessPoolExecutor
+
+import pytest
+
+from conftest import CASES, ROOT, kumo
+from kumo import sizes as sizes_file
+from kumo import spice
+from kumo.char import deck as decks
+from kumo.char import liberty, read, run, session, tables, verilog, workers
+from kumo.char.netlist import read_subckt
+from kumo.char.setup import DISABLE_OHMS, setup as cell_setup
+from kumo.errors import KumoError
+
+CHAR = CASES / "char"
+EXTRACTED = ROOT / "build" / "extracted"
+TT = spice.corners()["tt_025C_1v80"]
+FF = spice.corners()["ff_100C_1v95"]
+TXOE_PORTS = ("A", "OE", "PAD", "VPWR", "VGND")
+
+
+def library_sizes():
+    return sizes_file.load(ROOT / "sizes.toml")
+
+
+def extracted(cell):
+    path = EXTRACTED / f"{cell}.spice"
+    assert path.is_file(), f"{path} is missing; run make extract first"
+    return str(path)
+
+
+def arc_points(cell, kind, slew, load):
+    sizes = library_sizes()[cell]
+    return tuple(p for p in decks.points(cell_setup(cell, sizes))
+                 if p.kind == kind and p.slew == slew and p.load == load)
+
+
+# INDEX GRIDS
+def test_index_refuses_unsorted_points():
+    with pytest.raises(KumoError, match="not strictly rising"):
+        tables.Index("pad load", (0.5, 2.0, 1.0, 20.0))
+
+
+def test_index_refuses_a_repeated_point():
+    with pytest.raises(KumoError, match="not strictly rising"):
+        tables.Index("pad load", (0.5, 5.0, 5.0, 20.0))
+
+
+def test_index_refuses_a_load_just_outside_its_span():
+    with pytest.raises(KumoError, match="must span 0.5 to 20"):
+        tables.Index("pad load", (0.5, 5.0, 20.01), tables.PAD_LOAD_SPAN)
+    with pytest.raises(KumoError, match="must span 0.5 to 20"):
+        tables.Index("pad load", (0.49, 5.0, 20.0), tables.PAD_LOAD_SPAN)
+
+
+def test_index_refuses_zero_and_a_single_point():
+    with pytest.raises(KumoError, match="above zero"):
+        tables.Index("core load", (0.0, 0.2))
+    with pytest.raises(KumoError, match="at least two"):
+        tables.Index("core load", (0.2,))
+
+
+def test_the_library_grids_span_the_specified_ranges():
+    assert (tables.PAD_LOADS.points[0], tables.PAD_LOADS.points[-1]) == (0.5, 20.0)
+    assert 5.0 in tables.PAD_LOADS.points
+    assert (tables.CORE_LOADS.points[0], tables.CORE_LOADS.points[-1]) == (0.001, 0.2)
+    assert tables.PAD_SLEWS.points[-1] == 5.0 and tables.CORE_SLEWS.points[-1] == 1.5
+    assert len(tables.CORE_SLEWS) == len(tables.PAD_LOADS) == 7 and len(tables.ENABLE_SLEWS) == 3
+
+
+def test_lookup_outside_the_span_is_refused():
+    with pytest.raises(KumoError, match="outside its span"):
+        tables.PAD_LOADS.bracket(20.0001)
+    with pytest.raises(KumoError, match="outside its span"):
+        tables.PAD_LOADS.bracket(0.4999)
+
+
+def test_lookup_is_exact_on_the_grid_and_bilinear_between():
+    rows = tables.Index("slew", (1.0, 2.0))
+    columns = tables.Index("load", (10.0, 20.0, 40.0))
+    table = [[1.0, 2.0, 4.0], [3.0, 5.0, 9.0]]
+    assert tables.lookup(table, rows, columns, 2.0, 20.0) == 5.0
+    # by hand: halfway in slew, a quarter of the way from 20 to 40 in load
+    assert tables.lookup(table, rows, columns, 1.5, 25.0) == pytest.approx(
+        0.75 * (2.0 + 5.0) / 2 + 0.25 * (4.0 + 9.0) / 2)
+
+
+def test_a_point_off_the_grid_has_no_position():
+    with pytest.raises(KumoError, match="not one of its points"):
+        tables.PAD_LOADS.position(4.0)
+
+
+# EXTRACTED NETLIST
+@pytest.mark.parametrize("case, message", [
+    ("wrong_name", "not ku_txoe_8"),
+    ("wrong_ports", "has ports OE A PAD"),
+    ("no_ends", "has no .ends"),
+    ("two_subckts", "holds 2 .subckt lines"),
+    ("truncated", "has ports A OE,"),
+    ("empty", "holds 0 .subckt lines"),
+])
+def test_a_garbled_extracted_netlist_is_refused(case, message):
+    with pytest.raises(KumoError, match=message):
+        read_subckt(CHAR / "garbled" / f"{case}.spice", "ku_txoe_8", TXOE_PORTS)
+
+
+def test_a_missing_extracted_netlist_names_make_extract(tmp_path):
+    with pytest.raises(KumoError, match="run make extract first"):
+        read_subckt(tmp_path / "ku_txoe_8.spice", "ku_txoe_8", TXOE_PORTS)
+
+
+# SESSIONS THAT FAIL
+def test_an_ngspice_error_stops_the_session(tmp_path):
+    sizes = library_sizes()["ku_clamp_gg"]
+    job = session.Job("ku_clamp_gg", sizes, TT, str(CHAR / "no_model" / "ku_clamp_gg.spice"), str(tmp_path))
+    with pytest.raises(KumoError, match="ku_clamp_gg at tt_025C_1v80"):
+        session.run(job)
+
+
+def test_an_arc_that_never_crosses_stops_the_session(tmp_path):
+    points = arc_points("ku_txoe_8", "combinational", 0.4, 5.0)
+    job = session.Job("ku_txoe_8", library_sizes()["ku_txoe_8"], TT, str(CHAR / "floating" / "ku_txoe_8.spice"),
+                      str(tmp_path), points)
+    with pytest.raises(KumoError, match="delay_a.*failed"):
+        session.run(job)
+
+
+def test_echo_without_a_value_names_the_point_and_the_figure():
+    points = arc_points("ku_txoe_8", "combinational", 0.4, 5.0)
+    log = "kumo 0 delay_a\nkumo done\n"
+    with pytest.raises(KumoError, match=r"point 0 \(A to PAD combinational, slew 0.4 ns, load 5 pF\): no delay_a"):
+        session.parse(log, points)
+
+
+def test_a_session_cut_short_is_refused():
+    points = arc_points("ku_txoe_8", "combinational", 0.4, 5.0)
+    with pytest.raises(KumoError, match="stopped before the last point"):
+        session.parse("kumo 0 delay_a 1e-9\n", points)
+
+
+def test_a_point_with_no_figure_is_refused():
+    points = arc_points("ku_txoe_8", "three_state_disable", 0.05, 20.0)
+    with pytest.raises(KumoError, match="point 1 .* echoed no figure"):
+        session.parse("kumo 0 delay_a 1e-9\nkumo 0 level_a 1.7\nkumo done\n", points)
+
+
+def test_a_failed_characterisation_writes_no_liberty(tmp_path):
+    netlists = tmp_path / "extracted"
+    netlists.mkdir()
+    shutil.copy(CHAR / "no_model" / "ku_clamp_gg.spice", netlists)
+    out = tmp_path / "lib"
+    result = kumo("lib", "--sizes", CHAR / "clamp_only.toml", "--extracted", netlists, "--lef", ROOT / "lef",
+                  "--work", tmp_path / "work", "--out", out)
+    assert result.returncode == 1
+    assert "ku_clamp_gg at" in result.stderr
+    assert not out.exists() or not any(out.iterdir())
+
+
+# DISABLE ARCS
+@pytest.fixture(scope="module")
+def disable_20pf(tmp_path_factory):
+    """Both disable edges of the extracted driver at tt, 0.05 ns on OE, 20 pF on PAD."""
+    points = arc_points("ku_txoe_8", "three_state_disable", 0.05, 20.0)
+    job = session.Job("ku_txoe_8", library_sizes()["ku_txoe_8"], TT, extracted("ku_txoe_8"),
+                      str(tmp_path_factory.mktemp("disable")), points)
+    outcome = session.run(job)
+    return {point.edge: values for point, values in zip(outcome.points, outcome.values)}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_disable_arc_against_the_rc_decay_by_hand(disable_20pf, edge):
+    # PAD leaves its driven level through 10 kohm into 20 pF once both output devices are off. By hand, the
+    # decay from the rail to 10 % of the swing takes R C ln(1 / 0.9) = 200 ns * 0.10536 = 21.07 ns; the
+    # driver's own turn-off adds a few hundred ps, and the driven level sits a little off the rail.
+    load = 20e-12
+    hand = DISABLE_OHMS * load * math.log(1 / (1 - decks.DISABLE_SHARE))
+    assert hand == pytest.approx(21.07e-9, rel=1e-3)
+    values = disable_20pf[edge]
+    assert values["delay_a"] == pytest.approx(hand, rel=0.10)
+
+    # with the driven level that the run found, from the DC state before OE falls
+    rail = TT.vdd if edge == "rise" else 0.0
+    gap = abs(rail - values["level_a"])
+    exact = DISABLE_OHMS * load * math.log(gap / (gap - decks.DISABLE_SHARE * TT.vdd))
+    assert 0 < values["delay_a"] - exact < 1e-9
+
+
+def test_disable_starts_from_the_driven_level(disable_20pf):
+    assert disable_20pf["rise"]["level_a"] < 0.1 * TT.vdd
+    assert disable_20pf["fall"]["level_a"] > 0.9 * TT.vdd
+
+
+def test_a_driver_that_never_lets_go_has_no_disable_arc(tmp_path):
+    points = arc_points("ku_txoe_8", "three_state_disable", 0.05, 20.0)
+    job = session.Job("ku_txoe_8", library_sizes()["ku_txoe_8"], TT, str(CHAR / "always_on" / "ku_txoe_8.spice"),
+                      str(tmp_path), points)
+    with pytest.raises(KumoError, match="delay_a.*failed"):
+        session.run(job)
+
+
+# LIBERTY TABLES FROM POINTS
+def _outcome(cell, points, values):
+    return session.Outcome(cell, "tt_025C_1v80", points, values, len(points), 0.0)
+
+
+def test_enable_and_disable_edges_land_in_their_own_tables():
+    cell = "ku_txoe_8"
+    setup = cell_setup(cell, library_sizes()[cell])
+    points = [p for p in decks.points(setup) if p.kind in ("three_state_enable", "three_state_disable")]
+    values = []
+    for p in points:
+        # rise edges 1 ns, fall edges 2 ns, enable and disable apart by 10 ns
+        delay = (1e-9 if p.edge == "rise" else 2e-9) + (10e-9 if p.kind == "three_state_disable" else 0)
+        values.append({"delay_a": delay, "slew_a": delay / 2, "energy_a": 1e-13, "v_a": 0.0, "level_a": 0.0})
+    data = liberty.Cell(cell, setup, 54.6788, _outcome(cell, points, values))
+    enable = next(a for a in setup.arcs if a.kind == "three_state_enable")
+    disable = next(a for a in setup.arcs if a.kind == "three_state_disable")
+    assert data.table(enable, "cell_rise")[0][0] == pytest.approx(1.0)
+    assert data.table(enable, "cell_fall")[0][0] == pytest.approx(2.0)
+    assert data.table(enable, "rise_transition")[0][0] == pytest.approx(0.5)
+    assert data.table(disable, "cell_rise")[0][0] == pytest.approx(11.0)
+    assert data.table(disable, "cell_fall")[0][0] == pytest.approx(12.0)
+
+
+def test_combinational_edges_follow_the_sense():
+    cell = "ku_rxen_1"
+    setup = cell_setup(cell, library_sizes()[cell])
+    points = [p for p in decks.points(setup) if p.kind == "combinational"]
+    values = [{"delay_a": 1e-9, "slew_a": 3e-9, "delay_b": 2e-9, "slew_b": 4e-9, "energy_a": 5e-13,
+               "energy_b": 6e-13, "v_a": 1.8, "v_b": 0.0} for _ in points]
+    data = liberty.Cell(cell, setup, 24.854, _outcome(cell, points, values))
+    arc = setup.arcs[0]
+    assert arc.sense == "positive_unate"
+    assert data.table(arc, "cell_rise")[0][0] == pytest.approx(1.0)
+    assert data.table(arc, "cell_fall")[0][0] == pytest.approx(2.0)
+    assert data.table(arc, "rise_transition")[0][0] == pytest.approx(3.0)
+    assert data.table(arc, "fall_power")[0][0] == pytest.approx(0.6)
+
+
+def test_a_table_with_a_gap_is_refused():
+    cell = "ku_rxen_1"
+    setup = cell_setup(cell, library_sizes()[cell])
+    points = [p for p in decks.points(setup) if p.kind == "combinational"][1:]
+    values = [{"delay_a": 1e-9, "slew_a": 1e-9, "delay_b": 1e-9, "slew_b": 1e-9, "energy_a": 0.0,
+               "energy_b": 0.0, "v_a": 1.8, "v_b": 0.0} for _ in points]
+    data = liberty.Cell(cell, setup, 24.854, _outcome(cell, points, values))
+    with pytest.raises(KumoError, match="has gaps"):
+        data.table(setup.arcs[0], "cell_rise")
+
+
+def test_an_unclosed_liberty_group_is_refused():
+    with pytest.raises(KumoError, match="is not closed"):
+        read.parse((CHAR / "unclosed.lib").read_text())
+
+
+# VERILOG SPECIFY DELAYS
+@pytest.fixture(scope="module")
+def typical():
+    return (ROOT / "lib" / "kumo__tt_025C_1v80.lib").read_text()
+
+
+@pytest.mark.parametrize("cell, delays", [("ku_txoe_8", 6), ("ku_rxen_1", 4)])
+def test_each_specify_delay_is_its_liberty_entry(typical, cell, delays):
+    text = (ROOT / "verilog" / f"{cell}.v").read_text()
+    assert verilog.check(text, read.parse(typical), cell) == delays
+
+
+def test_a_specify_delay_whose_entry_is_missing_fails(typical):
+    start = typical.index('related_pin : "OE";\n                timing_sense : "negative_unate";')
+    group = typical.rindex("timing () {", 0, start)
+    cut = typical[:group] + "timing () {\n" + typical[start:].replace("three_state_disable", "combinational", 1)
+    text = (ROOT / "verilog" / "ku_txoe_8.v").read_text()
+    with pytest.raises(KumoError, match="0 three_state_disable timing groups"):
+        verilog.check(text, read.parse(cut), "ku_txoe_8")
+
+
+def test_a_specify_delay_that_differs_from_its_entry_fails(typical):
+    text = (ROOT / "verilog" / "ku_txoe_8.v").read_text()
+    name, value, _ = verilog.specparams(text)[0]
+    changed = text.replace(f"specparam {name} = {value:.4f};", f"specparam {name} = {value + 0.0002:.4f};")
+    assert changed != text
+    with pytest.raises(KumoError, match=f"specparam {name} = .* but its entry is"):
+        verilog.check(changed, read.parse(typical), "ku_txoe_8")
+
+
+def test_a_specify_delay_without_an_entry_fails(typical):
+    text = (ROOT / "verilog" / "ku_txoe_8.v").read_text()
+    changed = text.replace("(A => PAD) = (a_pad_rise, a_pad_fall);", "(A => PAD) = (a_pad_rise, a_pad_slow);")
+    with pytest.raises(KumoError, match="uses a_pad_slow, which is no specparam"):
+        verilog.check(changed, read.parse(typical), "ku_txoe_8")
+
+
+def test_a_specify_delay_on_the_wrong_path_fails(typical):
+    text = (ROOT / "verilog" / "ku_rxen_1.v").read_text()
+    changed = text.replace("(EN => Y) = (en_y_rise, en_y_fall);", "(EN => Y) = (pad_y_rise, en_y_fall);")
+    with pytest.raises(KumoError, match="the entry of PAD to Y"):
+        verilog.check(changed, read.parse(typical), "ku_rxen_1")
+
+
+# EXECUTORS
+class InOrder:
+    """Runs each job at once in this process, as a stand-in for a dask.distributed client."""
+
+    class Done:
+        def __init__(self, value):
+            self.value = value
+
+        def result(self):
+            return self.value
+
+    def __init__(self):
+        self.submitted = []
+
+    def submit(self, function, *args):
+        self.submitted.append(args)
+        return self.Done(function(*args))
+
+
+def test_a_stand_in_executor_runs_the_same_jobs_with_the_same_results(tmp_path):
+    sizes = library_sizes()["ku_clamp_gg"]
+    netlist = extracted("ku_clamp_gg")
+
+    def job_list(folder):
+        return [session.Job("ku_clamp_gg", sizes, corner, netlist, str(tmp_path / folder / corner.name))
+                for corner in (TT, FF)]
+
+    stand_in = InOrder()
+    by_stand_in = run(job_list("stand_in"), stand_in)
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        by_pool = run(job_list("pool"), pool)
+    assert [args[0].corner.name for args in stand_in.submitted] == ["tt_025C_1v80", "ff_100C_1v95"]
+    assert [o.corner for o in by_stand_in] == [o.corner for o in by_pool] == ["tt_025C_1v80", "ff_100C_1v95"]
+    assert [o.values for o in by_stand_in] == [o.values for o in by_pool]
+
+
+@pytest.mark.parametrize("text, message", [("two", "not a whole number"), ("0", "must be at least 1")])
+def test_kumo_jobs_must_be_a_count(monkeypatch, text, message):
+    monkeypatch.setenv("KUMO_JOBS", text)
+    with pytest.raises(KumoError, match=message):
+        workers()
+
+
+def test_kumo_jobs_sets_the_pool(monkeypatch):
+    monkeypatch.setenv("KUMO_JOBS", "3")
+    assert workers() == 3
+    monkeypatch.delenv("KUMO_JOBS")
+    assert workers() == (os.cpu_count() or 1)
