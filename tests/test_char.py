@@ -347,3 +347,51 @@ def test_kumo_jobs_sets_the_pool(monkeypatch):
     assert workers() == 3
     monkeypatch.delenv("KUMO_JOBS")
     assert workers() == (os.cpu_count() or 1)
+
+
+# PAD CAPACITANCE, A SECOND METHOD
+def test_pad_capacitance_with_the_driver_off_against_small_signal(tmp_path):
+    # signoff compares no output's capacitance, so the ramp's charge over swing in Liberty is held to the
+    # small-signal capacitance at VPWR/2 within 20 %, which catches a factor of 2 or a driver left on
+    found = spice.run(CHAR / "txoe_pad_ac.sp", tmp_path, TT, extracted("ku_txoe_8"),
+                      figures=["pad_capacitance_ac_fF"])
+    small_signal = found["pad_capacitance_ac_ff"]
+    pin = read.parse((ROOT / "lib" / "kumo__tt_025C_1v80.lib").read_text()).one("cell", "ku_txoe_8").one("pin", "PAD")
+    ramp = float(pin.attributes["capacitance"]) * 1e3
+    assert small_signal > 0
+    assert ramp == pytest.approx(small_signal, rel=0.20)
+
+
+# THE CLAMP, WHICH SIGNOFF DOES NOT SIMULATE AGAINST LIBERTY
+def _clamp_liberty(corner):
+    return read.parse((ROOT / "lib" / f"kumo__{corner.name}.lib").read_text()).one("cell", "ku_clamp_gg")
+
+
+def test_clamp_capacitance_against_small_signal(tmp_path):
+    found = spice.run(CASES / "clamp_bench" / "clamp_ac.sp", tmp_path, TT, extracted("ku_clamp_gg"),
+                      figures=["pad_capacitance_ac_fF"])
+    ramp = float(_clamp_liberty(TT).one("pin", "PAD").attributes["capacitance"]) * 1e3
+    assert ramp == pytest.approx(found["pad_capacitance_ac_ff"], rel=0.20)
+
+
+@pytest.mark.parametrize("corner", [TT, FF], ids=lambda c: c.name)
+def test_clamp_leakage_against_the_ground_side(tmp_path, corner):
+    # Liberty's figure is the power that VPWR delivers with PAD floating; the same current leaves by VGND
+    found = spice.run(CHAR / "clamp_floating_leakage.sp", tmp_path, corner, extracted("ku_clamp_gg"),
+                      figures=["clamp_ground_leakage_nW"])
+    liberty_nw = float(_clamp_liberty(corner).attributes["cell_leakage_power"])
+    assert found["clamp_ground_leakage_nw"] > 0
+    assert liberty_nw == pytest.approx(found["clamp_ground_leakage_nw"], rel=0.10)
+
+
+def test_a_pin_that_takes_no_charge_is_refused():
+    cell = "ku_clamp_gg"
+    setup = cell_setup(cell, library_sizes()[cell])
+    points = [p for p in decks.points(setup) if p.kind == "capacitance"]
+    for falling in (6e-15, -1e-18):
+        values = [{"c_rise": 6e-15, "c_fall": falling}]
+        if falling > 0:
+            liberty.Cell(cell, setup, 24.854, _outcome(cell, points, values))
+        else:
+            with pytest.raises(KumoError, match="both must be above zero"):
+                liberty.Cell(cell, setup, 24.854, _outcome(cell, points, values))

@@ -16,6 +16,7 @@ DISABLE_SHARE = 0.1
 START_NS = 0.5  # first input edge
 RELEASE_NS = 0.3  # the precharge switch opens
 CAPACITANCE_SLEW_NS = 0.2
+CAPACITANCE_SETTLE_NS = 2.0  # least time after each ramp, for a pin with no output behind it
 STEPS_PER_TRANSIENT = 1000  # the largest step is this fraction of the end time
 LEAKAGE_GMIN = 1e-15
 TRANSIENT_GMIN = 1e-12
@@ -127,7 +128,7 @@ class Deck:
         setup, vdd = self.setup, self.vdd
         ramp = CAPACITANCE_SLEW_NS * RAMP_PER_SLEW
         loads = [arc.loads.points[0] for arc in setup.arcs] or [0]
-        settle = setup.settle_ns(max(loads))
+        settle = max(setup.settle_ns(max(loads)), CAPACITANCE_SETTLE_NS)
         rise_at = START_NS
         fall_at = rise_at + ramp + settle
         end = fall_at + ramp + settle

@@ -38,6 +38,10 @@ class Cell:
             if point.kind == "leakage":
                 self.leakage.append((point.state, values["leak_a"]))
             elif point.kind == "capacitance":
+                if values["c_rise"] <= 0 or values["c_fall"] <= 0:
+                    raise KumoError(f"{self.cell}: the charge into {point.pin} over the swing is "
+                                    f"{values['c_rise']:g} F rising and {values['c_fall']:g} F falling, "
+                                    "and both must be above zero")
                 self.capacitance[point.pin] = (values["c_rise"] * PF, values["c_fall"] * PF)
             else:
                 self._gather_arc(point, values)
@@ -147,9 +151,9 @@ def _cell_lines(data, corner):
     if leakage:
         if setup.inputs:
             for state, value in leakage:
-                lines += ["        leakage_power () {", f"            value : {value:.6f};",
+                lines += ["        leakage_power () {", f"            value : {value:.6g};",
                           f'            when : "{_when(state)}";', "        }"]
-        lines.append(f"        cell_leakage_power : {mean(v for _, v in leakage):.6f};")
+        lines.append(f"        cell_leakage_power : {mean(v for _, v in leakage):.6g};")
     lines += ['        pg_pin ("VPWR") {', '            pg_type : "primary_power";',
               '            voltage_name : "VPWR";', "        }",
               '        pg_pin ("VGND") {', '            pg_type : "primary_ground";',
@@ -166,9 +170,9 @@ def _pin_lines(data, pin, direction):
              '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
     if pin in data.capacitance:
         rise, fall = data.capacitance[pin]
-        lines += [f"            capacitance : {(rise + fall) / 2:.6f};",
-                  f"            rise_capacitance : {rise:.6f};",
-                  f"            fall_capacitance : {fall:.6f};"]
+        lines += [f"            capacitance : {(rise + fall) / 2:.6g};",
+                  f"            rise_capacitance : {rise:.6g};",
+                  f"            fall_capacitance : {fall:.6g};"]
     related = [arc for arc in setup.arcs if arc.related == pin]
     if related and direction == "input":
         lines.append(f"            max_transition : {max(max(arc.slews) for arc in related):g};")
