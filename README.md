@@ -9,15 +9,15 @@ Today the library holds the four central cells, the pad driver ku_txoe_8, the re
 On a fresh clone, with the tools below on PATH:
 
 ```
-make library    # every view of every cell under build/: GDS, CDL, LEF and the extracted netlists
+make library    # every view of every cell under build/: GDS, CDL, LEF, extracted netlists, Liberty and Verilog
 make check      # pytest, then signoff run once for each configuration
 ```
 
-`make library` first makes the virtual environment .venv from pyproject.toml with `python3` (3.11 or newer; `make PYTHON3=...` names another). `make views` copies the built CDL and LEF into the committed folders cdl/ and lef/. It is the only step that writes outside build/, and signoff's [[rebuilt]] check fails when a committed view differs from the one just built. .ci/run installs the system packages that it needs and then runs the two commands above as written.
+`make library` first makes the virtual environment .venv from pyproject.toml with `python3` (3.11 or newer; `make PYTHON3=...` names another). It characterises the cells with one ngspice session for each cell and corner, one session a core at once (`KUMO_JOBS=N` sets the count). `make views` copies the built CDL, LEF, Liberty and Verilog into the committed folders cdl/, lef/, lib/ and verilog/. It is the only step that writes outside build/, and signoff's [[rebuilt]] check fails when a committed view differs from the one just built. .ci/run installs the system packages that it needs and then runs the two commands above as written.
 
 ## Tools
 
-kumo needs `signoff`, the sign-off command of this machine, with Magic, Netgen, KLayout and ngspice, and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/kumo.toml` signs off the library and `signoff run signoff/inverter.toml` the inverter study. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the one list of what is not met or not built yet. `make extract` runs `signoff extract signoff/kumo.toml`, which writes the netlist of each cell with its parasitics into build/extracted, and the benches and tests simulate that netlist.
+kumo needs `signoff`, the sign-off command of this machine, with Magic, Netgen, KLayout and ngspice, and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/kumo.toml` signs off the library and `signoff run signoff/inverter.toml` the inverter study. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the one list of what is not met or not built yet. `make extract` runs `signoff extract signoff/kumo.toml`, which writes the netlist of each cell with its parasitics into build/extracted, and the characterisation, the benches and the tests simulate that netlist. doc/characterisation.rst describes the Liberty and Verilog views. `make bench-char` times the characterisation and `make seed-table` prints the seed figures, and neither is part of CI.
 
 Python packages come from PyPI: laygo2 0.6.9, gdspy, gdstk, numpy, scipy, PyYAML and matplotlib (laygo2 imports the last two), and pytest for the tests. Every package that kumo needs is served.
 
