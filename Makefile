@@ -5,7 +5,7 @@ VENV = .venv
 VENV_READY = $(VENV)/.installed
 PYTHON = $(VENV)/bin/python
 KUMO = $(PYTHON) -m kumo
-SOURCES = $(wildcard kumo/*.py kumo/*/*.py) sizes.toml
+SOURCES = $(filter-out kumo/char/%,$(wildcard kumo/*.py kumo/*/*.py)) sizes.toml
 
 .PHONY: library gds cdl lef extract lib verilog views layout-views model-views check test signoff \
 	bench-char seed-table clean
