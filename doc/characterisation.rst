@@ -94,9 +94,69 @@ Seed figures
 
 The table gives the seed figures of the central driver and receiver, as ``make seed-table`` prints them. The three Liberty corners are read from build/lib at the stated slews (0.4 ns on A, 0.5 ns on PAD). The column ss_100C_1v60 comes from one more pair of sessions at ss, 1.6 V and 100 C with the same decks, since no Liberty corner holds it.
 
-SEED_TABLE
+.. list-table:: Seed figures (``make seed-table`` at commit c68c0ff)
+   :header-rows: 1
+
+   * - figure
+     - tt_025C_1v80
+     - ss_n40C_1v60
+     - ff_100C_1v95
+     - ss_100C_1v60
+   * - A to PAD, rising, into 5 pF (ns)
+     - 3.575
+     - 6.332
+     - 3.116
+     - 4.777
+   * - A to PAD, falling, into 5 pF (ns)
+     - 1.869
+     - 2.511
+     - 1.587
+     - 2.673
+   * - PAD to Y, rising, into 10 fF (ns)
+     - 0.2296
+     - 0.3842
+     - 0.1798
+     - 0.344
+   * - PAD to Y, falling, into 10 fF (ns)
+     - 0.2939
+     - 0.4642
+     - 0.2013
+     - 0.3787
+   * - PAD capacitance of ku_txoe_8, driver off (pF)
+     - 0.01243
+     - 0.01297
+     - 0.01188
+     - 0.01317
+
+The rising edge of the driver is its slow edge at every corner, and it is slower at ss cold (6.33 ns) than at ss hot (4.78 ns), because the hvt pull-up is slower cold. The falling edge is slower hot (2.67 ns against 2.51 ns). The receiver is slower cold on both edges. These figures are the seed's, and the delay bounds of the specification will be taken from them.
 
 Run time
 --------
 
-RUN_TIME
+``make bench-char`` times the characterisation of the four central cells at the three corners through the default pool, then single sessions at ss_n40C_1v60. It ran at commit c68c0ff on a machine with 8 cores.
+
+.. list-table:: Benchmark (``make bench-char`` at commit c68c0ff, 8 workers)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - sessions, and transients in them
+     - 9, and 711
+   * - wall time of the four central cells at three corners
+     - 66.5 s
+   * - ngspice time summed over the sessions
+     - 212.9 s (3.55 core-minutes)
+   * - model loading (ku_txoe_8 at ss, its leakage points only, median of 3)
+     - 0.26 s
+   * - one rc pad transient at ss on ku_txoe_8 (A to PAD, 5 pF, 0.4 ns, median of 3)
+     - 0.44 s
+   * - the same on a 16-finger output stage (ku_txoe_8 with nf = 16 on both output devices, rc)
+     - 1.19 s
+   * - transients of a driver session at each corner
+     - 136
+
+A driver session holds 136 transients at each corner: 49 of A to PAD (each with both edges), 42 enable, 42 disable and 3 capacitance ramps. The pool's wall time is set by the largest session, one ku_txoe_8 corner of about 66 s, so more than three workers do not shorten it. On the 2 cores that CI is allowed, the same 213 core-seconds take about two minutes.
+
+The budget is the library of ten cells at three corners in 40 core-minutes. The benchmark projects 15.0 core-minutes. It counts each driver as 136 transients at each corner times the measured transient time plus model loading, with the 8-finger time for ku_txoe_4 and the 16-finger time for ku_txoe_16 (8.1 minutes, more than half the total). The receivers and ku_inv_4 are counted as ku_rxen_1's measured sessions, ku_tiehl as model loading alone, and ku_tap and ku_fill as nothing. At the 2 s per 16-finger transient that finding R14 of the design review measured, ku_txoe_16 alone would take 13.6 core-minutes and the library about 20.5, which is still inside the budget, so no table point was trimmed.
+
+Two figures differ from the design review. Model loading takes 0.26 s here, not 10.6 s, because kumo includes the files of the kit's model section directly instead of reading ``sky130.lib.spice`` through ``.lib`` (4.3 s on the same deck). The pad transients take 0.44 s and 1.19 s, against 0.87 s and 2.06 s in the review. Repeated sessions vary by about 0.1 s in model loading and by about 0.02 s in the transients.

@@ -3,7 +3,7 @@ Design review
 
 The plan of kumo was reviewed before any design work, and Design review of the kumo plan lists ten findings, R1 to R10. The first landing (ku_tap, ku_txoe_8 and the template) was reviewed once more, and the same document, section Review of the first landing, lists six more, R11 to R16. This is the project's own table of them. For each finding it gives the failing case, the severity, the fix and the test or run that covers it. The failing cases and their figures are those of the review. The project has not run them again.
 
-Most of the parts that carry these tests are not built yet. What is built is the layout of the four central cells, ku_fill and the three inverters of the study, the build and views structure of the Makefile with its planted stale LEF (R7), the CI script that signs off each configuration once (R8), the site of two grid steps with ku_fill (R11), the LEF whose pins carry their nets' wiring (R12) and the clamp's leakage bench (R13). A finding whose test is not built stands in signoff/pending under the key kumo-review:RN, so it is printed by every CI run and blocks a release until its test lands and passes.
+Most of the parts that carry these tests are not built yet. What is built is the layout of the four central cells, ku_fill and the three inverters of the study, the build and views structure of the Makefile with its planted stale LEF (R7), the CI script that signs off each configuration once (R8), the site of two grid steps with ku_fill (R11), the LEF whose pins carry their nets' wiring (R12), the clamp's leakage bench (R13), and the characterisation with its disable arcs (R5) and its benchmark (R10, R14). A finding whose test is not built stands in signoff/pending under the key kumo-review:RN, so it is printed by every CI run and blocks a release until its test lands and passes.
 
 Findings
 --------
@@ -52,8 +52,8 @@ Findings
      - serious
      - With A = 1 and PAD high into 5 pF, OE falls. Both output devices turn off and PAD holds its level, so no crossing happens. ``signoff`` needs the arc in Liberty but does not simulate it.
      - A stated resistor from PAD to the opposite rail, and a threshold at 10 % of the swing. The arc is one of our own checks, with a hand calculation.
-     - A unit test of the disable measurement in kumo/char against the RC hand figure. kumo/char is not built.
-     - kumo-review:R5
+     - tests/test_char.py runs both disable edges of the extracted ku_txoe_8 at tt into 20 pF through 10 kohm and holds them to the RC hand figure (21.07 ns) within 10 %. A stand-in driver that never lets go of PAD must fail with the point's name. doc/characterisation.rst, section Disable arcs.
+     - none
    * - R6
      - A sizing trial cannot be extracted against the committed schematic.
      - serious
@@ -87,8 +87,8 @@ Findings
      - minor
      - Seven loads as copies in one transient took 6.6 s, against 4.2 s as separate runs at ss. A fixed 10 ps step took 2.1 s per transient, against 0.6 s with the step tied to the end time.
      - One load per transient, with the step tied to the end time. 0.6 s per pad transient at ss is the benchmark figure.
-     - The characterisation benchmark in kumo/char. kumo/char is not built.
-     - kumo-review:R10
+     - kumo/char runs one load per transient with the largest step at 1/1000 of the end time. ``make bench-char`` measured 0.44 s for a pad transient at ss on ku_txoe_8 (doc/characterisation.rst, section Run time).
+     - none
 
 Findings of the first landing
 -----------------------------
@@ -130,8 +130,8 @@ Findings of the first landing
      - serious
      - At ss a pad transient on an rc netlist takes 0.29 s (4 fingers), 0.87 s (ku_txoe_8) and 2.06 s (16 fingers) against the 0.6 s budgeted, and each session spends 10.6 s loading models, so the drivers alone need 42.8 core-minutes against 40 for the library. rc moves the delay by 14.6 %, so it stays.
      - The A to PAD tables are 7 by 7 and the enable and disable tables 7 loads by 3 slews, about 133 transients a corner. The benchmark measures the largest driver, and table points are trimmed before rc is.
-     - The characterisation benchmark (``make bench-char``). kumo/char is not built.
-     - kumo-review:R14
+     - ``make bench-char`` measured 0.44 s (ku_txoe_8) and 1.19 s (16 fingers) for a pad transient at ss on rc, 0.26 s of model loading a session, and projects 15.0 core-minutes for ten cells at three corners (doc/characterisation.rst, section Run time). Every cell with devices is extracted with rc.
+     - none
    * - R15
      - One sizing evaluation takes about 30 s, not 20 s.
      - minor
@@ -160,4 +160,6 @@ The stale LEF of R7 is planted by the [[fault]] stale_lef of signoff/kumo.toml, 
 - ``signoff run signoff/kumo.toml`` judges ku_tap, ku_fill, ku_txoe_8, ku_rxen_1 and ku_clamp_gg. Its drc, abutment, lvs, pex, lef, original, rebuilt, spec and faults checks pass, and the run ends SIGNOFF OPEN, with routed, logic, liberty and arcs open on signoff/pending. The abutment check puts ku_fill beside every row cell in every flip (R11). The faults stale_lef, split_gate_cut and clamp_gate_to_pad are caught by rebuilt, lvs and spec:clamp_leakage (R13).
 - pytest runs tests/test_access.py (R12) and tests/test_clamp_benches.py (R13) with the rest of the suite.
 
-The failing case of R11 (a one-site gap) and of R12 (a router's via on A and OE of ku_txoe_8) were not run again, because the routed block is not built. The failing case of R13 is the reduction's own test, with currents of both signs and with either gate tied to PAD. None of the failing cases of R1 to R6, R9, R10 and R14 to R16 has been run by the project, and none of these findings is verified.
+At the commit that adds the characterisation, ``make library`` characterised ku_txoe_8, ku_rxen_1 and ku_clamp_gg on their rc netlists at the three corners, and ``signoff run signoff/kumo.toml`` passed logic, liberty and arcs on them. The fault a_oe_swapped was caught by logic. pytest runs tests/test_char.py, which holds the disable arcs to the RC hand figure (R5). ``make bench-char`` was run once outside CI, and its figures stand in doc/characterisation.rst (R10, R14).
+
+The failing case of R11 (a one-site gap) and of R12 (a router's via on A and OE of ku_txoe_8) were not run again, because the routed block is not built. The failing case of R13 is the reduction's own test, with currents of both signs and with either gate tied to PAD. The failing case of R5, a disable arc without a resistor, was not run as such. Its stand-in is a driver that never lets go of PAD, which must fail. The benchmark measured its own transient and loading times, and it did not run the review's cases of R10 (seven loads in one transient, a fixed 10 ps step) again. None of the failing cases of R1 to R4, R6, R9 and R15 to R16 has been run by the project, and none of these findings is verified.
