@@ -89,6 +89,11 @@ Verilog
 
 verilog/CELL.v models ku_txoe_8 with ``bufif1`` and ku_rxen_1 with ``and``. Each delay of the specify block is a ``specparam`` whose comment names one entry of the typical Liberty file: the library, the output and related pin, the timing type, the table, and the stated slew and load. The delay is taken at 0.4 ns on A, OE and EN, 0.5 ns on PAD, 5 pF on PAD and 10 fF on Y. The OE path of the driver gives the six delays of a three-state path (0 to 1, 1 to 0, 0 to Z, Z to 1, 1 to Z, Z to 0) from the enable and disable entries. tests/test_char.py holds each specparam to its entry, and fails on a missing entry, a changed value, a name that is no specparam, and an entry used on another pin's path.
 
+Agreement with signoff
+----------------------
+
+``signoff run signoff/kumo.toml`` simulates the Liberty files again on the same netlists at commit 38b04d7 (``make check``). Its arcs check compared 48 delays and slews, and the largest difference was 0.81 % (the rise slew of A to PAD at ss, 24.43 ns in the table against 24.63 ns). Energy differed by at most 1.6 % and input capacitance lay inside the range that signoff reads over its states. ``signoff`` compares no output's capacitance and does not simulate the clamp against Liberty, so tests/test_char.py holds the PAD capacitance of ku_txoe_8 and of ku_clamp_gg to a small signal at 1 MHz within 20 %, and the clamp's leakage to the current that leaves by VGND within 10 %. The clamp's small-signal test caught a window that ended with the ramp, which halved the clamp's capacitance in the first Liberty files.
+
 Seed figures
 ------------
 
