@@ -91,21 +91,29 @@ def compose(deck, corner, netlist=None, params=None):
     return "\n".join(head + lines[1:]) + "\n"
 
 
-def run(deck, folder, corner, netlist=None, params=None, figures=()):
-    """Runs ngspice -b on the composed deck in folder and returns every "name = number" that it prints."""
+def batch(folder, text, what, timeout=TIMEOUT):
+    """Writes text as deck.sp into folder with a one-thread .spiceinit, runs ngspice -b there, and keeps its
+    output in ngspice.log. Returns (the finished process, the log)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(compose(deck, corner, netlist, params))
+    (folder / "deck.sp").write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT)
+                              timeout=timeout)
     except FileNotFoundError:
         raise KumoError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise KumoError(f"{deck} at {corner.name}: ngspice ran past {TIMEOUT} s") from None
+        raise KumoError(f"{what}: ngspice ran past {timeout} s") from None
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
+    return done, log
+
+
+def run(deck, folder, corner, netlist=None, params=None, figures=()):
+    """Runs ngspice -b on the composed deck in folder and returns every "name = number" that it prints."""
+    folder = Path(folder)
+    done, log = batch(folder, compose(deck, corner, netlist, params), f"{deck} at {corner.name}")
 
     where = f"{deck} at {corner.name} (log {folder / 'ngspice.log'})"
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]

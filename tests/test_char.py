@@ -346,7 +346,7 @@ def test_kumo_jobs_sets_the_pool(monkeypatch):
     monkeypatch.setenv("KUMO_JOBS", "3")
     assert workers() == 3
     monkeypatch.delenv("KUMO_JOBS")
-    assert workers() == (os.cpu_count() or 1)
+    assert workers() == len(os.sched_getaffinity(0))
 
 
 # PAD CAPACITANCE, A SECOND METHOD

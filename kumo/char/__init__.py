@@ -11,11 +11,18 @@ from kumo.errors import KumoError
 JOBS_VARIABLE = "KUMO_JOBS"
 
 
+def cores():
+    """The cores that this process may run on, which taskset and CI's limits can make fewer than the machine's."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0))
+    return os.cpu_count() or 1
+
+
 def workers():
     """KUMO_JOBS, else one worker a core."""
     text = os.environ.get(JOBS_VARIABLE)
     if text is None:
-        return os.cpu_count() or 1
+        return cores()
     try:
         count = int(text)
     except ValueError:

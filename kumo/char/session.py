@@ -2,7 +2,6 @@
 
 import math
 import re
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -84,22 +83,11 @@ def run(job):
     read_subckt(job.netlist, job.cell, setup.ports)
     points = list(job.points) or decks.points(setup)
     folder = Path(job.folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
     deck = decks.Deck(job.cell, setup, job.corner)
-    (folder / "deck.sp").write_text(deck.text(Path(job.netlist).resolve(), points))
-
     began = time.monotonic()
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise KumoError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise KumoError(f"{job.cell} at {job.corner.name}: ngspice ran past {TIMEOUT} s") from None
+    done, log = spice.batch(folder, deck.text(Path(job.netlist).resolve(), points),
+                            f"{job.cell} at {job.corner.name}", TIMEOUT)
     seconds = time.monotonic() - began
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
 
     where = f"{job.cell} at {job.corner.name} (log {folder / 'ngspice.log'})"
     lines = log.splitlines()
