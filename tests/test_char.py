@@ -395,3 +395,32 @@ def test_a_pin_that_takes_no_charge_is_refused():
         else:
             with pytest.raises(KumoError, match="both must be above zero"):
                 liberty.Cell(cell, setup, 24.854, _outcome(cell, points, values))
+
+
+# OUTPUTS THAT HAVE NOT SETTLED
+@pytest.mark.parametrize("end_a, end_b, fails", [
+    (1.8 - 0.089, 0.089, False),
+    (1.8 - 0.091, 0.0, True),
+    (1.8, 0.091, True),
+])
+def test_an_output_short_of_its_rail_is_refused(end_a, end_b, fails):
+    # 5 % of 1.8 V is 90 mV; the rising edge ends high and the falling edge low, each checked on its own
+    points = arc_points("ku_rxen_1", "combinational", 0.05, 0.2)[:1]
+    values = [{"v_a": end_a, "v_b": end_b}]
+    if fails:
+        with pytest.raises(KumoError, match="ends its window at"):
+            session.settled(points, values, 1.8)
+    else:
+        session.settled(points, values, 1.8)
+
+
+@pytest.mark.parametrize("edge, end, fails", [("rise", 1.6, True), ("rise", 1.75, False),
+                                              ("fall", 0.2, True), ("fall", 0.05, False)])
+def test_an_enabled_output_must_reach_the_rail_of_its_edge(edge, end, fails):
+    points = [p for p in arc_points("ku_txoe_8", "three_state_enable", 0.05, 20.0) if p.edge == edge]
+    values = [{"v_a": end}]
+    if fails:
+        with pytest.raises(KumoError, match="ends its window at"):
+            session.settled(points, values, 1.8)
+    else:
+        session.settled(points, values, 1.8)

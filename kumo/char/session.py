@@ -13,6 +13,7 @@ from kumo.char.setup import setup as cell_setup
 from kumo.errors import KumoError
 
 TIMEOUT = 3600  # s, for the largest session
+SETTLED_SHARE = 0.05  # an output must end each window this close to its rail, as a share of the swing
 ECHO = re.compile(r"^kumo (\d+) (\w+) ?(.*)$")
 ERROR = re.compile(r"\berror\b|\bfatal\b|simulation interrupted|timestep too small|failed!", re.IGNORECASE)
 
@@ -67,6 +68,24 @@ def parse(log, points):
     return values
 
 
+def settled(points, values, vdd):
+    """Refuses a point whose output had not reached its rail by the end of a window, since its energy and
+    the next edge's start would then be wrong."""
+    for number, (point, found) in enumerate(zip(points, values)):
+        if point.kind == "combinational":
+            positive = point.arc.sense == "positive_unate"
+            ends = (("v_a", positive), ("v_b", not positive))
+        elif point.kind == "three_state_enable":
+            ends = (("v_a", point.edge == "rise"),)
+        else:
+            continue
+        for name, high in ends:
+            rail = vdd if high else 0.0
+            if abs(found[name] - rail) > SETTLED_SHARE * vdd:
+                raise KumoError(f"point {number} ({point.label()}): the output ends its window at "
+                                f"{found[name]:.4g} V, more than {SETTLED_SHARE:.0%} of the swing from {rail:g} V")
+
+
 def _point_of(lines, index, points):
     """The point whose control lines printed line index: the first point echoed after it."""
     for line in lines[index:]:
@@ -98,6 +117,7 @@ def run(job):
         raise KumoError(f"{where}: ngspice exited with {done.returncode}")
     try:
         values = parse(log, points)
+        settled(points, values, job.corner.vdd)
     except KumoError as error:
         raise KumoError(f"{where}: {error}") from None
     transients = sum(1 for p in points if p.kind != "leakage")
