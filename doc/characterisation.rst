@@ -17,7 +17,7 @@ kumo/char writes one ngspice deck for each cell and corner. The deck holds the m
 - a fixed 3 ns for the predriver,
 - five times the load times a drive estimate of the output stage, 20 kohm um over the total width of the output pull-up.
 
-The largest step is 1/1000 of the end time. A point echoes its figures as ``kumo N NAME VALUE``. A session fails with the point's name when ngspice prints an error or a failed measurement, when a point echoes no value, or when the echo of the last point is missing, and ``make lib`` then writes no Liberty file at all.
+The largest step is 1/1000 of the end time. A point echoes its figures as ``kumo N NAME VALUE``. A session fails with the point's name when ngspice prints an error or a failed measurement, when a point echoes no value, when the echo of the last point is missing, or when an output ends a window more than 5 % of the swing from its rail. ``make lib`` then writes no Liberty file at all.
 
 Sessions run through a ``concurrent.futures`` executor. By default this is a local process pool with one worker a core (``KUMO_JOBS`` sets the count), and each session has its own run folder under build/char and one ngspice thread. ``kumo.char.run(jobs, executor)`` also takes any executor whose ``submit`` returns futures with ``result()``, such as a ``dask.distributed`` client. tests/test_char.py passes an in-process stand-in and gets the same results as the pool for the same jobs.
 
