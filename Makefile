@@ -7,11 +7,11 @@ PYTHON = $(VENV)/bin/python
 KUMO = $(PYTHON) -m kumo
 SOURCES = $(filter-out kumo/char/%,$(wildcard kumo/*.py kumo/*/*.py)) sizes.toml
 
-.PHONY: library gds cdl lef extract lib verilog views layout-views model-views check test signoff \
-	bench-char seed-table clean
+.PHONY: library gds cdl lef extract lib verilog block block-plot views layout-views model-views check test \
+	signoff bench-char seed-table clean
 .DELETE_ON_ERROR:
 
-library: gds cdl lef extract lib verilog
+library: gds cdl lef extract lib verilog block
 
 # VIRTUAL ENVIRONMENT
 # Made from pyproject.toml on first use, so a fresh clone needs only `make library`.
@@ -80,6 +80,29 @@ build/verilog/.done: build/lib/.done
 	rm -rf build/verilog
 	$(KUMO) verilog --lib build/lib/kumo__tt_025C_1v80.lib --out build/verilog
 	touch $@
+
+# ROUTED BLOCK
+# OpenROAD places and routes block/kumo_bank.v from the built views, and KLayout streams the DEF with the
+# cells' own GDS into build/block/final.gds.
+# A Python with KLayout's module
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+TYPICAL_LIB = build/lib/kumo__tt_025C_1v80.lib
+
+block: build/block/final.gds
+
+build/block/final.gds: block/flow.tcl block/stream.py block/kumo_bank.v $(LEF) $(GDS) build/lib/.done
+	rm -rf build/block
+	mkdir -p build/block
+	KUMO_CELLS="$(LIBRARY_CELLS)" KUMO_LEF=build/lef KUMO_LIB=$(TYPICAL_LIB) KUMO_BLOCK=build/block \
+		openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || \
+		{ tail -20 build/block/flow.log; echo "kumo: the block flow failed; log in build/block/flow.log" >&2; exit 1; }
+	grep -E 'DRT-0199|Total wire length =|Total number of vias =' build/block/flow.log | tail -3
+	$(KLAYOUT_PYTHON) block/stream.py build/block/final.def $@ $(TECH_LEF) $(LEF) -- $(LIBRARY_CELLS:%=build/gds/%.gds)
+
+# A picture of the routed block, written under build/ and never committed.
+block-plot: build/block/final.gds
+	$(KLAYOUT_PYTHON) block/plot.py $< build/block/final.png
 
 # Timing of the characterisation; never part of CI's gate.
 bench-char: extract lef
