@@ -41,7 +41,9 @@ make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
 make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
 make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
 
-place_pins -hor_layers met3 -ver_layers met2
+# The slices' straps fill met1 and met2 along every row edge, so a wire that enters the core from a pin
+# crosses them on met3 or above; pins on met3 and met4 let it come straight in.
+place_pins -hor_layers met3 -ver_layers met4
 
 # TAPS AT THE ROW ENDS
 # Every slice ties its own wells, so ku_tap stands only at the ends of each row.
