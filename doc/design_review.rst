@@ -3,7 +3,7 @@ Design review
 
 The plan of kumo was reviewed before any design work, and Design review of the kumo plan lists ten findings, R1 to R10. The first landing (ku_tap, ku_txoe_8 and the template) was reviewed once more, and the same document, section Review of the first landing, lists six more, R11 to R16. This is the project's own table of them. For each finding it gives the failing case, the severity, the fix and the test or run that covers it. The failing cases and their figures are those of the review. The project has not run them again.
 
-Most of the parts that carry these tests are not built yet. What is built is the layout of the four central cells, ku_fill and the three inverters of the study, the build and views structure of the Makefile with its planted stale LEF (R7), the CI script that signs off each configuration once (R8), the site of two grid steps with ku_fill (R11), the LEF whose pins carry their nets' wiring (R12), the clamp's leakage bench (R13), and the characterisation with its disable arcs (R5) and its benchmark (R10, R14). A finding whose test is not built stands in signoff/pending under the key kumo-review:RN, so it is printed by every CI run and blocks a release until its test lands and passes.
+Most of the parts that carry these tests are not built yet. What is built is the layout of the four central cells, ku_fill and the three inverters of the study, the build and views structure of the Makefile with its planted stale LEF (R7), the CI script that signs off each configuration once (R8), the site of two grid steps with ku_fill (R11), the LEF whose pins carry their nets' wiring (R12), the clamp's leakage bench (R13), and the characterisation with its disable arcs (R5) and its benchmark (R10, R14), and the routed block (R11, R12). A finding whose test is not built stands in signoff/pending under the key kumo-review:RN, so it is printed by every CI run and blocks a release until its test lands and passes.
 
 Findings
 --------
@@ -109,15 +109,15 @@ Findings of the first landing
      - serious
      - A placer leaves gaps of whole sites. With a site of 0.43 um, a one-site gap between two slices breaks the straps and notches the n-well and implant bands, and a fill slice of 0.43 um cannot hold the 0.84 um of n-well that nwell.1 asks.
      - ku_site is two grid steps (0.86 um), every row slice is a whole number of sites (``kumo.tech.slice.row_steps``, and ``Slice`` refuses an odd number of steps), and ku_fill is one site with the template's bands and straps (doc/slice_template.rst, sections Height and grid and Fill slice). ku_txoe_8 grew from 21 to 22 grid steps.
-     - The abutment check of ``signoff run signoff/kumo.toml``, which puts ku_fill beside every row cell in every flip, and tests/test_device_sizes.py, which builds a tap and a fill slice of 3 grid steps and expects both refused. The routed block, filled with ku_fill, is not built.
-     - kumo-review:R11
+     - The abutment check of ``signoff run signoff/kumo.toml``, which puts ku_fill beside every row cell in every flip, and tests/test_device_sizes.py, which builds a tap and a fill slice of 3 grid steps and expects both refused. The routed block kumo_bank (doc/block.rst) fills every gap of its five rows with ku_fill, and the check routed passes its DRC and LVS.
+     - none
    * - R12
      - The pins' own met2 wiring stands in the LEF as a blockage.
      - serious
      - kumo/views/lef.py wrote every unlabelled shape as OBS, so the met2 that carries A and OE of ku_txoe_8 to their gates covered each pin. A via1 fitted on 0.11 um of A's 0.97 um and on no met1 track. In ten cells on two rows OpenROAD reached A and OE 24 times of 24 only by wrong-way met1 stubs.
      - Every shape connected to a port's net through mcon and via1 goes into that port's PIN on every metal, and each net's shapes are merged for each layer. Every signal pin offers at least two on-track via1 access points at every L of the loop (doc/slice_template.rst, section Routing tracks and access points).
-     - tests/test_access.py counts the access points of every signal pin of every row cell at L = 0.15, 0.18, 0.20 and 0.25 um of its cell's variable devices, and tests/test_lef.py holds the merged and connected PINs. The lef check of ``signoff run signoff/kumo.toml`` passes on the new LEF. The routed block, which shows the router reaching each pin by a via, is not built.
-     - kumo-review:R12
+     - tests/test_access.py counts the access points of every signal pin of every row cell at L = 0.15, 0.18, 0.20 and 0.25 um of its cell's variable devices, and tests/test_lef.py holds the merged and connected PINs. The lef check of ``signoff run signoff/kumo.toml`` passes on the new LEF. In the routed block kumo_bank (doc/block.rst) the router reaches every pin. A and OE of all four drivers are reached by a via2 on their met2 wiring (6) or a met2 wire (2), and never by a wrong-way met1 stub.
+     - none
    * - R13
      - The clamp's leakage figure has no sign, and either reading breaks the row.
      - serious
@@ -162,4 +162,4 @@ The stale LEF of R7 is planted by the [[fault]] stale_lef of signoff/kumo.toml, 
 
 At the commit that adds the characterisation, ``make library`` characterised ku_txoe_8, ku_rxen_1 and ku_clamp_gg on their rc netlists at the three corners, and ``signoff run signoff/kumo.toml`` passed logic, liberty and arcs on them. The fault a_oe_swapped was caught by logic. pytest runs tests/test_char.py, which holds the disable arcs to the RC hand figure (R5). ``make bench-char`` was run once outside CI, and its figures stand in doc/characterisation.rst (R10, R14).
 
-The failing case of R11 (a one-site gap) and of R12 (a router's via on A and OE of ku_txoe_8) were not run again, because the routed block is not built. The failing case of R13 is the reduction's own test, with currents of both signs and with either gate tied to PAD. The failing case of R5, a disable arc without a resistor, was not run as such. Its stand-in is a driver that never lets go of PAD, which must fail. The benchmark measured its own transient and loading times, and it did not run the review's cases of R10 (seven loads in one transient, a fixed 10 ps step) again. None of the failing cases of R1 to R4, R6, R9 and R15 to R16 has been run by the project, and none of these findings is verified.
+At the commit that adds the routed block, ``make block`` placed and routed kumo_bank, and ``signoff run signoff/kumo.toml --only routed`` passed it. The block fills every gap with ku_fill (R11), and the router reaches A and OE of ku_txoe_8 without a wrong-way met1 stub (R12). The exact failing case of R11, a one-site gap between two slices, depends on where the placer puts the cells and was not forced. The failing case of R13 is the reduction's own test, with currents of both signs and with either gate tied to PAD. The failing case of R5, a disable arc without a resistor, was not run as such. Its stand-in is a driver that never lets go of PAD, which must fail. The benchmark measured its own transient and loading times, and it did not run the review's cases of R10 (seven loads in one transient, a fixed 10 ps step) again. None of the failing cases of R1 to R4, R6, R9 and R15 to R16 has been run by the project, and none of these findings is verified.
