@@ -7,6 +7,7 @@ import sys
 import klayout.db as db
 
 MAP = "sky130A/libs.tech/klayout/tech/sky130A.map"
+NWELL = (64, 20)
 
 
 def stream(def_path, out_path, lef_paths, gds_paths):
@@ -26,11 +27,20 @@ def stream(def_path, out_path, lef_paths, gds_paths):
     if len(tops) != 1:
         raise SystemExit(f"stream: {def_path} gives {len(tops)} top cells, not one")
     names = {layout.cell(i).name for i in tops[0].each_child_cell()}
-    missing = [path for path in gds_paths if os.path.basename(path)[:-4] in names and not os.path.isfile(path)]
-    if missing:
-        raise SystemExit(f"stream: no such GDS {', '.join(missing)}")
+
+    # A macro whose GDS is missing comes back as KLayout's dummy from its LEF, with no n-well band
+    nwell = layout.find_layer(*NWELL)
+    drawn = {os.path.basename(path)[:-len(".gds")] for path in gds_paths}
+    for name in sorted(names):
+        if name.startswith("VIA"):
+            continue
+        cell = layout.cell(name)
+        if name not in drawn or nwell is None or cell.bbox_per_layer(nwell).empty():
+            raise SystemExit(f"stream: {name} is placed in {def_path} but has no drawn layout; "
+                             "give its GDS after --")
     layout.write(out_path)
-    print(f"stream: wrote {out_path}, top cell {tops[0].name} with {len(names)} kinds of cell")
+    cells = sorted(name for name in names if not name.startswith("VIA"))
+    print(f"stream: wrote {out_path}, top cell {tops[0].name} with {', '.join(cells)}")
 
 
 def main(argv):
