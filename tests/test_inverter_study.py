@@ -132,3 +132,11 @@ def test_rise_and_fall_rows_catch_a_swapped_edge(process):
 def test_each_figure_has_a_row_at_each_process():
     names = set(spec_rows())
     assert names == {f"{figure}_inv4_{process}" for figure in hand.NAMES for process in hand.PROCESSES}
+
+
+def test_rows_are_what_the_hand_script_prints_now(tmp_path, capsys):
+    # the rows are written once by the script; a change of the cell or the models that moves a hand figure
+    # must be followed by writing them again
+    assert hand.main(["--rows", "--work", str(tmp_path)]) == 0
+    printed = tomllib.loads(capsys.readouterr().out)["spec"]
+    assert {row["name"]: row for row in printed} == spec_rows()
