@@ -213,7 +213,7 @@ def test_enable_and_disable_edges_land_in_their_own_tables():
     for p in points:
         # rise edges 1 ns, fall edges 2 ns, enable and disable apart by 10 ns
         delay = (1e-9 if p.edge == "rise" else 2e-9) + (10e-9 if p.kind == "three_state_disable" else 0)
-        values.append({"delay_a": delay, "slew_a": delay / 2, "energy_a": 1e-13, "v_a": 0.0, "level_a": 0.0})
+        values.append({"delay_a": delay, "slew_a": delay / 2, "v_a": 0.0, "level_a": 0.0})
     data = liberty.Cell(cell, setup, 54.6788, _outcome(cell, points, values))
     enable = next(a for a in setup.arcs if a.kind == "three_state_enable")
     disable = next(a for a in setup.arcs if a.kind == "three_state_disable")

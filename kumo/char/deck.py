@@ -198,8 +198,8 @@ class Deck:
                   f"alter @v_{arc.related}[pulse] = {_pulse(0, vdd, START_NS, ramp)}",
                   self._tran(end)]
         lines += self._edges(out, rising, "a", arc.related, "rise")
-        lines += self._energy("a", START_NS, end, out, rising, point.load, end)
-        return lines, ["delay_a", "slew_a", "energy_a", "v_a"]
+        lines.append(f"meas tran v_a find v({out}) at={(end - end / STEPS_PER_TRANSIENT) * 1e-9:g}")
+        return lines, ["delay_a", "slew_a", "v_a"]
 
     def _three_state_disable(self, point):
         arc, setup, vdd = point.arc, self.setup, self.vdd
