@@ -424,3 +424,11 @@ def test_an_enabled_output_must_reach_the_rail_of_its_edge(edge, end, fails):
             session.settled(points, values, 1.8)
     else:
         session.settled(points, values, 1.8)
+
+
+def test_a_point_that_lacks_one_of_its_figures_is_refused():
+    points = arc_points("ku_txoe_8", "three_state_disable", 0.05, 20.0)[:1]
+    log = "kumo 0 delay_a 2e-8\nkumo done\n"
+    session.parse(log, points)
+    with pytest.raises(KumoError, match="point 0 .* echoed no level_a"):
+        session.parse(log, points, [["delay_a", "level_a"]])

@@ -6,7 +6,7 @@ from pathlib import Path
 from kumo import sizes as sizes_file
 from kumo import spice
 from kumo.char import deck as decks
-from kumo.char import read, run, session, tables
+from kumo.char import read, run, session, verilog
 from kumo.char.setup import setup as cell_setup
 from kumo.char.verilog import STATED_LOAD_PF, STATED_SLEW_NS
 from kumo.errors import KumoError
@@ -36,10 +36,7 @@ def from_liberty(path):
                 raise KumoError(f"{path}: {cell} pin {output} has no capacitance")
             figures.append(float(pin.attributes["capacitance"]))
             continue
-        group = read.timing(library, cell, output, related, "combinational")
-        index_1, index_2, rows = read.table(group.one(figure))
-        figures.append(tables.lookup(rows, tables.Index("slew", index_1), tables.Index("load", index_2),
-                                     STATED_SLEW_NS[related], STATED_LOAD_PF[output]))
+        figures.append(verilog.value(library, cell, verilog.Entry(figure, output, related, "combinational", figure)))
     return figures
 
 

@@ -15,7 +15,7 @@ from kumo.errors import KumoError
 TIMEOUT = 3600  # s, for the largest session
 SETTLED_SHARE = 0.05  # an output must end each window this close to its rail, as a share of the swing
 ECHO = re.compile(r"^kumo (\d+) (\w+) ?(.*)$")
-ERROR = re.compile(r"\berror\b|\bfatal\b|simulation interrupted|timestep too small|failed!", re.IGNORECASE)
+ERROR = re.compile(spice.ERROR.pattern + r"|failed!", re.IGNORECASE)  # a failed measurement stops the session too
 
 
 @dataclass(frozen=True)
@@ -38,8 +38,9 @@ class Outcome:
     seconds: float
 
 
-def parse(log, points):
-    """The echoed figures of each point. A point that echoed nothing, an empty value or a word fails."""
+def parse(log, points, names=None):
+    """The echoed figures of each point. A point that echoed nothing, an empty value or a word fails, and so
+    does a point that lacks one of its names (a list for each point)."""
     values = [{} for _ in points]
     done = False
     for line in log.splitlines():
@@ -65,6 +66,9 @@ def parse(log, points):
     for number, (point, found) in enumerate(zip(points, values)):
         if not found:
             raise KumoError(f"point {number} ({point.label()}): ngspice echoed no figure")
+        missing = [name for name in (names[number] if names else ()) if name not in found]
+        if missing:
+            raise KumoError(f"point {number} ({point.label()}): ngspice echoed no {', '.join(missing)}")
     return values
 
 
@@ -116,7 +120,7 @@ def run(job):
     if done.returncode:
         raise KumoError(f"{where}: ngspice exited with {done.returncode}")
     try:
-        values = parse(log, points)
+        values = parse(log, points, [deck.point(point)[1] for point in points])
         settled(points, values, job.corner.vdd)
     except KumoError as error:
         raise KumoError(f"{where}: {error}") from None
