@@ -5,10 +5,12 @@ VENV = .venv
 VENV_READY = $(VENV)/.installed
 PYTHON = $(VENV)/bin/python
 KUMO = $(PYTHON) -m kumo
-SOURCES = $(filter-out kumo/char/%,$(wildcard kumo/*.py kumo/*/*.py)) sizes.toml
+# What the layouts and schematics are made from; the characterisation, the spec benches and the studies are not.
+SOURCES = $(wildcard kumo/cells/*.py kumo/tech/*.py kumo/views/*.py) kumo/__init__.py kumo/__main__.py \
+	kumo/errors.py kumo/sizes.py sizes.toml
 
 .PHONY: library gds cdl lef extract lib verilog block block-plot views layout-views model-views check test \
-	signoff bench-char seed-table clean
+	signoff bench-char seed-table study-ebufn clean
 .DELETE_ON_ERROR:
 
 library: gds cdl lef extract lib verilog block
@@ -111,6 +113,12 @@ bench-char: extract lef
 # The seed figures of doc/characterisation.rst, from build/lib and one more session at ss, 1.6 V, 100 C.
 seed-table: lib
 	$(KUMO) seed-table --work build/seed
+
+# ku_txoe_8 against the kit's sky130_fd_sc_hd__ebufn_8 (doc/studies/ebufn.rst), at c beside the rc of make extract;
+# never part of CI's gate.
+study-ebufn: extract lef
+	signoff extract signoff/ebufn.toml ku_txoe_8 sky130_fd_sc_hd__ebufn_8 --to build/study/ebufn --out build/signoff/ebufn
+	$(PYTHON) -m kumo.ebufn --work build/study/ebufn/run
 
 # COMMITTED VIEWS
 views: layout-views model-views

@@ -75,7 +75,7 @@ Enable arcs start from the other rail. A switch holds PAD at that rail until 0.3
 
 Pin capacitance is the charge that the pin's source delivers on a ramp of 0.2 ns (20 % to 80 %), over the swing, for the rising and the falling edge. The capacitance of PAD on ku_txoe_8 is taken through the closed switch with A and OE low, so the driver is off.
 
-Leakage is the power that VPWR delivers in each input state, from an operating point at gmin = 1e-15, with a ``when`` for each state. cell_leakage_power is the mean of the states. Internal power is the energy that VPWR delivers from the input edge to the end of the window, less the leakage over the window and less the load's CV\ :sup:`2` on a rising output.
+Leakage is the power that VPWR delivers in each input state, from an operating point at gmin = 1e-15, with a ``when`` for each state. cell_leakage_power is the mean of the states. Internal power is the energy that VPWR delivers from the input edge to the end of the window, less the leakage over the window and, on a rising output, less the charge that the load took from VPWR. The leakage is the supply current of an operating point in the state that the window ends in, taken before the transient. The load's charge is its capacitance times the output's change over the window, VPWR C (V_end - V_start), so an output that ends a little short of its rail takes no more off than the supply gave it. Every session runs with reltol at 1e-4, because the internal energy is the small difference between the supply's charge and the load's.
 
 Disable arcs
 ------------

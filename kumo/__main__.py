@@ -1,11 +1,12 @@
 """python -m kumo {gds,cdl,lef} CELL [--out PATH] | access CELL [--gds PATH] | site [--out PATH] | cells
-| lib [--out FOLDER] | verilog [--out FOLDER] | bench-char [--work FOLDER] | seed-table [--work FOLDER]."""
+| lib [--out FOLDER] | verilog [--out FOLDER] | bench-char [--work FOLDER] | seed-table [--work FOLDER]
+| {delay,sleep,vtc} CELL, as a command bench of signoff run."""
 
 import argparse
 import os
 import sys
 
-from kumo import cells, sizes, spice
+from kumo import cells, sizes, spec, spice
 from kumo.errors import KumoError
 from kumo.views import access, cdl, gds, lef
 
@@ -57,7 +58,7 @@ def _verilog(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kumo")
     parser.add_argument("view", choices=["gds", "cdl", "lef", "access", "site", "cells", "lib", "verilog",
-                                         "bench-char", "seed-table"])
+                                         "bench-char", "seed-table", *spec.KINDS])
     parser.add_argument("cell", nargs="?")
     parser.add_argument("--out")
     parser.add_argument("--sizes", default="sizes.toml")
@@ -88,6 +89,9 @@ def main(argv=None):
             parser.error(f"{args.view} needs a cell")
         cell_sizes = sizes.cell(args.cell, args.sizes)
         family = cell_sizes["family"]
+        if args.view in spec.KINDS:
+            print("\n".join(spec.command(args.view, args.cell, cell_sizes)))
+            return 0
         if args.view == "gds":
             built = cells.build(args.cell, cell_sizes)
             gds.write(built, args.out or f"build/gds/{args.cell}.gds")

@@ -432,3 +432,22 @@ def test_a_point_that_lacks_one_of_its_figures_is_refused():
     session.parse(log, points)
     with pytest.raises(KumoError, match="point 0 .* echoed no level_a"):
         session.parse(log, points, [["delay_a", "level_a"]])
+
+
+# INTERNAL ENERGY
+# At pad loads the output stage's short circuit is small, so the internal energy of an edge hardly moves with
+# the load. A leakage read from one sample at a window's end once made it jump ninefold between 10 and 15 pF.
+EVEN_LOAD_PF = 5.0
+EVEN_SPREAD = 1.10
+
+
+@pytest.mark.parametrize("corner", sorted(spice.corners()))
+@pytest.mark.parametrize("figure", ["rise_power", "fall_power"])
+def test_driver_energy_is_even_over_the_pad_loads(corner, figure):
+    library = read.parse((ROOT / "lib" / f"kumo__{corner}.lib").read_text())
+    groups = [group for group in library.one("cell", "ku_txoe_8").one("pin", "PAD").find("internal_power")
+              if group.attributes.get("related_pin") == "A"]
+    slews, loads, rows = read.table(groups[0].one(figure))
+    for slew, row in zip(slews, rows):
+        heavy = [value for load, value in zip(loads, row) if load >= EVEN_LOAD_PF]
+        assert min(heavy) > 0 and max(heavy) / min(heavy) <= EVEN_SPREAD, f"slew {slew:g} ns: {heavy}"

@@ -33,15 +33,20 @@ def workers():
 
 
 def area_um2(lef_path, cell):
-    """Width times height from the SIZE of the cell's LEF."""
+    """Width times height from the SIZE of cell's own MACRO, in a LEF that may hold many."""
     path = Path(lef_path)
     if not path.is_file():
-        raise KumoError(f"{path}: no such LEF; run make lef first")
+        raise KumoError(f"{path}: no such LEF; make lef writes kumo's own")
+    inside = False
     for line in path.read_text().splitlines():
         words = line.replace(";", " ").split()
-        if len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
+        if words[:2] == ["MACRO", cell]:
+            inside = True
+        elif inside and words[:2] == ["END", cell]:
+            break
+        elif inside and len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
             return float(words[1]) * float(words[3])
-    raise KumoError(f"{path}: {cell} has no SIZE line")
+    raise KumoError(f"{path}: no SIZE in MACRO {cell}" if inside else f"{path}: no MACRO {cell}")
 
 
 def jobs(cells, corners, extracted, folder):

@@ -20,6 +20,9 @@ CAPACITANCE_SETTLE_NS = 2.0  # least time after each ramp, for a pin with no out
 STEPS_PER_TRANSIENT = 1000  # the largest step is this fraction of the end time
 LEAKAGE_GMIN = 1e-15
 TRANSIENT_GMIN = 1e-12
+# Internal energy is the small difference of the supply's charge and the load's, and at the default reltol of
+# 1e-3 it came out 20 % low into 5 pF and unevenly over the loads. 1e-4 costs about 13 % more time.
+RELTOL = 1e-4
 OPEN_OHMS = 1e18
 SWITCH = ".model kumo_switch sw vt=0.5 vh=0.1 ron=1 roff=1e18"
 
@@ -157,17 +160,29 @@ class Deck:
                 f"targ v({out}) val={vdd * DELAY_SHARE:g} {sense}=1",
                 f"meas tran slew_{tag} trig v({out}) val={vdd * low:g} {sense}=1 targ v({out}) val={vdd * high:g} {sense}=1"]
 
-    def _energy(self, tag, begin, end, out, rising, load, last):
-        """Supply energy of one window, less leakage and the load's CV2 where the supply charges it. The
-        leakage and the settled level are read one step before the window ends, since a search at the
-        transient's very end time finds no point."""
+    def _leakage_before(self, arc):
+        """Operating points with the related input low and high, kept as the variables leak_low and leak_high:
+        the leakage of the state that each window ends in. Each operating point's vectors stay in its own
+        plot, so the currents are kept as variables."""
+        lines = []
+        for name, level in (("leak_low", 0), ("leak_high", self.vdd)):
+            lines += [f"alter @v_{arc.related}[pulse] = {_pulse(level, level)}", "op", "let leak = i(vvpwr)",
+                      f'set {name} = "$&leak"']
+        return lines
+
+    def _energy(self, tag, begin, end, out, rising, load, leak, last):
+        """Supply energy of one window, less the leakage of the state that it ends in and, where the output
+        rises, less the charge that the load took from the supply. The settled level is read one step before
+        the window ends, since a search at the transient's very end time finds no point."""
         vdd = self.vdd
         probe = (end - last / STEPS_PER_TRANSIENT) * 1e-9
-        charge = f"{load * 1e-12 * vdd * vdd:g}" if rising else "0"
-        return [f"meas tran q_{tag} integ i(vvpwr) from={begin * 1e-9:g} to={end * 1e-9:g}",
-                f"meas tran i_{tag} find i(vvpwr) at={probe:g}",
-                f"meas tran v_{tag} find v({out}) at={probe:g}",
-                f"let energy_{tag} = -{vdd:g} * (q_{tag} - i_{tag} * {(end - begin) * 1e-9:g}) - {charge}"]
+        lines = [f"meas tran q_{tag} integ i(vvpwr) from={begin * 1e-9:g} to={end * 1e-9:g}",
+                 f"meas tran s_{tag} find v({out}) at={begin * 1e-9:g}",
+                 f"meas tran v_{tag} find v({out}) at={probe:g}",
+                 f"let energy_{tag} = -{vdd:g} * (q_{tag} - ${leak} * {(end - begin) * 1e-9:g})"]
+        if rising:
+            lines.append(f"let energy_{tag} = energy_{tag} - {load * 1e-12 * vdd:g} * (v_{tag} - s_{tag})")
+        return lines
 
     def _combinational(self, point):
         arc, setup, vdd = point.arc, self.setup, self.vdd
@@ -177,13 +192,14 @@ class Deck:
         fall_at = rise_at + ramp + settle
         end = fall_at + ramp + settle
         lines = self._quiet(arc.side, point.load)
+        lines += self._leakage_before(arc)
         lines.append(f"alter @v_{arc.related}[pulse] = {_pulse(0, vdd, rise_at, ramp, settle)}")
         positive = arc.sense == "positive_unate"
         lines.append(self._tran(end))
         lines += self._edges(arc.output, positive, "a", arc.related, "rise")
         lines += self._edges(arc.output, not positive, "b", arc.related, "fall")
-        lines += self._energy("a", rise_at, fall_at, arc.output, positive, point.load, end)
-        lines += self._energy("b", fall_at, end, arc.output, not positive, point.load, end)
+        lines += self._energy("a", rise_at, fall_at, arc.output, positive, point.load, "leak_high", end)
+        lines += self._energy("b", fall_at, end, arc.output, not positive, point.load, "leak_low", end)
         return lines, ["delay_a", "slew_a", "delay_b", "slew_b", "energy_a", "energy_b", "v_a", "v_b"]
 
     def _three_state_enable(self, point):
@@ -221,7 +237,7 @@ class Deck:
     # WHOLE DECK
     def text(self, netlist, points):
         lines = self.circuit(netlist)
-        lines += [".control", "set noaskquit", self.saved(), f"option gmin={LEAKAGE_GMIN:g}"]
+        lines += [".control", "set noaskquit", self.saved(), f"option gmin={LEAKAGE_GMIN:g} reltol={RELTOL:g}"]
         gmin = LEAKAGE_GMIN
         for number, point in enumerate(points):
             wanted = LEAKAGE_GMIN if point.kind == "leakage" else TRANSIENT_GMIN

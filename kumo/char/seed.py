@@ -1,10 +1,9 @@
 """The seed figures of the central driver and receiver: Liberty entries at each corner, and ss at 100 C."""
 
-import subprocess
 from pathlib import Path
 
 from kumo import sizes as sizes_file
-from kumo import spice
+from kumo import provenance, spice
 from kumo.char import deck as decks
 from kumo.char import read, run, session, verilog
 from kumo.char.setup import setup as cell_setup
@@ -68,16 +67,6 @@ def hot_slow(sizes, extracted, work):
             (capacitance["c_rise"] + capacitance["c_fall"]) / 2 * 1e12]
 
 
-def _commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return "no git commit"
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
-
-
 def main(args):
     sizes = sizes_file.load(args.sizes)
     corners = list(spice.corners().values())
@@ -93,6 +82,6 @@ def main(args):
         print(" ".join([row[0].ljust(width)] + [f"{column[i]:.4g}".ljust(max(len(n), 8))
                                                 for column, n in zip(columns, names)]).rstrip())
     print(rule)
-    print(f"Made by `make seed-table` at commit {_commit()}; input slews {STATED_SLEW_NS['A']:g} ns on A "
+    print(f"Made by `make seed-table` at commit {provenance.commit()}; input slews {STATED_SLEW_NS['A']:g} ns on A "
           f"and {STATED_SLEW_NS['PAD']:g} ns on PAD.")
     return 0
