@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of kumo was reviewed before any design work, and Design review of the kumo plan lists ten findings, R1 to R10. The first landing (ku_tap, ku_txoe_8 and the template) was reviewed once more, and the same document, section Review of the first landing, lists six more, R11 to R16. This is the project's own table of them. For each finding it gives the failing case, the severity, the fix and the test or run that covers it. The failing cases and their figures are those of the review. The project has not run them again.
+The plan of kumo was reviewed before any design work, and Design review of the kumo plan lists ten findings, R1 to R10. The first landing (ku_tap, ku_txoe_8 and the template) was reviewed once more, and the same document, section Review of the first landing, lists six more, R11 to R16. Before the specification was locked and the sizing loop planned in full, one more review worked cases on the committed schematics with the kit's models, and the same document, section Review of the specification and the sizing loop, lists R17 to R21. This is the project's own table of them. For each finding it gives the failing case, the severity, the fix and the test or run that covers it. The failing cases and their figures are those of the review. The project has not run them again, except where section What has been run says so.
 
-Most of the parts that carry these tests are not built yet. What is built is the layout of the four central cells, ku_fill and the three inverters of the study, the build and views structure of the Makefile with its planted stale LEF (R7), the CI script that signs off each configuration once (R8), the site of two grid steps with ku_fill (R11), the LEF whose pins carry their nets' wiring (R12), the clamp's leakage bench (R13), and the characterisation with its disable arcs (R5) and its benchmark (R10, R14), and the routed block (R11, R12). A finding whose test is not built stands in signoff/pending under the key kumo-review:RN, so it is printed by every CI run and blocks a release until its test lands and passes.
+Most of the parts that carry these tests are not built yet. What is built is the layout of the four central cells, ku_fill and the three inverters of the study, the build and views structure of the Makefile with its planted stale LEF (R7), the CI script that signs off each configuration once (R8), the site of two grid steps with ku_fill (R11), the LEF whose pins carry their nets' wiring (R12), the clamp's leakage bench (R13), the characterisation with its disable arcs (R5) and its benchmark (R10, R14), the routed block (R11, R12), and the benches of the specification's rows with their second methods (R1, R2, R18). A finding whose test is not built stands in signoff/pending under the key kumo-review:RN, so it is printed by every CI run and blocks a release until its test lands and passes.
 
 Findings
 --------
@@ -24,15 +24,15 @@ Findings
      - serious
      - With OE low and PAD at 0, at ff_100C_1v95, a 16 um pfet_01v8_hvt leaks 708 pA from VPWR into the pad's source. The signed sum of the source currents is 0.2 fA, so the worst state reads 52.7 pA (PAD at VPWR), 13 times too low. A sum of magnitudes counts the pfet twice.
      - Sleep leakage is the static power delivered by all sources divided by VPWR, in the worst state (kumo architecture, section Specification).
-     - A unit test of the sleep-leakage figure in kumo/char, with PAD at 0 where only the pull-up leaks, against a hand figure of the off pfet alone. kumo/char is not built.
-     - kumo-review:R1
+     - tests/test_spec_benches.py: with PAD at 0, 700 pA that leave VPWR and return into the pad's source give a figure of 700 pA, where the signed sum is 0 and the sum of magnitudes 1400 pA. The extracted ku_txoe_8 is held to the bare off devices of R18 in the same state.
+     - none
    * - R2
      - ss at 100 C is not the slow corner for the hvt pull-ups.
      - serious
      - At ss and 1.6 V a 1 um pfet_01v8_hvt gives 52 uA at -40 C and 71 uA at 100 C. The kit's ebufn_8 rises in 3.49 ns cold and in 2.44 ns hot into 0.5 pF. A driver sized at ss_100C_1v60 misses by about 40 % when cold.
      - The Liberty corners are tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95. Delay rows run at ss at both -40 C and 100 C, and the loop takes the worse. The three corners are in signoff/kumo.limits.toml.
-     - The spec delay rows with ``at = {temp = [-40, 100]}`` in signoff/kumo.limits.toml, and a bench run that shows both temperatures. The rows wait for ku_txoe_8 and kumo/char, and neither is built.
-     - kumo-review:R2
+     - The delay rows txoe8_delay and rxen1_delay with ``at = {temp = [-40, 100]}`` in signoff/kumo.limits.toml. ``signoff run signoff/kumo.toml`` runs each delay bench at ss_n40C_1v60 at both temperatures and holds the worse to the row (doc/spec.rst, section Measured figures).
+     - none
    * - R3
      - The loop aims at the delay bound, while acceptance asks for no worse delay than the seed.
      - serious
@@ -147,6 +147,56 @@ Findings of the first landing
      - The loop's rows for each driver. kumo/sizing is not built, and the driver's generator still draws the predriver at L = 0.15 um only (``txoe.check`` refuses any other L), so it must first learn to draw those three devices at the loop's L.
      - kumo-review:R16
 
+Findings of the review of the specification and the sizing loop
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 24 20 22 8
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+     - open item
+   * - R17
+     - The loop steps one device's L and solves one width, so it cannot reach the ff rows.
+     - serious
+     - ku_txoe_8 with only the output nfet at 0.25 um moves its worst state to PAD at 0, at 683 pA, where the pull-up at L = 0.15 um alone leaks 566 pA, 3.4 times the 200 pA row and only 11 % below the seed. The receiver's worst edge (Y falling, 0.464 ns) is driven by pad_p and out_n, which were no variables.
+     - Each L step applies at once to every device that is off in sleep, and each edge's width is solved against that edge's own delay at its worse temperature, with the devices that drive it (kumo architecture, section Sizing loop).
+     - The loop's rows for each target, and a unit test in which the binding edge changes between L steps. The issue that builds the sizing loop builds both.
+     - kumo-review:R17
+   * - R18
+     - The second method of the sleep figure leaves out the predriver.
+     - serious
+     - On the seed at ff, A = 0 and PAD = 0, the state reads 682.7 pA against 566.1 pA for the bare output pfet alone (17 % low). With every device at 0.18 um but the predriver at 0.15 um it is 182 against 66 pA. No tolerance then catches both a factor of 2 and the swapped PAD state (765 against 683 pA).
+     - The hand figure is the sum of the bare off currents of every device with the full VPWR across it in that state (the output pfet, the enable inverter's nfet and the NOR's OEB-gated pfet), held within 5 %.
+     - tests/test_spec_benches.py simulates the three devices of the committed CDL alone at ff_100C_1v95 (566.1, 38.5 and 70.8 pA, 675.4 pA in all) and holds the extracted ku_txoe_8 in that state (691.8 pA) within 5 % of their sum. The same test requires that the output pfet alone and the state with PAD at VPWR (764.5 pA) both lie outside the 5 %, so a missing predriver or a swapped PAD level fails.
+     - none
+   * - R19
+     - The disable arc's second method passes a swapped edge.
+     - serious
+     - At ss with PAD held at VPWR/2, the current falls to 10 % after 169 and 153 ps, and the gate nets cross their thresholds after 197 and 159 ps. Swapped, the 0-to-Z arc reads 169 against 159 ps (6 %), inside a 20 % window, while the right 1-to-Z figure lies 16 to 19 % from its crossing.
+     - The second figure is the time at which the output device's gate net reaches the voltage where the bare output device at VDS = VPWR/2 carries 10 % of its on current, held within 5 % at tt.
+     - The tests of the disable arcs in tests/test_char.py. The issue that builds the drive variants replaces the resistor method and builds them.
+     - kumo-review:R19
+   * - R20
+     - The worst over corners is taken as the largest value, also for a row with a minimum.
+     - serious
+     - rxen1_vil has a minimum of 0.35. VIL is 0.443 at tt, 0.416 at ss and 0.459 at ff. A datasheet that quotes the largest prints 0.459 where the worst is 0.416, and nothing fails.
+     - The worst is chosen by the row's bound, in one function that the loop and the datasheets share. The fault leakage_minimum is planted there.
+     - Unit tests on a row with a maximum and a row with a minimum, with unequal values in both orders, and the fault leakage_minimum. The issue that builds the datasheets builds them.
+     - kumo-review:R20
+   * - R21
+     - A loop whose every evaluation fails still passes CI.
+     - serious
+     - If ``signoff extract`` refused every trial (an LVS mismatch at odd nf, or Magic failing under an empty HOME), the smoke run would write three infeasible rows and pass, and ``make sizing`` would end on the seeds with four printed misses and exit 0.
+     - Every target's first evaluation is its seed, which must reproduce the committed Liberty delay within 2 % and the seed's sleep figures within 5 %. ``make sizing`` exits non-zero when the seed's evaluation fails or when no evaluation succeeds.
+     - The CI smoke run of the loop, and a unit test with an extraction that always fails. The issue that builds the sizing loop builds both.
+     - kumo-review:R21
+
 What has been run
 -----------------
 
@@ -162,4 +212,6 @@ The stale LEF of R7 is planted by the [[fault]] stale_lef of signoff/kumo.toml, 
 
 At the commit that adds the characterisation, ``make library`` characterised ku_txoe_8, ku_rxen_1 and ku_clamp_gg on their rc netlists at the three corners, and ``signoff run signoff/kumo.toml`` passed logic, liberty and arcs on them. The fault a_oe_swapped was caught by logic. pytest runs tests/test_char.py, which holds the disable arcs to the RC hand figure (R5). ``make bench-char`` was run once outside CI, and its figures stand in doc/characterisation.rst (R10, R14).
 
-At the commit that adds the routed block, ``make block`` placed and routed kumo_bank, and ``signoff run signoff/kumo.toml --only routed`` passed it. The block fills every gap with ku_fill (R11), and the router reaches A and OE of ku_txoe_8 without a wrong-way met1 stub (R12). The exact failing case of R11, a one-site gap between two slices, depends on where the placer puts the cells and was not forced. The failing case of R13 is the reduction's own test, with currents of both signs and with either gate tied to PAD. The failing case of R5, a disable arc without a resistor, was not run as such. Its stand-in is a driver that never lets go of PAD, which must fail. The benchmark measured its own transient and loading times, and it did not run the review's cases of R10 (seven loads in one transient, a fixed 10 ps step) again. None of the failing cases of R1 to R4, R6, R9 and R15 to R16 has been run by the project, and none of these findings is verified.
+At the commit that adds the routed block, ``make block`` placed and routed kumo_bank, and ``signoff run signoff/kumo.toml --only routed`` passed it. The block fills every gap with ku_fill (R11), and the router reaches A and OE of ku_txoe_8 without a wrong-way met1 stub (R12). The exact failing case of R11, a one-site gap between two slices, depends on where the placer puts the cells and was not forced. The failing case of R13 is the reduction's own test, with currents of both signs and with either gate tied to PAD. The failing case of R5, a disable arc without a resistor, was not run as such. Its stand-in is a driver that never lets go of PAD, which must fail. The benchmark measured its own transient and loading times, and it did not run the review's cases of R10 (seven loads in one transient, a fixed 10 ps step) again. At commit 6a320aa, which adds the benches of the specification's rows, ``signoff run signoff/kumo.toml`` held ku_txoe_8 and ku_rxen_1 to their locked rows and ended SIGNOFF OPEN with only spec open, on the ff sleep rows and the rows of the cells not drawn yet. Its delay rows ran at ss_n40C_1v60 at both temperatures (R2). The driver's rising edge took 6.332 ns at -40 C and 4.777 ns at 100 C, and its falling edge 2.511 ns and 2.673 ns (doc/characterisation.rst, section Seed figures), so neither temperature alone gives the slow corner of both edges. tests/test_spec_benches.py runs R1's unit case and R18's comparison. R18's failing case was run on the seed at ff_100C_1v95: the bare output pfet alone gives 566.1 pA against 691.8 pA for the state with A and PAD at 0 (18 % low), and the state with PAD at VPWR gives 764.5 pA. R18's second case, with every device at 0.18 um but the predriver, was not run, because the driver's generator draws the predriver at 0.15 um only. R1's own case, a 16 um pull-up whose signed sum reads 13 times low, was not run as such. Its stand-in is the unit case with 700 pA that leave VPWR and return into the pad's source.
+
+None of the failing cases of R3, R4, R6, R9, R15 to R17 and R19 to R21 has been run by the project, and none of these findings is verified.

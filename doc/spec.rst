@@ -1,7 +1,7 @@
 Specification
 =============
 
-The pad load is 5 pF, which stands for the bond pad, the secondary protection and the package. Drivers are held to their delay from A to PAD into this load. The limits below are the specification's. signoff/kumo.limits.toml carries the same limits as [[spec]] rows, and ``signoff run signoff/kumo.toml`` holds each row at every corner on the extracted netlist of its cell.
+The pad load is 5 pF, which stands for the bond pad, the secondary protection and the package. Drivers are held to their delay from A to PAD into this load, receivers to their delay from PAD to Y into a core load, and both to their sleep leakage and their area. The limits below are the specification's. The locked file signoff/kumo.limits.toml carries each of them once as a [[spec]] row, and ``signoff run signoff/kumo.toml`` holds every row at its corners on the extracted netlist of its cell. Only the specification changes a limit.
 
 Corners
 -------
@@ -26,6 +26,250 @@ Corners
      - ff
      - 1.95 V
      - 100 C
+
+A delay row runs at ss_n40C_1v60 at both -40 C and 100 C (``at = {temp = [-40, 100]}``) and is held at the worse of the two. At ss and 1.6 V the hvt pull-up is slower cold and the nfet slower hot, so neither temperature alone is the slow corner (design review R2). A sleep-leakage row runs at its own corner only, and the other rows at every corner.
+
+Drivers and receivers
+---------------------
+
+.. list-table:: Figures
+   :header-rows: 1
+   :widths: 25 75
+
+   * - figure
+     - definition
+   * - delay, driver (``txoeN_delay.delay_ns``)
+     - From A to PAD into 5 pF, 50 % to 50 %, the worse of the rising and the falling edge. A is a straight ramp of 0.4 ns from 20 % to 80 %, and OE is high.
+   * - delay, receiver (``rxenN_delay.delay_ns``)
+     - From PAD to Y into N times 10 fF, measured the same way, with a PAD slew of 0.5 ns and EN high.
+   * - sleep leakage, driver (``txoeN_sleep.sleep_leakage_pA``)
+     - OE low, with A at 0 or VPWR and PAD held at 0 or VPWR by a source. The static power that all sources deliver, divided by VPWR, in the worst of the four states.
+   * - sleep leakage, receiver (``rxenN_sleep.sleep_leakage_pA``)
+     - EN low, with PAD held at 0, VPWR/2 or VPWR. The same definition, in the worst of the three states.
+   * - input levels (``rxenN_vtc.vil_frac``, ``vih_frac``)
+     - EN high, PAD swept from 0 to VPWR. VIL and VIH are the PAD levels where dY/dPAD is 1, next below and next above the level where Y crosses VPWR/2, as fractions of VPWR.
+   * - area (``CELL.area_um2``)
+     - The cell's bounding box, as the lvs check of ``signoff`` reports it.
+
+The sleep figure counts every source's power, so a current that leaves VPWR through the off pull-up and returns into the pad's source at 0 V counts once. A signed sum of the source currents would cancel it, and a sum of magnitudes would count it twice (design review R1).
+
+The limits follow four rules:
+
+- The delay bound of a target is its seed's measured delay with 2 % for the bench's own step and thresholds, so meeting it means no worse delay than the seed.
+- The sleep-leakage limits scale with the drive N. For a driver they are 25 N pA at ff_100C_1v95, 2 N pA at tt_025C_1v80 and 0.4 N pA at ss_n40C_1v60, and for a receiver 30 N, 2 N and 0.5 N pA. The ff limit is the standby budget.
+- The area bound leaves about a quarter more grid steps than the seed, in whole sites of two grid steps. A grid step is 0.43 um and a slice is 5.78 um tall.
+- VIL must be at least 0.35 and VIH at most 0.65 of VPWR at every corner, the window of JEDEC JESD8-7 for 1.8 V, so that every level that the standard calls low or high is read so.
+
+.. list-table:: Rows
+   :header-rows: 1
+   :widths: 20 14 14 24 28
+
+   * - row
+     - cell
+     - limit
+     - corners
+     - rule
+   * - txoe8_delay
+     - ku_txoe_8
+     - at most 6.45 ns
+     - ss_n40C_1v60 at -40 and 100 C
+     - seed 6.33 ns with 2 %
+   * - txoe8_sleep_ff, _tt, _ss
+     - ku_txoe_8
+     - at most 200, 16 and 3.2 pA
+     - ff_100C_1v95, tt_025C_1v80, ss_n40C_1v60
+     - 25 N, 2 N and 0.4 N pA
+   * - txoe8_area
+     - ku_txoe_8
+     - at most 70 um2
+     - every corner
+     - 28 grid steps
+   * - txoe4_delay
+     - ku_txoe_4
+     - at most 12.35 ns
+     - ss_n40C_1v60 at -40 and 100 C
+     - a seed sizing of 12.10 ns (four output fingers, the predriver of ku_txoe_8) with 2 %
+   * - txoe4_sleep_ff, _tt, _ss
+     - ku_txoe_4
+     - at most 100, 8 and 1.6 pA
+     - ff_100C_1v95, tt_025C_1v80, ss_n40C_1v60
+     - 25 N, 2 N and 0.4 N pA
+   * - txoe4_area
+     - ku_txoe_4
+     - at most 60 um2
+     - every corner
+     - 24 grid steps
+   * - txoe16_delay
+     - ku_txoe_16
+     - at most 3.55 ns
+     - ss_n40C_1v60 at -40 and 100 C
+     - a seed sizing of 3.48 ns (sixteen output fingers, the predriver of ku_txoe_8) with 2 %
+   * - txoe16_sleep_ff, _tt, _ss
+     - ku_txoe_16
+     - at most 400, 32 and 6.4 pA
+     - ff_100C_1v95, tt_025C_1v80, ss_n40C_1v60
+     - 25 N, 2 N and 0.4 N pA
+   * - txoe16_area
+     - ku_txoe_16
+     - at most 95 um2
+     - every corner
+     - 38 grid steps
+   * - rxen1_delay
+     - ku_rxen_1
+     - at most 0.475 ns
+     - ss_n40C_1v60 at -40 and 100 C
+     - seed 0.464 ns with 2 %
+   * - rxen1_sleep_ff, _tt, _ss
+     - ku_rxen_1
+     - at most 30, 2 and 0.5 pA
+     - ff_100C_1v95, tt_025C_1v80, ss_n40C_1v60
+     - 30 N, 2 N and 0.5 N pA
+   * - rxen1_area
+     - ku_rxen_1
+     - at most 30 um2
+     - every corner
+     - 12 grid steps
+   * - rxen1_vil, rxen1_vih
+     - ku_rxen_1
+     - at least 0.35, at most 0.65
+     - every corner
+     - JEDEC JESD8-7
+   * - rxen2_delay
+     - ku_rxen_2
+     - at most 0.49 ns
+     - ss_n40C_1v60 at -40 and 100 C
+     - ku_rxen_1's delay into 20 fF with 3 %
+   * - rxen2_sleep_ff, _tt, _ss
+     - ku_rxen_2
+     - at most 60, 4 and 1.0 pA
+     - ff_100C_1v95, tt_025C_1v80, ss_n40C_1v60
+     - 30 N, 2 N and 0.5 N pA
+   * - rxen2_area
+     - ku_rxen_2
+     - at most 45 um2
+     - every corner
+     - 18 grid steps
+   * - rxen2_vil, rxen2_vih
+     - ku_rxen_2
+     - at least 0.35, at most 0.65
+     - every corner
+     - JEDEC JESD8-7
+
+Benches
+-------
+
+kumo/spec.py writes the decks of the driver and receiver rows, and the sizing loop will measure its trials with the same decks. Each is a ``command`` bench of signoff/kumo.toml with its ``cell``, ``.venv/bin/python -m kumo delay|sleep|vtc CELL``. It includes the header and the netlist that ``signoff`` names for the corner, runs ngspice with one thread in the run's folder, and prints its figures as ``name = value``.
+
+- The delay deck raises the data input and then lowers it, with the enable high and the load on the output. Each window lasts as long as the characterisation gives the same point (the ramp, 3 ns and five times the load times a drive estimate of the output pull-up), and the largest step is 1/1000 of the run. It prints delay_ns, each edge's delay, and the energy that VPWR delivers for each edge, less the leakage over the window and, on the rising edge, less the load's CV\ :sup:`2`.
+- The sleep deck takes an operating point in each state and prints sleep_leakage_pA and each state's figure. It runs with gmin at 1e-15 S and abstol at 1e-16 A, because the figures at ss_n40C_1v60 lie below 1 pA, under ngspice's default absolute tolerance.
+- The vtc deck sweeps PAD in steps of 0.5 mV and writes Y against it. kumo reads the curve back and prints vil_frac, vih_frac and the switching point switch_frac.
+
+A bench prints no figure and exits non-zero when ngspice prints an error or a failed measure, when a figure is missing or not a finite number, when the netlist is missing or is not the cell's, when an output ends a window more than 5 % of the swing from its rail, when a delay is not positive, when the worst sleep state is not above zero, and when the transfer curve is garbled or never passes slope 1 on one side. Nothing is written as zero.
+
+Measured figures
+----------------
+
+``signoff run signoff/kumo.toml`` measured the seeds of sizes.toml on their rc netlists at commit 6a320aa. The table gives the worst over the corners of each row. Every row of ku_txoe_8, ku_rxen_1 and ku_clamp_gg is met but the two ff sleep rows.
+
+.. list-table:: Seed figures against the rows
+   :header-rows: 1
+   :widths: 22 22 16 18 12
+
+   * - row
+     - where
+     - measured
+     - limit
+     - status
+   * - txoe8_delay
+     - ss_n40C_1v60, -40 C
+     - 6.332 ns (rise)
+     - at most 6.45 ns
+     - met
+   * - txoe8_delay
+     - ss_n40C_1v60, 100 C
+     - 4.777 ns (rise)
+     - at most 6.45 ns
+     - met
+   * - txoe8_sleep_ff
+     - ff_100C_1v95
+     - 764.5 pA (A = 0, PAD = VPWR)
+     - at most 200 pA
+     - missed
+   * - txoe8_sleep_tt
+     - tt_025C_1v80
+     - 12.41 pA
+     - at most 16 pA
+     - met
+   * - txoe8_sleep_ss
+     - ss_n40C_1v60
+     - 2.280 pA
+     - at most 3.2 pA
+     - met
+   * - txoe8_area
+     - every corner
+     - 54.68 um2 (22 grid steps)
+     - at most 70 um2
+     - met
+   * - rxen1_delay
+     - ss_n40C_1v60, -40 C
+     - 0.4642 ns (fall)
+     - at most 0.475 ns
+     - met
+   * - rxen1_delay
+     - ss_n40C_1v60, 100 C
+     - 0.3787 ns (fall)
+     - at most 0.475 ns
+     - met
+   * - rxen1_sleep_ff
+     - ff_100C_1v95
+     - 121.9 pA (PAD = VPWR)
+     - at most 30 pA
+     - missed
+   * - rxen1_sleep_tt
+     - tt_025C_1v80
+     - 1.461 pA
+     - at most 2 pA
+     - met
+   * - rxen1_sleep_ss
+     - ss_n40C_1v60
+     - 0.2582 pA
+     - at most 0.5 pA
+     - met
+   * - rxen1_area
+     - every corner
+     - 24.85 um2 (10 grid steps)
+     - at most 30 um2
+     - met
+   * - rxen1_vil
+     - tt, ss, ff
+     - 0.4438, 0.4162, 0.4628
+     - at least 0.35
+     - met
+   * - rxen1_vih
+     - tt, ss, ff
+     - 0.4578, 0.4223, 0.4962
+     - at most 0.65
+     - met
+   * - clamp_leakage
+     - ff_100C_1v95
+     - 34.70 pA
+     - at most 100 pA
+     - met
+   * - clamp_capacitance
+     - ss_n40C_1v60
+     - 6.562 fF
+     - at most 50 fF
+     - met
+
+Both edges of the driver and the receiver equal the Liberty entries of lib/ at the same point within 0.001 % at every corner, as the functions of tests/test_spec_benches.py printed them at commit 6a320aa, because both decks simulate the same netlist with the same step.
+
+Open rows
+---------
+
+signoff/pending lists every row that is not met, with its figure, and no release is cut while one stands there.
+
+- txoe8_sleep_ff and rxen1_sleep_ff are missed by the hand-sized seeds, which have every device at L = 0.15 um. The seeds leak 3.8 and 4.1 times their ff budget. No size is changed until the sizing loop runs, and its result will be committed to sizes.toml.
+- The rows of ku_txoe_4, ku_txoe_16 and ku_rxen_2 have no layout and no bench yet, because those cells are not drawn.
 
 Secondary clamp
 ---------------
@@ -70,10 +314,7 @@ The clamp has two rows, and both must hold at every corner.
 
 The leakage row takes the magnitude of each source's current, never a signed pad current. With PAD at 0 the off pull-up's leakage flows from VPWR into PAD and returns into the pad's source, so the current delivered into PAD is negative there and would meet a lone maximum only by being negative. With PAD at VPWR/2 both devices leak, and their currents partly cancel in the pad's source while VPWR and VGND each carry one of them in full.
 
-Benches
--------
-
-Both benches are plain ngspice decks that instantiate ku_clamp_gg by name and feed it from the corner's supply, with VGND through a 0 V source so that its current is measured too.
+Both clamp benches are plain ngspice decks that instantiate ku_clamp_gg by name and feed it from the corner's supply, with VGND through a 0 V source so that its current is measured too.
 
 - benches/clamp_leakage.sp sweeps the pad's DC source over the three points and writes the three source currents of each point into clamp_leakage.dat in the run's folder. It runs with gmin at 1e-15 S, because the default of 1e-12 S across every junction would add about 2 pA to each at 1.95 V. benches/clamp_leakage.py, the bench's post script, reads that file and prints pad_leakage_pA. It exits with an error, and prints no figure, when the file is missing, empty or garbled or when a point is missing.
 - benches/clamp_capacitance.sp ramps PAD from 0 to VPWR in 10 ns and integrates the pad source's current over the ramp. ngspice gives the current into the source, so the integral is negative for charge delivered into PAD, and the deck changes its sign. The run ends 1 ns after the ramp, so every measure window lies inside it.
@@ -81,12 +322,34 @@ Both benches are plain ngspice decks that instantiate ku_clamp_gg by name and fe
 Second methods
 --------------
 
+tests/test_spec_benches.py compares each kind of figure once with a second method, on the netlists that ``make extract`` writes. Without them the comparisons fail and name ``make extract``.
+
+- Delay. Each edge of ku_txoe_8 and ku_rxen_1 at each corner must equal the entry of the committed Liberty file at the same slew and load within 2 %. The arcs check of ``signoff`` simulates those entries again with its own decks.
+- Sleep leakage. With A and PAD at 0 at ff_100C_1v95, three devices of ku_txoe_8 have the full VPWR across them: the output pfet, the enable inverter's nfet and the NOR's OEB-gated pfet. Each is simulated alone with the w, L and fingers of the cell's CDL, and the state's figure must lie within 5 % of the sum of their off currents (design review R18). The test also requires that the output pfet alone and the state with PAD at VPWR lie outside the 5 %, so a figure without the predriver or with the PAD levels swapped fails.
+- Input levels. The switching point of ku_rxen_1 at ss_n40C_1v60, found by bisecting operating points to VPWR/65536, must lie between VIL and VIH.
+
+.. list-table:: Second methods (tests/test_spec_benches.py at commit 6a320aa)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - bench
+     - second method
+   * - A to PAD rise, ss_n40C_1v60
+     - 6.3324 ns
+     - 6.3324 ns (Liberty)
+   * - A to PAD fall, ss_n40C_1v60
+     - 2.5113 ns
+     - 2.5113 ns (Liberty)
+   * - sleep, A = 0 and PAD = 0, ff_100C_1v95
+     - 691.8 pA
+     - 675.4 pA (566.1 + 38.5 + 70.8)
+   * - switching point, ss_n40C_1v60
+     - 0.41940 (between 0.41615 and 0.42235)
+     - 0.41940
+
 tests/test_clamp_benches.py compares each figure once with a second simulation on the extracted netlist, build/extracted/ku_clamp_gg.spice, which ``make extract`` writes. Without that netlist the comparisons fail and name ``make extract``.
 
 - The capacitance at tt_025C_1v80 is compared with a small-signal run at 1 MHz with PAD biased at VPWR/2, where C = Im(I) / (2 pi f V) for the current I delivered into PAD. The two must agree within 20 %. The ramp averages the junction capacitance over the whole swing, while the small signal sees it at VPWR/2 only, and 20 % still catches a factor of 2.
 - The leakage at ff_100C_1v95 with PAD at VPWR is compared with the off current of a bare nfet_01v8 of the clamp's nf, w and L, with its drain at VPWR and its gate, source and body at 0. The two must agree within 25 %. The clamp's current also holds the leakage of its drain junctions, which the bare model device lacks, and 25 % still catches a factor of 2.
 
-Rows to come
-------------
-
-The delay, sleep-leakage and area rows of the drivers and receivers come later. signoff/pending lists them.
