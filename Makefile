@@ -114,10 +114,11 @@ bench-char: extract lef
 seed-table: lib
 	$(KUMO) seed-table --work build/seed
 
-# ku_txoe_8 against the kit's sky130_fd_sc_hd__ebufn_8 (doc/studies/ebufn.rst), at c beside the rc of make extract;
-# never part of CI's gate.
+# Every driver against the kit's sky130_fd_sc_hd__ebufn_8 (doc/studies/ebufn.rst), at c beside the rc of
+# make extract; never part of CI's gate.
 study-ebufn: extract lef
-	signoff extract signoff/ebufn.toml ku_txoe_8 sky130_fd_sc_hd__ebufn_8 --to build/study/ebufn --out build/signoff/ebufn
+	signoff extract signoff/ebufn.toml $(filter ku_txoe_%,$(LIBRARY_CELLS)) sky130_fd_sc_hd__ebufn_8 --to build/study/ebufn \
+		--out build/signoff/ebufn
 	$(PYTHON) -m kumo.ebufn --work build/study/ebufn/run
 
 # COMMITTED VIEWS

@@ -349,12 +349,39 @@ def hand_rows(capacitances, hand, bench, short):
     return [["figure", "value"], rows]
 
 
+def summary_rows(drivers, columns, kit_column, areas, figures):
+    """One row for each driver strength: its rc netlist over the kit's cell, at the points of the rows."""
+    header = ["driver", "area", f"rise, {SLOW}", f"fall, {SLOW}", f"rise, {HOT_SLOW}", f"fall, {HOT_SLOW}",
+              f"energy, rise + fall, {TYPICAL}", f"sleep, {FAST}"]
+
+    def energy(column):
+        found = figures["delay", column, TYPICAL]
+        return found["energy_rise_pJ"] + found["energy_fall_pJ"]
+
+    picks = ((lambda column: areas[column]),
+             *(lambda column, c=corner, k=key: figures["delay", column, c][k]
+               for corner in (SLOW, HOT_SLOW) for key in ("rise_ns", "fall_ns")),
+             energy,
+             lambda column: figures["sleep", column, FAST]["sleep_leakage_pA"])
+    rows = [[driver, *(ratio(pick(columns[driver, "rc"]), pick(kit_column)) for pick in picks)]
+            for driver in drivers]
+    return header, rows
+
+
+def drivers_of(sizes):
+    """kumo's drivers in sizes.toml, weakest first."""
+    found = [name for name, table in sizes.items() if table["family"] == "txoe" and spec.CELL_NAME.match(name)]
+    if not found:
+        raise KumoError("sizes.toml holds no driver ku_txoe_N")
+    return sorted(found, key=lambda name: int(spec.CELL_NAME.match(name).group(2)))
+
+
 # STUDY
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kumo.ebufn")
-    parser.add_argument("--netlists", default="build/study/ebufn", help="the c netlists of both cells")
-    parser.add_argument("--extracted", default="build/extracted", help="the rc netlist of ku_txoe_8")
-    parser.add_argument("--lef", default="build/lef", help="LEF of ku_txoe_8")
+    parser.add_argument("--netlists", default="build/study/ebufn", help="the c netlists of the kit's cell and ours")
+    parser.add_argument("--extracted", default="build/extracted", help="the rc netlists of our drivers")
+    parser.add_argument("--lef", default="build/lef", help="LEF of our drivers")
     parser.add_argument("--lib", default="lib/kumo__tt_025C_1v80.lib", help="Liberty with PAD's capacitance")
     parser.add_argument("--sizes", default="sizes.toml")
     parser.add_argument("--work", default="build/study/ebufn/run", help="run folders")
@@ -370,29 +397,39 @@ def main(argv=None):
 def study(args):
     if args.jobs < 1:
         raise KumoError(f"--jobs {args.jobs} must be at least 1")
-    netlists = {"kit": Path(args.netlists) / f"{KIT}.spice", "c": Path(args.netlists) / f"{OURS}.spice",
-                "rc": Path(args.extracted) / f"{OURS}.spice"}
+    sizes = sizes_file.load(args.sizes)
+    drivers = drivers_of(sizes)
+    if OURS not in drivers:
+        raise KumoError(f"sizes.toml has no {OURS}, whose energy the hand figure checks")
+    netlists = {"kit": Path(args.netlists) / f"{KIT}.spice"}
+    for driver in drivers:
+        netlists[driver, "c"] = Path(args.netlists) / f"{driver}.spice"
+        netlists[driver, "rc"] = Path(args.extracted) / f"{driver}.spice"
     for tag, path in netlists.items():
         if not path.is_file():
-            hint = "make extract" if tag == "rc" else f"signoff extract signoff/ebufn.toml {OURS} {KIT}"
+            hint = "make extract" if tag[-1] == "rc" else f"signoff extract signoff/ebufn.toml {' '.join(drivers)} {KIT}"
             raise KumoError(f"{path}: no such netlist; run {hint} first")
     if not os.environ.get("PDK_ROOT"):
         raise KumoError("PDK_ROOT is not set, so the kit's LEF cannot be found")
 
-    sizes = sizes_file.cell(OURS, args.sizes)
-    ours = spec.dut(OURS, sizes)
-    kit = kit_dut(netlists["kit"], cell_setup(OURS, sizes))
-    devices_of = {"kit": kit, "c": ours, "rc": ours}
-    columns = {"kit": f"{KIT.removeprefix('sky130_fd_sc_hd__')} (c)", "c": f"{OURS} (c)", "rc": f"{OURS} (rc)"}
-    ours_area = area_um2(Path(args.lef) / f"{OURS}.lef", OURS)
-    areas = {columns["kit"]: area_um2(Path(os.environ["PDK_ROOT"]) / KIT_LEF, KIT),
-             columns["c"]: ours_area, columns["rc"]: ours_area}
+    ours = {driver: spec.dut(driver, sizes[driver]) for driver in drivers}
+    kit = kit_dut(netlists["kit"], cell_setup(OURS, sizes[OURS]))
+    kit_column = f"{KIT.removeprefix('sky130_fd_sc_hd__')} (c)"
+    columns = {"kit": kit_column}
+    devices_of = {"kit": kit}
+    areas = {kit_column: area_um2(Path(os.environ["PDK_ROOT"]) / KIT_LEF, KIT)}
+    for driver in drivers:
+        area = area_um2(Path(args.lef) / f"{driver}.lef", driver)
+        for extraction in ("c", "rc"):
+            columns[driver, extraction] = f"{driver} ({extraction})"
+            devices_of[driver, extraction] = ours[driver]
+            areas[columns[driver, extraction]] = area
 
     corners = spice.corners()
     delay_corners, sleep_corners = points(corners)
     work = Path(args.work)
     runs = [Run(kind, columns[tag], label, devices_of[tag], str(netlists[tag]), header,
-                str(work / f"{kind}_{label}" / tag))
+                str(work / f"{kind}_{label}" / columns[tag].replace(" ", "").replace("(", "_").rstrip(")")))
             for kind, chosen in (("delay", delay_corners), ("sleep", sleep_corners))
             for label, corner, header in chosen for tag in columns]
     typical_header = work / "short_circuit" / "header.sp"
@@ -401,26 +438,33 @@ def study(args):
     started = time.monotonic()
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(measure, run) for run in runs]
-        through = pool.submit(short_circuit, ours, typical_header, netlists["rc"], work / "short_circuit")
+        through = pool.submit(short_circuit, ours[OURS], typical_header, netlists[OURS, "rc"],
+                              work / "short_circuit")
         figures = {(run.kind, run.column, run.corner): future.result() for run, future in zip(runs, futures)}
         short = through.result()
     seconds = time.monotonic() - started
 
-    rc_typical = figures["delay", columns["rc"], TYPICAL]
+    rc_typical = figures["delay", columns[OURS, "rc"], TYPICAL]
     bench = {edge: rc_typical[f"energy_{edge}_pJ"] for edge in ("rise", "fall")}
-    capacitances = {"PAD": pad_capacitance_fF(args.lib), **node_capacitances_fF(netlists["rc"])}
+    capacitances = {"PAD": pad_capacitance_fF(args.lib), **node_capacitances_fF(netlists[OURS, "rc"])}
     hand = hand_energy_pJ(corners[TYPICAL].vdd, capacitances)
 
-    labels = tuple(columns.values())
-    header, rows, refused = comparison_rows(labels, delay_corners, sleep_corners, areas, figures)
-    print(list_table(f"{OURS} against {KIT}", header, rows))
+    refused = []
+    print(list_table(f"Each driver's rc netlist over {KIT}'s c netlist",
+                     *summary_rows(drivers, columns, kit_column, areas, figures)))
+    for driver in drivers:
+        labels = (kit_column, columns[driver, "c"], columns[driver, "rc"])
+        header, rows, missing = comparison_rows(labels, delay_corners, sleep_corners, areas, figures)
+        refused += missing
+        print()
+        print(list_table(f"{driver} against {KIT}", header, rows))
     print()
     print(list_table(f"Hand figure of the energy at {TYPICAL} ({OURS}, rc)",
                      *hand_rows(capacitances, hand, bench, short)))
     print()
-    print(f"Made by `{COMMAND}` (.venv/bin/python -m kumo.ebufn) at commit {provenance.commit()}; {len(runs) + 1} ngspice "
-          f"runs in {seconds:.0f} s on {args.jobs} workers; the kit's window is {kit.window_ns:.4g} ns and "
-          f"ours {ours.window_ns:.4g} ns.")
+    print(f"Made by `{COMMAND}` (.venv/bin/python -m kumo.ebufn) at commit {provenance.commit()}; {len(runs) + 1} "
+          f"ngspice runs in {seconds:.0f} s on {args.jobs} workers; the kit's window is {kit.window_ns:.4g} ns, "
+          + ", ".join(f"{driver}'s {ours[driver].window_ns:.4g} ns" for driver in drivers) + ".")
     if refused:
         raise KumoError(f"no ratio for {'; '.join(refused)}")
     return 0

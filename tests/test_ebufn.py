@@ -215,3 +215,27 @@ def test_study_refuses_a_missing_netlist_before_any_run(tmp_path, capsys):
     assert status == 1
     assert "signoff extract signoff/ebufn.toml" in capsys.readouterr().err
     assert not (tmp_path / "run").exists()
+
+
+def test_drivers_are_taken_weakest_first_in_either_order():
+    driver = {"family": "txoe"}
+    for names in (("ku_txoe_16", "ku_txoe_4", "ku_txoe_8"), ("ku_txoe_4", "ku_txoe_8", "ku_txoe_16")):
+        found = ebufn.drivers_of({**{name: driver for name in names}, "ku_rxen_1": {"family": "rxen"}})
+        assert found == ["ku_txoe_4", "ku_txoe_8", "ku_txoe_16"]
+    with pytest.raises(KumoError, match="holds no driver"):
+        ebufn.drivers_of({"ku_rxen_1": {"family": "rxen"}})
+
+
+def test_summary_has_one_row_for_each_driver_over_the_kit():
+    columns = {("ku_txoe_4", "rc"): "four", ("ku_txoe_8", "rc"): "eight"}
+    delay = {"rise_ns": 4.0, "fall_ns": 2.0, "energy_rise_pJ": 0.1, "energy_fall_pJ": 0.2}
+    figures = {}
+    for column, scale in (("kit", 1.0), ("four", 2.0), ("eight", 0.5)):
+        for corner in (ebufn.TYPICAL, ebufn.SLOW, ebufn.HOT_SLOW):
+            figures["delay", column, corner] = {key: value * scale for key, value in delay.items()}
+        figures["sleep", column, ebufn.FAST] = {"sleep_leakage_pA": 100.0 * scale}
+    areas = {"kit": 26.0, "four": 39.0, "eight": 52.0}
+    header, rows = ebufn.summary_rows(["ku_txoe_4", "ku_txoe_8"], columns, "kit", areas, figures)
+    assert len(header) == 8
+    assert rows == [["ku_txoe_4", "1.50", "2.00", "2.00", "2.00", "2.00", "2.00", "2.00"],
+                    ["ku_txoe_8", "2.00", "0.500", "0.500", "0.500", "0.500", "0.500", "0.500"]]
