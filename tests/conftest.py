@@ -24,6 +24,18 @@ def kumo(*args):
     return kumo_many([args])[0]
 
 
+def cdl_devices(cell, names):
+    """{name: (model, w, l, m)} of the named devices of the committed CDL."""
+    found = {}
+    for line in (ROOT / "cdl" / f"{cell}.cdl").read_text().splitlines():
+        words = line.split()
+        if words and words[0] in names:
+            values = dict(word.split("=") for word in words[6:])
+            found[words[0]] = (words[5], float(values["w"]), float(values["l"]), int(values["m"]))
+    assert set(found) == set(names), f"cdl/{cell}.cdl lacks {set(names) - set(found)}"
+    return found
+
+
 def sizes_tables():
     with open(ROOT / "sizes.toml", "rb") as handle:
         return tomllib.load(handle)

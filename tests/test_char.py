@@ -1,17 +1,18 @@
-import math
 import os
+import re
 import shutil
 from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
 
 import pytest
 
-from conftest import CASES, ROOT, kumo
+from conftest import CASES, ROOT, cdl_devices, kumo
 from kumo import sizes as sizes_file
 from kumo import spice
 from kumo.char import deck as decks
 from kumo.char import liberty, read, run, session, tables, verilog, workers
 from kumo.char.netlist import read_subckt
-from kumo.char.setup import DISABLE_OHMS, setup as cell_setup
+from kumo.char.setup import setup as cell_setup
 from kumo.errors import KumoError
 
 CHAR = CASES / "char"
@@ -31,10 +32,11 @@ def extracted(cell):
     return str(path)
 
 
-def arc_points(cell, kind, slew, load):
+def arc_points(cell, kind, slew, load=None):
+    """The points of one kind at one slew, and at one load unless load is None."""
     sizes = library_sizes()[cell]
     return tuple(p for p in decks.points(cell_setup(cell, sizes))
-                 if p.kind == kind and p.slew == slew and p.load == load)
+                 if p.kind == kind and p.slew == slew and (load is None or p.load == load))
 
 
 # INDEX GRIDS
@@ -141,9 +143,9 @@ def test_a_session_cut_short_is_refused():
 
 
 def test_a_point_with_no_figure_is_refused():
-    points = arc_points("ku_txoe_8", "three_state_disable", 0.05, 20.0)
+    points = arc_points("ku_txoe_8", "three_state_disable", 0.05)
     with pytest.raises(KumoError, match="point 1 .* echoed no figure"):
-        session.parse("kumo 0 delay_a 1e-9\nkumo 0 level_a 1.7\nkumo done\n", points)
+        session.parse("kumo 0 delay_a 1e-10\nkumo 0 hold_a 1e-3\nkumo 0 rest_a 0.01\nkumo done\n", points)
 
 
 def test_a_failed_characterisation_writes_no_liberty(tmp_path):
@@ -159,45 +161,171 @@ def test_a_failed_characterisation_writes_no_liberty(tmp_path):
 
 
 # DISABLE ARCS
-@pytest.fixture(scope="module")
-def disable_20pf(tmp_path_factory):
-    """Both disable edges of the extracted driver at tt, 0.05 ns on OE, 20 pF on PAD."""
-    points = arc_points("ku_txoe_8", "three_state_disable", 0.05, 20.0)
-    job = session.Job("ku_txoe_8", library_sizes()["ku_txoe_8"], TT, extracted("ku_txoe_8"),
-                      str(tmp_path_factory.mktemp("disable")), points)
-    outcome = session.run(job)
-    return {point.edge: values for point, values in zip(outcome.points, outcome.values)}
+RELEASE = CHAR / "release"
+# The two edges differ most at the slowest OE slew (about 17 % at tt), so there a swapped edge lies outside
+# the window of the second method.
+RELEASE_SLEW_NS = 1.5
+GATE_TOLERANCE = 0.05
+
+
+def release_points(edge):
+    return tuple(p for p in arc_points("ku_txoe_8", "three_state_disable", RELEASE_SLEW_NS) if p.edge == edge)
+
+
+def release_job(netlist, folder, points):
+    return session.Job("ku_txoe_8", library_sizes()["ku_txoe_8"], TT, str(netlist), str(folder), points)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_disable_arc_against_the_rc_decay_by_hand(disable_20pf, edge):
-    # PAD leaves its driven level through 10 kohm into 20 pF once both output devices are off. By hand, the
-    # decay from the rail to 10 % of the swing takes R C ln(1 / 0.9) = 200 ns * 0.10536 = 21.07 ns; the
-    # driver's own turn-off adds a few hundred ps, and the driven level sits a little off the rail.
-    load = 20e-12
-    hand = DISABLE_OHMS * load * math.log(1 / (1 - decks.DISABLE_SHARE))
-    assert hand == pytest.approx(21.07e-9, rel=1e-3)
-    values = disable_20pf[edge]
-    assert values["delay_a"] == pytest.approx(hand, rel=0.10)
-
-    # with the driven level that the run found, from the DC state before OE falls
-    rail = TT.vdd if edge == "rise" else 0.0
-    gap = abs(rail - values["level_a"])
-    exact = DISABLE_OHMS * load * math.log(gap / (gap - decks.DISABLE_SHARE * TT.vdd))
-    assert 0 < values["delay_a"] - exact < 1e-9
+def test_a_release_just_past_the_share_is_timed_from_oe(tmp_path, edge):
+    # The stand-in's conductance falls linearly with OE to 9.5 % of its on value, so its current crosses 10 %
+    # where OE has (0.1 - 0.095) / 0.905 of VPWR left, (0.5 - 0.0055) of the ramp after OE's 50 % point.
+    outcome = session.run(release_job(RELEASE / "lets_go.spice", tmp_path, release_points(edge)))
+    ramp = RELEASE_SLEW_NS * decks.RAMP_PER_SLEW * 1e-9
+    hand = (0.5 - (0.1 - 0.095) / 0.905) * ramp
+    assert hand == pytest.approx(1.2362e-9, rel=1e-4)
+    assert outcome.values[0]["delay_a"] == pytest.approx(hand, rel=0.01)
 
 
-def test_disable_starts_from_the_driven_level(disable_20pf):
-    assert disable_20pf["rise"]["level_a"] < 0.1 * TT.vdd
-    assert disable_20pf["fall"]["level_a"] > 0.9 * TT.vdd
+@pytest.mark.parametrize("netlist", [RELEASE / "holds_on.spice", CHAR / "always_on" / "ku_txoe_8.spice"],
+                         ids=["holds_10.5_percent", "ignores_oe"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_a_driver_that_never_lets_go_fails_with_the_point(tmp_path, netlist, edge):
+    points = release_points(edge)
+    with pytest.raises(KumoError, match=re.escape(points[0].label()) + ".*delay_a"):
+        session.run(release_job(netlist, tmp_path, points))
 
 
-def test_a_driver_that_never_lets_go_has_no_disable_arc(tmp_path):
-    points = arc_points("ku_txoe_8", "three_state_disable", 0.05, 20.0)
-    job = session.Job("ku_txoe_8", library_sizes()["ku_txoe_8"], TT, str(CHAR / "always_on" / "ku_txoe_8.spice"),
-                      str(tmp_path), points)
-    with pytest.raises(KumoError, match="delay_a.*failed"):
-        session.run(job)
+def test_a_driver_that_takes_hold_again_fails_with_the_point(tmp_path):
+    points = release_points("fall")
+    with pytest.raises(KumoError, match=re.escape(points[0].label()) + ".*back at"):
+        session.run(release_job(RELEASE / "takes_hold_again.spice", tmp_path, points))
+
+
+@pytest.mark.parametrize("edge, hold, rest, message", [
+    ("fall", 1e-3, 0.099, None),
+    ("fall", 1e-3, 0.101, r"back at 10\.1%"),
+    ("rise", -3e-3, 0.099, None),
+    ("fall", -1e-3, 0.01, "not the current of a pad driven high"),
+    ("rise", 3e-3, 0.01, "not the current of a pad driven low"),
+    ("rise", 0.0, 0.01, "not the current of a pad driven low"),
+])
+def test_a_release_is_judged_by_its_start_and_its_end(edge, hold, rest, message):
+    points = release_points(edge)
+    values = [{"delay_a": 5e-10, "hold_a": hold, "rest_a": rest}]
+    if message is None:
+        session.settled(points, values, TT.vdd)
+    else:
+        with pytest.raises(KumoError, match=message):
+            session.settled(points, values, TT.vdd)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("kumo 0 delay_a\nkumo 0 hold_a 1e-3\nkumo 0 rest_a 0.01\nkumo done\n", "no delay_a was measured"),
+    ("kumo 0 delay_a 6.9e-10\nkumo 0 hold_a 1e-3\nkumo 0 rest_a nan\nkumo done\n", "rest_a is nan"),
+    ("kumo 0 delay_a 6.9e-10\nkumo 0 rest_a 0.01\nkumo done\n", "echoed no hold_a"),
+    ("kumo 0 delay_a 6.9e-10\nkumo 0 hold_a 1e-3\nkumo 0 rest_a 0.01\n", "stopped before the last point"),
+])
+def test_a_garbled_release_is_refused(log, message):
+    points = release_points("fall")
+    with pytest.raises(KumoError, match=message):
+        session.parse(log, points, [["delay_a", "hold_a", "rest_a"]])
+
+
+# DISABLE ARCS, A SECOND METHOD
+def on_net(node, net):
+    """node is net itself or one of its NET__* pieces in the rc netlist."""
+    node, net = node.lower(), net.lower()
+    return node == net or node.startswith(net + "__")
+
+
+def output_gates(netlist, model, rail):
+    """Gate nodes of the output device's fingers: the devices of model between a piece of PAD and a piece of
+    rail, found by their lines in the extracted netlist."""
+    gates = []
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("X") or words[5] != model:
+            continue
+        drain, gate, source = words[1:4]
+        if (on_net(drain, "PAD") and on_net(source, rail)) or (on_net(source, "PAD") and on_net(drain, rail)):
+            gates.append(gate)
+    return gates
+
+
+def bare_release_volts(folder, corner, device):
+    """The gate voltage at which the bare device, with VPWR/2 across its channel, carries RELEASE_SHARE of its
+    on current, from a DC sweep of its gate."""
+    model, w, l, m = device
+    pfet = "pfet" in model
+    rail = "vpwr" if pfet else "0"
+    deck = Path(folder) / "bare.sp"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text("\n".join([
+        "bare output device at VDS = VPWR/2", "vvpwr vpwr 0 {vdd}", "vdrain drain 0 {vdd / 2}", "vgate gate 0 0",
+        f"xbare drain gate {rail} {rail} {model} w={w} l={l} m={m}",
+        ".control", f"dc vgate 0 {corner.vdd:g} {corner.vdd / 2000:g}", "let current = abs(i(vdrain))",
+        # on with the gate at 0 for a pfet, at VPWR for an nfet
+        f"let on = current[{'0' if pfet else 'length(current) - 1'}]", "let share = current / on",
+        f"meas dc release_v find v(gate) when share={decks.RELEASE_SHARE:g}", ".endc", ".end"]) + "\n")
+    return spice.run(deck, Path(folder) / "run", corner, figures=["release_v"])["release_v"]
+
+
+def gate_crossing(folder, corner, netlist, edge, gates, volts):
+    """The latest time, from OE at 50 %, at which a finger's gate node reaches volts, with PAD held at VPWR/2 by
+    a source and OE falling at RELEASE_SLEW_NS."""
+    vdd = corner.vdd
+    high = edge == "fall"  # 1 to Z: the pull-up's gate rises
+    ramp = RELEASE_SLEW_NS * decks.RAMP_PER_SLEW
+    lines = ["output gates of the driver while OE falls", "xdut a oe pad vpwr vgnd ku_txoe_8",
+             "vvpwr vpwr 0 {vdd}", "vvgnd vgnd 0 0", f"va a 0 {vdd if high else 0:g}",
+             f"voe oe 0 pulse({vdd:g} 0 0.5n {ramp:g}n {ramp:g}n 1 2)", "vpad pad 0 {vdd / 2}",
+             ".control", f"tran 2p {0.5 + ramp + 2:g}n 0 2p"]
+    lines += [f"meas tran cross_{i} trig v(oe) val={vdd / 2:g} fall=1 targ v(xdut.{gate}) val={volts:g} "
+              f"{'rise' if high else 'fall'}=1" for i, gate in enumerate(gates)]
+    lines += [".endc", ".end"]
+    deck = Path(folder) / "gates.sp"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text("\n".join(lines) + "\n")
+    names = [f"cross_{i}" for i in range(len(gates))]
+    found = spice.run(deck, Path(folder) / "run", corner, netlist, figures=names)
+    return max(found[name] for name in names)
+
+
+@pytest.fixture(scope="module")
+def gate_crossings(tmp_path_factory):
+    """{edge: ns} of the second method at tt: 1 to Z (fall) by the output pfet, 0 to Z (rise) by the nfet."""
+    folder = tmp_path_factory.mktemp("gates")
+    netlist = extracted("ku_txoe_8")
+    devices = cdl_devices("ku_txoe_8", ("XMOUTP", "XMOUTN"))
+    result = {}
+    for edge, name, rail in (("fall", "XMOUTP", "VPWR"), ("rise", "XMOUTN", "VGND")):
+        model, _, _, fingers = devices[name]
+        gates = output_gates(netlist, model, rail)
+        assert len(gates) == fingers, f"{name}: {len(gates)} fingers between PAD and {rail}, not {fingers}"
+        volts = bare_release_volts(folder / name, TT, devices[name])
+        result[edge] = gate_crossing(folder / edge, TT, netlist, edge, gates, volts) * 1e9
+    return result
+
+
+def disable_rows(corner, slew):
+    """{edge: the row of the committed disable table at slew}."""
+    library = read.parse((ROOT / "lib" / f"kumo__{corner.name}.lib").read_text())
+    group = read.timing(library, "ku_txoe_8", "PAD", "OE", "three_state_disable")
+    result = {}
+    for edge in ("rise", "fall"):
+        slews, _, rows = read.table(group.one(f"cell_{edge}"))
+        result[edge] = rows[slews.index(slew)]
+    return result
+
+
+def test_disable_arcs_against_the_output_gates(gate_crossings):
+    rows = disable_rows(TT, RELEASE_SLEW_NS)
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        assert max(rows[edge]) == min(rows[edge]), f"cell_{edge} moves with the load: {rows[edge]}"
+        assert rows[edge][0] == pytest.approx(gate_crossings[edge], rel=GATE_TOLERANCE)
+        assert abs(rows[other][0] - gate_crossings[edge]) > GATE_TOLERANCE * gate_crossings[edge], \
+            f"cell_{other} lies within {GATE_TOLERANCE:.0%} of the {edge} edge's gate too, so a swap would pass"
 
 
 # LIBERTY TABLES FROM POINTS
@@ -211,17 +339,27 @@ def test_enable_and_disable_edges_land_in_their_own_tables():
     points = [p for p in decks.points(setup) if p.kind in ("three_state_enable", "three_state_disable")]
     values = []
     for p in points:
-        # rise edges 1 ns, fall edges 2 ns, enable and disable apart by 10 ns
-        delay = (1e-9 if p.edge == "rise" else 2e-9) + (10e-9 if p.kind == "three_state_disable" else 0)
-        values.append({"delay_a": delay, "slew_a": delay / 2, "v_a": 0.0, "level_a": 0.0})
+        # rise edges 1 ns, fall edges 2 ns, disable 0.1 ns more; energies 1 to 4 fJ, each its own
+        delay = (1e-9 if p.edge == "rise" else 2e-9) + (1e-10 if p.kind == "three_state_disable" else 0)
+        energies = (1e-15, 2e-15) if p.edge == "rise" else (3e-15, 4e-15)
+        values.append({"delay_a": delay, "slew_a": delay / 2, "energy_a": energies[0], "energy_b": energies[1]})
     data = liberty.Cell(cell, setup, 54.6788, _outcome(cell, points, values))
     enable = next(a for a in setup.arcs if a.kind == "three_state_enable")
     disable = next(a for a in setup.arcs if a.kind == "three_state_disable")
     assert data.table(enable, "cell_rise")[0][0] == pytest.approx(1.0)
     assert data.table(enable, "cell_fall")[0][0] == pytest.approx(2.0)
     assert data.table(enable, "rise_transition")[0][0] == pytest.approx(0.5)
-    assert data.table(disable, "cell_rise")[0][0] == pytest.approx(11.0)
-    assert data.table(disable, "cell_fall")[0][0] == pytest.approx(12.0)
+
+    # 0 to Z is a rise and 1 to Z a fall, the same at every load
+    assert data.table(disable, "cell_rise") == [[pytest.approx(1.1)] * len(disable.loads)] * len(disable.slews)
+    assert data.table(disable, "cell_fall") == [[pytest.approx(2.1)] * len(disable.loads)] * len(disable.slews)
+
+    # with A high, OE's rise drives PAD from Z to 1 and its fall takes PAD from 1 to Z, and with A low from Z
+    # to 0 and from 0 to Z
+    assert data.table(enable, "rise_power", "A")[0][0] == pytest.approx(1e-3)
+    assert data.table(enable, "fall_power", "A")[0][0] == pytest.approx(2e-3)
+    assert data.table(enable, "fall_power", "!A")[0][0] == pytest.approx(3e-3)
+    assert data.table(enable, "rise_power", "!A")[0][0] == pytest.approx(4e-3)
 
 
 def test_combinational_edges_follow_the_sense():
@@ -349,17 +487,32 @@ def test_kumo_jobs_sets_the_pool(monkeypatch):
     assert workers() == len(os.sched_getaffinity(0))
 
 
-# PAD CAPACITANCE, A SECOND METHOD
+# PAD CAPACITANCE
+@pytest.mark.parametrize("first, second", [(12e-15, 13e-15), (13e-15, 12e-15)])
+def test_pad_capacitance_is_the_larger_of_its_two_states(first, second):
+    cell = "ku_txoe_8"
+    setup = cell_setup(cell, library_sizes()[cell])
+    points = [p for p in decks.points(setup) if p.kind == "capacitance" and p.pin == "PAD"]
+    assert [p.state for p in points] == [{"A": 0, "OE": 0}, {"A": 1, "OE": 0}]
+    values = [{"c_rise": first, "c_fall": first + 1e-16}, {"c_rise": second, "c_fall": second + 1e-16}]
+    data = liberty.Cell(cell, setup, 54.6788, _outcome(cell, points, values))
+    larger = max(first, second)
+    assert data.capacitance["PAD"] == (pytest.approx(larger * 1e12), pytest.approx((larger + 1e-16) * 1e12))
+
+
 def test_pad_capacitance_with_the_driver_off_against_small_signal(tmp_path):
     # signoff compares no output's capacitance, so the ramp's charge over swing in Liberty is held to the
-    # small-signal capacitance at VPWR/2 within 20 %, which catches a factor of 2 or a driver left on
-    found = spice.run(CHAR / "txoe_pad_ac.sp", tmp_path, TT, extracted("ku_txoe_8"),
-                      figures=["pad_capacitance_ac_fF"])
-    small_signal = found["pad_capacitance_ac_ff"]
+    # larger small-signal capacitance at VPWR/2 of the two A states within 20 %, which catches a factor of 2 or
+    # a driver left on
+    small_signal = []
+    for a_level in (0.0, TT.vdd):
+        found = spice.run(CHAR / "txoe_pad_ac.sp", tmp_path / f"a_{a_level:g}", TT, extracted("ku_txoe_8"),
+                          {"a_level": a_level}, figures=["pad_capacitance_ac_fF"])
+        small_signal.append(found["pad_capacitance_ac_ff"])
     pin = read.parse((ROOT / "lib" / "kumo__tt_025C_1v80.lib").read_text()).one("cell", "ku_txoe_8").one("pin", "PAD")
     ramp = float(pin.attributes["capacitance"]) * 1e3
-    assert small_signal > 0
-    assert ramp == pytest.approx(small_signal, rel=0.20)
+    assert min(small_signal) > 0
+    assert ramp == pytest.approx(max(small_signal), rel=0.20)
 
 
 # THE CLAMP, WHICH SIGNOFF DOES NOT SIMULATE AGAINST LIBERTY
@@ -414,11 +567,14 @@ def test_an_output_short_of_its_rail_is_refused(end_a, end_b, fails):
         session.settled(points, values, 1.8)
 
 
+@pytest.mark.parametrize("window", ["v_a", "v_b"])
 @pytest.mark.parametrize("edge, end, fails", [("rise", 1.6, True), ("rise", 1.75, False),
                                               ("fall", 0.2, True), ("fall", 0.05, False)])
-def test_an_enabled_output_must_reach_the_rail_of_its_edge(edge, end, fails):
+def test_an_enabled_output_must_reach_the_rail_of_its_edge_and_stay(window, edge, end, fails):
+    # v_a ends the enable's window, and v_b the window of the disable that follows, where PAD floats
     points = [p for p in arc_points("ku_txoe_8", "three_state_enable", 0.05, 20.0) if p.edge == edge]
-    values = [{"v_a": end}]
+    rail = 1.8 if edge == "rise" else 0.0
+    values = [{"v_a": rail, "v_b": rail, window: end}]
     if fails:
         with pytest.raises(KumoError, match="ends its window at"):
             session.settled(points, values, 1.8)
@@ -427,11 +583,11 @@ def test_an_enabled_output_must_reach_the_rail_of_its_edge(edge, end, fails):
 
 
 def test_a_point_that_lacks_one_of_its_figures_is_refused():
-    points = arc_points("ku_txoe_8", "three_state_disable", 0.05, 20.0)[:1]
-    log = "kumo 0 delay_a 2e-8\nkumo done\n"
+    points = arc_points("ku_txoe_8", "three_state_disable", 0.05)[:1]
+    log = "kumo 0 delay_a 2e-10\nkumo 0 rest_a 0.01\nkumo done\n"
     session.parse(log, points)
-    with pytest.raises(KumoError, match="point 0 .* echoed no level_a"):
-        session.parse(log, points, [["delay_a", "level_a"]])
+    with pytest.raises(KumoError, match="point 0 .* echoed no hold_a"):
+        session.parse(log, points, [["delay_a", "hold_a", "rest_a"]])
 
 
 # INTERNAL ENERGY
@@ -451,3 +607,45 @@ def test_driver_energy_is_even_over_the_pad_loads(corner, figure):
     for slew, row in zip(slews, rows):
         heavy = [value for load, value in zip(loads, row) if load >= EVEN_LOAD_PF]
         assert min(heavy) > 0 and max(heavy) / min(heavy) <= EVEN_SPREAD, f"slew {slew:g} ns: {heavy}"
+
+
+# ENERGY OF OE, A SECOND SIMULATION
+# txoe_oe_energy.sp takes PAD from 0 by an initial condition instead of the switch, and windows of its own
+ENERGY_TOLERANCE = 0.05
+OE_SLEW_NS, OE_LOAD_PF = 0.4, 5.0
+OE_WINDOWS_NS = {"A&OE": 50.0 - 0.5, "A&!OE": 60.0 - 50.0}  # the deck's enable and disable windows
+
+
+def oe_power_entries(corner):
+    """{(when, figure): fJ} of PAD's internal_power from OE at OE_SLEW_NS and OE_LOAD_PF."""
+    library = read.parse((ROOT / "lib" / f"kumo__{corner.name}.lib").read_text())
+    groups = [group for group in library.one("cell", "ku_txoe_8").one("pin", "PAD").find("internal_power")
+              if group.attributes.get("related_pin") == "OE"]
+    assert sorted(group.attributes.get("when") for group in groups) == ["!A", "A"]
+    result = {}
+    for group in groups:
+        for figure in ("rise_power", "fall_power"):
+            slews, loads, rows = read.table(group.one(figure))
+            result[group.attributes["when"], figure] = rows[slews.index(OE_SLEW_NS)][loads.index(OE_LOAD_PF)] * 1e3
+    return result
+
+
+def test_oe_energy_against_a_separate_transient(tmp_path):
+    found = spice.run(CHAR / "txoe_oe_energy.sp", tmp_path, TT, extracted("ku_txoe_8"),
+                      figures=["enable_fJ", "disable_fJ", "pad_off"])
+    enable, disable = found["enable_fj"], found["disable_fj"]
+    entries = oe_power_entries(TT)
+    assert found["pad_off"] > (1 - session.SETTLED_SHARE) * TT.vdd
+
+    # the separate deck subtracts no leakage, which over its windows is below 0.1 % of either figure
+    cell = read.parse((ROOT / "lib" / f"kumo__{TT.name}.lib").read_text()).one("cell", "ku_txoe_8")
+    leakage_nw = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.find("leakage_power")}
+    for when, window in OE_WINDOWS_NS.items():
+        assert leakage_nw[when] * window * 1e-3 < 1e-3 * min(enable, disable)
+
+    # Z to 1 is a rise and 1 to Z a fall, in the group when A
+    assert entries["A", "rise_power"] == pytest.approx(enable, rel=ENERGY_TOLERANCE)
+    assert entries["A", "fall_power"] == pytest.approx(disable, rel=ENERGY_TOLERANCE)
+    for swapped, figure in ((("A", "fall_power"), enable), (("A", "rise_power"), disable),
+                            (("!A", "rise_power"), disable)):
+        assert abs(entries[swapped] - figure) > ENERGY_TOLERANCE * figure, f"{swapped} would pass too"

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, cdl_devices
 from kumo import sizes as sizes_file
 from kumo import spec, spice
 from kumo.char import read, seed
@@ -317,18 +317,6 @@ def test_energies_against_the_committed_liberty(tmp_path):
         for edge in ("rise", "fall"):
             entry = power_entry(TT, cell, pin, related, f"{edge}_power", subject.slew_ns, subject.load_pf)
             assert bench[f"energy_{edge}_pJ"] == pytest.approx(entry, rel=LIBERTY_TOLERANCE), f"{cell} {edge}"
-
-
-def cdl_devices(cell, names):
-    """{name: (model, w, l, m)} of the named devices of the committed CDL."""
-    found = {}
-    for line in (ROOT / "cdl" / f"{cell}.cdl").read_text().splitlines():
-        words = line.split()
-        if words and words[0] in names:
-            values = dict(word.split("=") for word in words[6:])
-            found[words[0]] = (words[5], float(values["w"]), float(values["l"]), int(values["m"]))
-    assert set(found) == set(names), f"cdl/{cell}.cdl lacks {set(names) - set(found)}"
-    return found
 
 
 def bare_off_currents(folder, corner, devices):

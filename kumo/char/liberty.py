@@ -3,7 +3,6 @@
 from statistics import mean
 
 from kumo.char import deck as decks
-from kumo.char.setup import DISABLE_OHMS
 from kumo.errors import KumoError
 
 NS, PF, PJ, NW = 1e9, 1e12, 1e12, 1e9
@@ -22,14 +21,20 @@ def _row(values):
     return ", ".join(f"{v:.6f}" for v in values)
 
 
+def _enable_when(edge):
+    """The level of the data input in an enable point of this edge, as a when."""
+    return decks.DATA if edge == "rise" else f"!{decks.DATA}"
+
+
 class Cell:
     """The figures of one cell at one corner, gathered from its session."""
 
     def __init__(self, cell, setup, area, outcome=None):
         self.cell, self.setup, self.area = cell, setup, area
         self.leakage = []  # (state, nW)
-        self.capacitance = {}  # pin: (rise, fall) in pF
-        self.tables = {}  # (arc kind, related, output, figure): [[value for load] for slew]
+        self.capacitance = {}  # pin: (rise, fall) in pF, of the state with the larger figure
+        self.tables = {}  # (arc kind, related, output, figure, when): [[value for load] for slew]
+        self.input_power = {}  # (pin, figure): [value for slew]
         if outcome is not None:
             self._gather(outcome)
 
@@ -38,49 +43,77 @@ class Cell:
             if point.kind == "leakage":
                 self.leakage.append((point.state, values["leak_a"]))
             elif point.kind == "capacitance":
-                if values["c_rise"] <= 0 or values["c_fall"] <= 0:
-                    raise KumoError(f"{self.cell}: the charge into {point.pin} over the swing is "
-                                    f"{values['c_rise']:g} F rising and {values['c_fall']:g} F falling, "
-                                    "and both must be above zero")
-                self.capacitance[point.pin] = (values["c_rise"] * PF, values["c_fall"] * PF)
+                self._keep_larger(point, values)
+            elif point.kind == "input_power":
+                power = point.arc
+                for figure, tag in (("rise_power", "a"), ("fall_power", "b")):
+                    row = self.input_power.setdefault((power.pin, figure), [None] * len(power.slews))
+                    row[power.slews.position(point.slew)] = values[f"energy_{tag}"] * PJ
             else:
                 self._gather_arc(point, values)
 
-    def _put(self, arc, figure, point, value):
-        key = (arc.kind, arc.related, arc.output, figure)
+    def _keep_larger(self, point, values):
+        if values["c_rise"] <= 0 or values["c_fall"] <= 0:
+            raise KumoError(f"{self.cell}: the charge into {point.pin} over the swing is "
+                            f"{values['c_rise']:g} F rising and {values['c_fall']:g} F falling, "
+                            "and both must be above zero")
+        found = (values["c_rise"] * PF, values["c_fall"] * PF)
+        kept = self.capacitance.get(point.pin)
+        if kept is None or sum(found) > sum(kept):
+            self.capacitance[point.pin] = found
+
+    def _put(self, arc, figure, slew, load, value, when=""):
+        key = (arc.kind, arc.related, arc.output, figure, when)
         table = self.tables.setdefault(key, [[None] * len(arc.loads) for _ in arc.slews])
-        table[arc.slews.position(point.slew)][arc.loads.position(point.load)] = value
+        table[arc.slews.position(slew)][arc.loads.position(load)] = value
 
     def _gather_arc(self, point, values):
-        arc = point.arc
+        arc, slew, load = point.arc, point.slew, point.load
         if arc.kind == "combinational":
             positive = arc.sense == "positive_unate"
             first, second = ("rise", "fall") if positive else ("fall", "rise")
             for edge, tag in ((first, "a"), (second, "b")):
-                self._put(arc, f"cell_{edge}", point, values[f"delay_{tag}"] * NS)
-                self._put(arc, f"{edge}_transition", point, values[f"slew_{tag}"] * NS)
-                self._put(arc, f"{edge}_power", point, values[f"energy_{tag}"] * PJ)
+                self._put(arc, f"cell_{edge}", slew, load, values[f"delay_{tag}"] * NS)
+                self._put(arc, f"{edge}_transition", slew, load, values[f"slew_{tag}"] * NS)
+                self._put(arc, f"{edge}_power", slew, load, values[f"energy_{tag}"] * PJ)
         elif arc.kind == "three_state_enable":
-            self._put(arc, f"cell_{point.edge}", point, values["delay_a"] * NS)
-            self._put(arc, f"{point.edge}_transition", point, values["slew_a"] * NS)
+            # Z to 1 and 0 to Z are rises, Z to 0 and 1 to Z falls, so the disable that follows an enable
+            # takes the other edge's power table
+            other = "fall" if point.edge == "rise" else "rise"
+            when = _enable_when(point.edge)
+            self._put(arc, f"cell_{point.edge}", slew, load, values["delay_a"] * NS)
+            self._put(arc, f"{point.edge}_transition", slew, load, values["slew_a"] * NS)
+            self._put(arc, f"{point.edge}_power", slew, load, values["energy_a"] * PJ, when)
+            self._put(arc, f"{other}_power", slew, load, values["energy_b"] * PJ, when)
         else:
-            self._put(arc, f"cell_{point.edge}", point, values["delay_a"] * NS)
+            # the release does not depend on the load, which the holding source takes out
+            for load in arc.loads:
+                self._put(arc, f"cell_{point.edge}", slew, load, values["delay_a"] * NS)
 
     def leakage_nw(self, vdd):
         return [(state, amps * vdd * NW) for state, amps in self.leakage]
 
-    def table(self, arc, figure):
-        key = (arc.kind, arc.related, arc.output, figure)
+    def table(self, arc, figure, when=""):
+        key = (arc.kind, arc.related, arc.output, figure, when)
+        where = f"{arc.related} to {arc.output}" + (f" when {when}" if when else "")
         if key not in self.tables:
-            raise KumoError(f"{self.cell}: no {figure} table for {arc.related} to {arc.output} ({arc.kind})")
+            raise KumoError(f"{self.cell}: no {figure} table for {where} ({arc.kind})")
         rows = self.tables[key]
         if any(v is None for row in rows for v in row):
-            raise KumoError(f"{self.cell}: the {figure} table for {arc.related} to {arc.output} has gaps")
+            raise KumoError(f"{self.cell}: the {figure} table for {where} has gaps")
         return rows
 
+    def input_table(self, power, figure):
+        row = self.input_power.get((power.pin, figure))
+        if row is None:
+            raise KumoError(f"{self.cell}: no {figure} table for {power.pin}")
+        if any(v is None for v in row):
+            raise KumoError(f"{self.cell}: the {figure} table for {power.pin} has gaps")
+        return row
 
-def _template(arc):
-    return f"kumo_{arc.slews.name.replace(' ', '_')}_{arc.loads.name.replace(' ', '_')}"
+
+def _template(*indices):
+    return "kumo_" + "_".join(index.name.replace(" ", "_") for index in indices)
 
 
 def _table_lines(kind, template, arc, rows, indent):
@@ -95,7 +128,13 @@ def _table_lines(kind, template, arc, rows, indent):
     return lines
 
 
-def _header(corner, templates):
+def _row_lines(kind, template, slews, row, indent):
+    pad = " " * indent
+    return [f'{pad}{kind} ("{template}") {{', f'{pad}    index_1 ("{_row(slews)}");',
+            f'{pad}    values ("{_row(row)}");', f"{pad}}}"]
+
+
+def _header(corner, templates, row_templates):
     lines = [f'library ("{name(corner.name)}") {{',
              '    technology ("cmos");',
              '    delay_model : "table_lookup";',
@@ -141,6 +180,9 @@ def _header(corner, templates):
                       f'        index_1 ("{_row(arc.slews)}");',
                       f'        index_2 ("{_row(arc.loads)}");',
                       "    }"]
+    for template, slews in row_templates.items():
+        lines += [f'    power_lut_template ("{template}") {{', '        variable_1 : "input_transition_time";',
+                  f'        index_1 ("{_row(slews)}");', "    }"]
     return lines
 
 
@@ -176,6 +218,13 @@ def _pin_lines(data, pin, direction):
     related = [arc for arc in setup.arcs if arc.related == pin]
     if related and direction == "input":
         lines.append(f"            max_transition : {max(max(arc.slews) for arc in related):g};")
+    for power in setup.input_power:
+        if power.pin == pin:
+            lines += ["            internal_power () {", f'                when : "{_when(power.side)}";']
+            for figure in ("rise_power", "fall_power"):
+                lines += _row_lines(figure, _template(power.slews) + "_power", power.slews,
+                                    data.input_table(power, figure), 16)
+            lines.append("            }")
     if pin in setup.outputs:
         attributes = setup.outputs[pin]
         lines.append(f'            function : "{attributes["function"]}";')
@@ -187,11 +236,22 @@ def _pin_lines(data, pin, direction):
             lines += _timing_lines(data, arc)
         for arc in arcs:
             if arc.kind == "combinational":
-                lines += ["            internal_power () {", f'                related_pin : "{arc.related}";']
-                for figure in ("rise_power", "fall_power"):
-                    lines += _table_lines(figure, _template(arc) + "_power", arc, data.table(arc, figure), 16)
-                lines.append("            }")
+                lines += _power_lines(data, arc)
+            elif arc.kind == "three_state_enable":
+                for edge in decks.EDGES:
+                    lines += _power_lines(data, arc, _enable_when(edge))
     lines.append("        }")
+    return lines
+
+
+def _power_lines(data, arc, when=""):
+    lines = ["            internal_power () {", f'                related_pin : "{arc.related}";']
+    if when:
+        lines.append(f'                when : "{when}";')
+    for figure in ("rise_power", "fall_power"):
+        lines += _table_lines(figure, _template(arc.slews, arc.loads) + "_power", arc,
+                              data.table(arc, figure, when), 16)
+    lines.append("            }")
     return lines
 
 
@@ -200,12 +260,12 @@ def _timing_lines(data, arc):
              f'                timing_sense : "{arc.sense}";', f'                timing_type : "{arc.kind}";']
     if arc.kind == "three_state_disable":
         figures = ("cell_rise", "cell_fall")
-        lines.append(f"                /* PAD pulled to the opposite rail through {DISABLE_OHMS / 1e3:g} kohm, "
-                     f"until it has moved {decks.DISABLE_SHARE:.0%} of the swing */")
+        lines.append(f"                /* PAD held at VPWR/2 by a source, until the driver's current into it has "
+                     f"fallen to {decks.RELEASE_SHARE:.0%} */")
     else:
         figures = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
     for figure in figures:
-        lines += _table_lines(figure, _template(arc), arc, data.table(arc, figure), 16)
+        lines += _table_lines(figure, _template(arc.slews, arc.loads), arc, data.table(arc, figure), 16)
     if arc.kind == "three_state_disable":
         # PAD floats after the arc, so it has no transition of its own; the kit writes 0 too
         for figure in ("rise_transition", "fall_transition"):
@@ -217,11 +277,13 @@ def _timing_lines(data, arc):
 
 def text(corner, cells, generator):
     """The whole library of one corner; cells is a list of Cell in library order."""
-    templates = {}
+    templates, row_templates = {}, {}
     for data in cells:
         for arc in data.setup.arcs:
-            templates.setdefault(_template(arc), arc)
-    lines = [f"/* Generated by {generator}; do not edit. */", *_header(corner, templates)]
+            templates.setdefault(_template(arc.slews, arc.loads), arc)
+        for power in data.setup.input_power:
+            row_templates.setdefault(_template(power.slews) + "_power", power.slews)
+    lines = [f"/* Generated by {generator}; do not edit. */", *_header(corner, templates, row_templates)]
     for data in cells:
         lines += _cell_lines(data, corner)
     lines.append("}")

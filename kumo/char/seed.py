@@ -5,7 +5,7 @@ from pathlib import Path
 from kumo import sizes as sizes_file
 from kumo import provenance, spice
 from kumo.char import deck as decks
-from kumo.char import read, run, session, verilog
+from kumo.char import liberty, read, run, session, verilog
 from kumo.char.setup import setup as cell_setup
 from kumo.char.verilog import STATED_LOAD_PF, STATED_SLEW_NS
 from kumo.errors import KumoError
@@ -39,32 +39,37 @@ def from_liberty(path):
     return figures
 
 
-def _point(cell_points, kind, related=None):
+def _point(cell_points, related):
     for point in cell_points:
-        if point.kind != kind:
-            continue
-        if kind == "capacitance" and point.pin == "PAD":
-            return point
-        if kind == "combinational" and point.arc.related == related and \
+        if point.kind == "combinational" and point.arc.related == related and \
                 point.slew == STATED_SLEW_NS[related] and point.load == STATED_LOAD_PF[point.arc.output]:
             return point
-    raise KumoError(f"no {kind} point at the stated slew and load for {related or 'PAD'}")
+    raise KumoError(f"no combinational point at the stated slew and load for {related}")
+
+
+def _capacitance_points(cell_points, pin):
+    found = tuple(point for point in cell_points if point.kind == "capacitance" and point.pin == pin)
+    if not found:
+        raise KumoError(f"no capacitance point for {pin}")
+    return found
 
 
 def hot_slow(sizes, extracted, work):
     """The same figures from sessions at ss, 1.6 V and 100 C, which no Liberty corner holds."""
-    driver_points = decks.points(cell_setup(DRIVER, sizes[DRIVER]))
+    driver_setup = cell_setup(DRIVER, sizes[DRIVER])
+    driver_points = decks.points(driver_setup)
     receiver_points = decks.points(cell_setup(RECEIVER, sizes[RECEIVER]))
-    driver = (_point(driver_points, "combinational", "A"), _point(driver_points, "capacitance"))
-    receiver = (_point(receiver_points, "combinational", "PAD"),)
+    driver = (_point(driver_points, "A"), *_capacitance_points(driver_points, "PAD"))
+    receiver = (_point(receiver_points, "PAD"),)
     jobs = [session.Job(DRIVER, sizes[DRIVER], HOT_SLOW, str(Path(extracted) / f"{DRIVER}.spice"),
                         str(Path(work) / DRIVER), driver),
             session.Job(RECEIVER, sizes[RECEIVER], HOT_SLOW, str(Path(extracted) / f"{RECEIVER}.spice"),
                         str(Path(work) / RECEIVER), receiver)]
     driven, received = run(jobs)
-    (arc, capacitance), (pad_y,) = driven.values, received.values
+    arc, pad_y = driven.values[0], received.values[0]
+    rise, fall = liberty.Cell(DRIVER, driver_setup, 0.0, driven).capacitance["PAD"]
     return [arc["delay_a"] * 1e9, arc["delay_b"] * 1e9, pad_y["delay_a"] * 1e9, pad_y["delay_b"] * 1e9,
-            (capacitance["c_rise"] + capacitance["c_fall"]) / 2 * 1e12]
+            (rise + fall) / 2]
 
 
 def main(args):

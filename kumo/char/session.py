@@ -74,20 +74,37 @@ def parse(log, points, names=None):
 
 def settled(points, values, vdd):
     """Refuses a point whose output had not reached its rail by the end of a window, since its energy and
-    the next edge's start would then be wrong."""
+    the next edge's start would then be wrong, and a disable point whose driver did not let go."""
     for number, (point, found) in enumerate(zip(points, values)):
+        where = f"point {number} ({point.label()})"
+        if point.kind == "three_state_disable":
+            released(where, point, found)
+            continue
         if point.kind == "combinational":
             positive = point.arc.sense == "positive_unate"
             ends = (("v_a", positive), ("v_b", not positive))
         elif point.kind == "three_state_enable":
-            ends = (("v_a", point.edge == "rise"),)
+            # PAD must reach its rail when enabled and stay there once it floats
+            ends = (("v_a", point.edge == "rise"), ("v_b", point.edge == "rise"))
         else:
             continue
         for name, high in ends:
             rail = vdd if high else 0.0
             if abs(found[name] - rail) > SETTLED_SHARE * vdd:
-                raise KumoError(f"point {number} ({point.label()}): the output ends its window at "
+                raise KumoError(f"{where}: the output ends its window at "
                                 f"{found[name]:.4g} V, more than {SETTLED_SHARE:.0%} of the swing from {rail:g} V")
+
+
+def released(where, point, found):
+    """A disable point must start from a pad that the driver holds at its level, and end with the driver's
+    current below the release share. A current that falls through the share and comes back is no release."""
+    high = point.edge == "fall"
+    if found["hold_a"] == 0 or (found["hold_a"] > 0) != high:
+        raise KumoError(f"{where}: before OE falls the driver delivers {found['hold_a']:.4g} A into PAD's "
+                        f"holding source, which is not the current of a pad driven {'high' if high else 'low'}")
+    if found["rest_a"] > decks.RELEASE_SHARE:
+        raise KumoError(f"{where}: the driver's current is back at {found['rest_a']:.1%} of its value before "
+                        f"the edge when the window ends, above the {decks.RELEASE_SHARE:.0%} of a release")
 
 
 def _point_of(lines, index, points):

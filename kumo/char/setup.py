@@ -6,8 +6,6 @@ from kumo.cells import PORTS
 from kumo.char import tables
 from kumo.errors import KumoError
 
-# Disable arcs pull PAD to the opposite rail through this resistor.
-DISABLE_OHMS = 10e3
 # Rough drive of a 1 um hvt pull-up at the slow corner, which sets the end time of each transient.
 PULL_UP_KOHM_UM = 20.0
 
@@ -24,13 +22,22 @@ class Arc:
 
 
 @dataclass(frozen=True)
+class InputPower:
+    """Internal power of an input whose edges move no output, in one state of the other inputs."""
+    pin: str
+    side: dict
+    slews: tables.Index
+
+
+@dataclass(frozen=True)
 class Setup:
     family: str
     inputs: tuple
     outputs: dict  # output pin: Liberty attributes (function, three_state)
     arcs: tuple
-    capacitance: dict  # pin: levels of the other inputs while its charge is measured
-    three_state: tuple = ()  # outputs that take the precharge switch and the disable resistor
+    capacitance: dict  # pin: the states of the other inputs in which its charge is measured; the larger is kept
+    three_state: tuple = ()  # outputs that take the precharge and holding switch
+    input_power: tuple = ()
     directions: dict = field(default_factory=dict)
     drive_kohm: float = 0.0  # output resistance estimate, for end times
     fixed_ns: float = 0.0  # predriver time, for end times
@@ -66,8 +73,10 @@ def _txoe(sizes):
             loads=tables.PAD_LOADS, output="PAD", slews=tables.ENABLE_SLEWS),
     )
     return Setup(family="txoe", inputs=("A", "OE"), outputs={"PAD": {"function": "A", "three_state": "!OE"}},
-                 arcs=arcs, capacitance={"A": {"OE": 1}, "OE": {"A": 0}, "PAD": {"A": 0, "OE": 0}},
-                 three_state=("PAD",), directions={"A": "input", "OE": "input", "PAD": "output"},
+                 arcs=arcs,
+                 capacitance={"A": ({"OE": 1},), "OE": ({"A": 0},), "PAD": ({"A": 0, "OE": 0}, {"A": 1, "OE": 0})},
+                 three_state=("PAD",), input_power=(InputPower("A", {"OE": 0}, tables.CORE_SLEWS),),
+                 directions={"A": "input", "OE": "input", "PAD": "output"},
                  drive_kohm=_pull_up_kohm(sizes["out_p"]), fixed_ns=3.0)
 
 
@@ -79,13 +88,13 @@ def _rxen(sizes):
             slews=tables.CORE_SLEWS, loads=tables.CORE_LOADS),
     )
     return Setup(family="rxen", inputs=("PAD", "EN"), outputs={"Y": {"function": "PAD & EN"}}, arcs=arcs,
-                 capacitance={"PAD": {"EN": 1}, "EN": {"PAD": 1}},
+                 capacitance={"PAD": ({"EN": 1},), "EN": ({"PAD": 1},)},
                  directions={"PAD": "input", "EN": "input", "Y": "output"},
                  drive_kohm=_pull_up_kohm(sizes["out_p"]), fixed_ns=3.0)
 
 
 def _clamp(sizes):
-    return Setup(family="clamp", inputs=(), outputs={}, arcs=(), capacitance={"PAD": {}},
+    return Setup(family="clamp", inputs=(), outputs={}, arcs=(), capacitance={"PAD": ({},)},
                  directions={"PAD": "inout"})
 
 
