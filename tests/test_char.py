@@ -271,12 +271,12 @@ def bare_release_volts(folder, corner, device):
     return spice.run(deck, Path(folder) / "run", corner, figures=["release_v"])["release_v"]
 
 
-def gate_crossing(folder, corner, netlist, edge, gates, volts):
+def gate_crossing(folder, corner, netlist, edge, gates, volts, slew):
     """The latest time, from OE at 50 %, at which a finger's gate node reaches volts, with PAD held at VPWR/2 by
-    a source and OE falling at RELEASE_SLEW_NS."""
+    a source and OE falling at slew."""
     vdd = corner.vdd
     high = edge == "fall"  # 1 to Z: the pull-up's gate rises
-    ramp = RELEASE_SLEW_NS * decks.RAMP_PER_SLEW
+    ramp = slew * decks.RAMP_PER_SLEW
     lines = ["output gates of the driver while OE falls", "xdut a oe pad vpwr vgnd ku_txoe_8",
              "vvpwr vpwr 0 {vdd}", "vvgnd vgnd 0 0", f"va a 0 {vdd if high else 0:g}",
              f"voe oe 0 pulse({vdd:g} 0 0.5n {ramp:g}n {ramp:g}n 1 2)", "vpad pad 0 {vdd / 2}",
@@ -294,7 +294,8 @@ def gate_crossing(folder, corner, netlist, edge, gates, volts):
 
 @pytest.fixture(scope="module")
 def gate_crossings(tmp_path_factory):
-    """{edge: ns} of the second method at tt: 1 to Z (fall) by the output pfet, 0 to Z (rise) by the nfet."""
+    """{(slew, edge): ns} of the second method at tt and every OE slew of the table: 1 to Z (fall) by the
+    output pfet, 0 to Z (rise) by the output nfet."""
     folder = tmp_path_factory.mktemp("gates")
     netlist = extracted("ku_txoe_8")
     devices = cdl_devices("ku_txoe_8", ("XMOUTP", "XMOUTN"))
@@ -304,7 +305,10 @@ def gate_crossings(tmp_path_factory):
         gates = output_gates(netlist, model, rail)
         assert len(gates) == fingers, f"{name}: {len(gates)} fingers between PAD and {rail}, not {fingers}"
         volts = bare_release_volts(folder / name, TT, devices[name])
-        result[edge] = gate_crossing(folder / edge, TT, netlist, edge, gates, volts) * 1e9
+        print(f"\n{name}: {fingers} gate nodes, {volts:.4f} V at {decks.RELEASE_SHARE:.0%} of its on current")
+        for slew in tables.ENABLE_SLEWS:
+            crossing = gate_crossing(folder / f"{edge}_{slew:g}", TT, netlist, edge, gates, volts, slew)
+            result[slew, edge] = crossing * 1e9
     return result
 
 
@@ -320,11 +324,19 @@ def disable_rows(corner, slew):
 
 
 def test_disable_arcs_against_the_output_gates(gate_crossings):
+    # Held at the slowest slew only: at 0.05 ns the two edges lie within 1 % of each other, where no window
+    # could tell a swap. pytest -s prints every slew.
+    for slew in tables.ENABLE_SLEWS:
+        rows = disable_rows(TT, slew)
+        print(f"slew {slew:g} ns: " + ", ".join(
+            f"cell_{edge} {rows[edge][0] * 1e3:.1f} ps against the gate's {gate_crossings[slew, edge] * 1e3:.1f} ps "
+            f"({rows[edge][0] / gate_crossings[slew, edge] - 1:+.1%})" for edge in ("rise", "fall")))
     rows = disable_rows(TT, RELEASE_SLEW_NS)
     for edge, other in (("rise", "fall"), ("fall", "rise")):
+        crossing = gate_crossings[RELEASE_SLEW_NS, edge]
         assert max(rows[edge]) == min(rows[edge]), f"cell_{edge} moves with the load: {rows[edge]}"
-        assert rows[edge][0] == pytest.approx(gate_crossings[edge], rel=GATE_TOLERANCE)
-        assert abs(rows[other][0] - gate_crossings[edge]) > GATE_TOLERANCE * gate_crossings[edge], \
+        assert rows[edge][0] == pytest.approx(crossing, rel=GATE_TOLERANCE)
+        assert abs(rows[other][0] - crossing) > GATE_TOLERANCE * crossing, \
             f"cell_{other} lies within {GATE_TOLERANCE:.0%} of the {edge} edge's gate too, so a swap would pass"
 
 
@@ -509,6 +521,7 @@ def test_pad_capacitance_with_the_driver_off_against_small_signal(tmp_path):
         found = spice.run(CHAR / "txoe_pad_ac.sp", tmp_path / f"a_{a_level:g}", TT, extracted("ku_txoe_8"),
                           {"a_level": a_level}, figures=["pad_capacitance_ac_fF"])
         small_signal.append(found["pad_capacitance_ac_ff"])
+    print(f"\nPAD small-signal capacitance with A low and high: {small_signal[0]:.4f} and {small_signal[1]:.4f} fF")
     pin = read.parse((ROOT / "lib" / "kumo__tt_025C_1v80.lib").read_text()).one("cell", "ku_txoe_8").one("pin", "PAD")
     ramp = float(pin.attributes["capacitance"]) * 1e3
     assert min(small_signal) > 0
@@ -635,6 +648,8 @@ def test_oe_energy_against_a_separate_transient(tmp_path):
                       figures=["enable_fJ", "disable_fJ", "pad_off"])
     enable, disable = found["enable_fj"], found["disable_fj"]
     entries = oe_power_entries(TT)
+    print(f"\nseparate transient: enable {enable:.2f} fJ, disable {disable:.2f} fJ; entries: "
+          + ", ".join(f"{figure} when {when} {value:.2f} fJ" for (when, figure), value in sorted(entries.items())))
     assert found["pad_off"] > (1 - session.SETTLED_SHARE) * TT.vdd
 
     # the separate deck subtracts no leakage, which over its windows is below 0.1 % of either figure
