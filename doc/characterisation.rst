@@ -17,7 +17,7 @@ kumo/char writes one ngspice deck for each cell and corner. The deck holds the m
 - a fixed 3 ns for the predriver,
 - five times the load times a drive estimate of the output stage, 20 kohm um over the total width of the output pull-up.
 
-The largest step is 1/1000 of the end time. A point echoes its figures as ``kumo N NAME VALUE``. A session fails with the point's name when ngspice prints an error or a failed measurement, when a point echoes no value, when the echo of the last point is missing, or when an output ends a window more than 5 % of the swing from its rail. ``make lib`` then writes no Liberty file at all.
+The largest step is 1/1000 of the end time. A point echoes its figures as ``kumo N NAME VALUE``. A session fails with the point's name when ngspice prints an error or a failed measurement, when a point echoes no value, when the echo of the last point is missing, or when an output ends a window more than 5 % of the swing from its rail. A disable point has further checks (section Disable arcs). ``make lib`` then writes no Liberty file at all.
 
 Sessions run through a ``concurrent.futures`` executor. By default this is a local process pool with one worker a core (``KUMO_JOBS`` sets the count), and each session has its own run folder under build/char and one ngspice thread. ``kumo.char.run(jobs, executor)`` also takes any executor whose ``submit`` returns futures with ``result()``, such as a ``dask.distributed`` client. tests/test_char.py passes an in-process stand-in and gets the same results as the pool for the same jobs.
 
@@ -52,9 +52,12 @@ The points are denser at the low end, where delay bends against slew and load. A
      - figures
    * - ku_txoe_8
      - PAD, function ``A``, three_state ``!OE``
-     - A to PAD combinational (7 by 7, with rise_power and fall_power), OE to PAD three_state_enable and three_state_disable (3 slews by 7 loads), capacitance with the driver off
+     - A to PAD combinational (7 by 7, with rise_power and fall_power), OE to PAD three_state_enable and three_state_disable (3 slews by 7 loads), internal power from OE when A and when !A (3 slews by 7 loads), capacitance with the driver off
    * - ku_txoe_8
-     - A, OE
+     - A
+     - capacitance, internal power when !OE (7 slews)
+   * - ku_txoe_8
+     - OE
      - capacitance
    * - ku_rxen_1
      - Y, function ``PAD & EN``
@@ -71,18 +74,153 @@ The points are denser at the low end, where delay bends against slew and load. A
 
 Each cell has pg_pin VPWR and VGND, and its area is the width times the height of its LEF, which equals the area that ``signoff``'s lvs check reports.
 
-Enable arcs start from the other rail. A switch holds PAD at that rail until 0.3 ns, opens, and OE rises at 0.5 ns, so the enable arc starts from a pad that floats at the opposite level.
+Enable arcs start from the other rail. A switch holds PAD at that rail until 0.3 ns, opens, and OE rises at 0.5 ns, so the enable arc starts from a pad that floats at the opposite level. The same transient then lets OE fall again for the energy of the disable (section Internal power).
 
-Pin capacitance is the charge that the pin's source delivers on a ramp of 0.2 ns (20 % to 80 %), over the swing, for the rising and the falling edge. The capacitance of PAD on ku_txoe_8 is taken through the closed switch with A and OE low, so the driver is off.
+Pin capacitance is the charge that the pin's source delivers on a ramp of 0.2 ns (20 % to 80 %), over the swing, for the rising and the falling edge. The capacitance of PAD on ku_txoe_8 is taken through the closed switch with OE low, so the driver is off, once with A low and once with A high, and Liberty takes the state with the larger figure. The two states agree within 0.001 % at every corner (12.4274 fF in both at tt, ``make lib`` at commit 5b2319d), because with OE low the NAND holds PG at VPWR and the NOR holds NG at 0 whatever A is. The small signal at 1 MHz gives 12.2052 fF in both states (``pytest -s tests/test_char.py`` at commit 26436ee).
 
 Leakage is the power that VPWR delivers in each input state, from an operating point at gmin = 1e-15, with a ``when`` for each state. cell_leakage_power is the mean of the states. Internal power is the energy that VPWR delivers from the input edge to the end of the window, less the leakage over the window and, on a rising output, less the charge that the load took from VPWR. The leakage is the supply current of an operating point in the state that the window ends in, taken before the transient. The load's charge is its capacitance times the output's change over the window, VPWR C (V_end - V_start), so an output that ends a little short of its rail takes no more off than the supply gave it. Every session runs with reltol at 1e-4, because the internal energy is the small difference between the supply's charge and the load's.
+
+Internal power
+--------------
+
+Every input pin of ku_txoe_8 carries internal power, so that a power tool sees the energy of the enable. The groups take the form of the kit's three-state buffers (sky130_fd_sc_hd__ebufn_8), with two groups from OE on PAD, one for each level of A.
+
+.. list-table:: Internal power of ku_txoe_8
+   :header-rows: 1
+
+   * - group
+     - rise_power
+     - fall_power
+     - table
+   * - PAD, related_pin A
+     - A rises and PAD rises, with OE high
+     - A falls and PAD falls, with OE high
+     - 7 slews by 7 loads
+   * - PAD, related_pin OE, when A
+     - OE rises and PAD goes from Z to 1
+     - OE falls and PAD goes from 1 to Z
+     - 3 slews by 7 loads
+   * - PAD, related_pin OE, when !A
+     - OE falls and PAD goes from 0 to Z
+     - OE rises and PAD goes from Z to 0
+     - 3 slews by 7 loads
+   * - A, when !OE
+     - A rises
+     - A falls
+     - 7 slews
+
+As for the delays, Z to 1 and 0 to Z count as rises, and Z to 0 and 1 to Z as falls.
+
+The transient of an enable point goes on past the enable. Once PAD has settled, OE falls again, and the window after that edge gives the energy of the disable. Each window subtracts the leakage of the state it ends in (OE high with PAD driven, or OE low with PAD at the rail it was left at), from operating points with PAD held at that rail through the closed switch. No load charge is subtracted in a disable window, where PAD does not move, and a point whose PAD drifts more than 5 % of the swing from its rail by the end of that window is refused. The point of A holds PAD at 0 through the switch and moves A up and down with OE low.
+
+At tt, 0.4 ns and 5 pF (``make lib`` at commit 5b2319d) the enables take 75.52 fJ with A high and 74.43 fJ with A low, and the disables 48.30 fJ from 1 and 24.07 fJ from 0. With OE low, the rising edge of A returns charge to VPWR (-10.03 fJ) and its falling edge takes 11.84 fJ, which leaves 1.8 fJ for a whole cycle of A.
+
+tests/test_char.py compares the group when A with a separate deck (tests/cases/char/txoe_oe_energy.sp). It takes PAD from 0 by an initial condition instead of the switch, raises OE at 0.5 ns and lowers it at 50 ns with a slew of 0.4 ns into 5 pF, and subtracts no leakage, which is below 0.1 % of either figure over its windows. It gives 75.49 fJ for the enable and 48.39 fJ for the disable (``pytest -s tests/test_char.py`` at commit 26436ee), and the test holds the two entries within 5 %. The entries of the other edge and the disable from 0 lie 36 % or more away, so a swapped edge or a factor of 2 fails. The enables with A high and with A low differ by only 1.5 %, and the test cannot tell a swap of those two entries. ``signoff``'s arcs check simulates the group of A again but no group from OE, which leaves this test as their only check.
 
 Disable arcs
 ------------
 
-A disable arc has no 50 % crossing, because PAD keeps its level once both output devices are off. kumo measures it with a 10 kohm resistor from PAD to the opposite rail. The arc's delay is the time from OE at 50 % until PAD has moved 10 % of the swing from the level that the driver held before OE fell. The resistor sags the driven level a little (to about 1.5 V of 1.6 V at ss), so the start level is read from the run, and the table entry is cell_rise for a pad that was low (0 to Z) and cell_fall for a pad that was high (1 to Z). The transitions are 0, as in the kit's own three-state cells, since PAD then floats.
+A disable arc has no 50 % crossing, because PAD keeps its level once both output devices are off. We measure the release of the driver instead. PAD is held at VPWR/2 by a source through the closed switch, A stands at the level that PAD had, and OE falls. The arc is the time from OE at 50 % until the current that the driver delivers into that source has fallen to 10 % of its value before the edge. Because the source takes the load out of the measurement, each OE slew is one transient, and its figure fills the row of the table at every load, flat as the kit's tables are. The table entry is cell_rise for a pad that was low (0 to Z) and cell_fall for a pad that was high (1 to Z). This is the transition that OpenSTA reads from each table of a three_state_disable group, and the first tables used the same mapping. The transitions are 0, as in the kit's own three-state cells, since PAD then floats.
 
-The delay is mostly the RC decay, R C ln(1 / 0.9) = 0.105 R C, which is 21.07 ns at 20 pF, plus the driver's turn-off. tests/test_char.py runs both edges at tt, 0.05 ns and 20 pF on the extracted ku_txoe_8 and holds them within 10 % of that hand figure, and within 1 ns above the exact decay from the driven level that the run found. A stand-in driver that ignores OE must fail with the point's name. ``signoff`` does not simulate disable arcs, so these tests are their only check.
+A disable point fails with its name in three cases:
+
+- the current never falls to 10 % (a driver that never lets go),
+- the current before the edge does not flow in the direction of the pad's level (a driver that held nothing),
+- the current is back above 10 % at the end of the window (a driver that lets go and takes hold again).
+
+The first tables pulled PAD to the opposite rail through 10 kohm and waited for a swing of 10 %. They measured mostly the decay of the load, which was 21.07 ns of the 22.23 ns of the 1-to-Z arc at 20 pF and tt. The release does not depend on the load. At 0.05 ns it is shorter than the first figures by a factor of 3.3 to 5.0 at 0.5 pF and of 87 to 149 at 20 pF.
+
+.. list-table:: Disable arcs of ku_txoe_8 in ns, by the resistor at 0.05 ns (``make library`` at commit 645f6f4) and by the release at every load (``make lib`` at commit 5b2319d)
+   :header-rows: 1
+
+   * - corner
+     - edge
+     - resistor, 0.5 pF
+     - resistor, 5 pF
+     - resistor, 20 pF
+     - release, 0.05 ns
+     - release, 0.4 ns
+     - release, 1.5 ns
+   * - tt_025C_1v80
+     - 0 to Z
+     - 0.755
+     - 5.576
+     - 21.636
+     - 0.1690
+     - 0.3139
+     - 0.5872
+   * - tt_025C_1v80
+     - 1 to Z
+     - 0.764
+     - 5.718
+     - 22.230
+     - 0.1700
+     - 0.3309
+     - 0.6904
+   * - ss_n40C_1v60
+     - 0 to Z
+     - 0.831
+     - 5.652
+     - 21.717
+     - 0.2492
+     - 0.4565
+     - 1.0578
+   * - ss_n40C_1v60
+     - 1 to Z
+     - 0.787
+     - 5.806
+     - 22.549
+     - 0.2102
+     - 0.4173
+     - 1.0369
+   * - ff_100C_1v95
+     - 0 to Z
+     - 0.734
+     - 5.558
+     - 21.619
+     - 0.1455
+     - 0.2328
+     - 0.3941
+   * - ff_100C_1v95
+     - 1 to Z
+     - 0.777
+     - 5.711
+     - 22.148
+     - 0.1856
+     - 0.3018
+     - 0.5408
+
+The kit's sky130_fd_sc_hd__ebufn_8, in the kit's tt Liberty (sky130_fd_sc_hd__tt_025C_1v80), gives cell_rise (0 to Z) from 70.5 ps at a TE_B slew of 0.01 ns up to 253.9 ps at 1.5 ns, and cell_fall (1 to Z) of at most 53.2 ps, down to -68.8 ps at 1.5 ns, where its release ends before TE_B reaches 50 %. Each of its rows is flat within 2.6 ps over its loads of 0.010 to 0.391 pF. At its slew of 0.053 ns, next to our 0.05 ns, it gives about 85 ps from 0 and 53 ps from 1. Our release at tt takes 2.0 and 3.2 times as long.
+
+tests/test_char.py checks the release with a second method. A DC sweep of the bare output device, with its w, L and fingers from the committed CDL and VPWR/2 across its channel, gives the gate voltage at which it carries 10 % of its on current (0.7223 V for the pfet and 0.9345 V for the nfet at tt). A separate transient holds PAD at VPWR/2 by a plain source, lets OE fall, and probes the gate node of every finger of the output device (``v(xdut.NODE)``), found by the device lines of the extracted netlist among the pieces of PG and NG. The second figure is the time from OE at 50 % until the last finger's gate reaches that voltage.
+
+.. list-table:: The release at tt against the gate of the output device (``pytest -s tests/test_char.py`` at commit 26436ee)
+   :header-rows: 1
+
+   * - OE slew (ns)
+     - 0 to Z (ps)
+     - NG crossing (ps)
+     - 1 to Z (ps)
+     - PG crossing (ps)
+   * - 0.05
+     - 169.0
+     - 166.5 (+1.5 %)
+     - 170.0
+     - 161.6 (+5.2 %)
+   * - 0.4
+     - 313.9
+     - 311.3 (+0.8 %)
+     - 330.9
+     - 322.2 (+2.7 %)
+   * - 1.5
+     - 587.2
+     - 584.3 (+0.5 %)
+     - 690.4
+     - 679.2 (+1.7 %)
+
+The test holds both edges within 5 % of their gates at the slowest slew, 1.5 ns, where the two edges differ by 18 %. There the entry of the other edge lies 13.5 % and 18.2 % from each gate, so a swapped edge fails, where a window of 20 % would pass it. At 0.05 ns, where the two edges lie within 0.6 % of each other, no window could catch a swap, and the 1-to-Z release lies 5.2 % from its gate, just outside the window. The test also requires that every row is the same at each load.
+
+Stand-in drivers in tests/cases/char/release check the measurement itself. Their conductance follows OE down to a fixed share of its on value. With 9.5 % the current crosses 10 % at 0.4945 of the OE ramp after its 50 % point, 1.236 ns at 1.5 ns, and the session must give that figure within 1 %. With 10.5 %, and with a driver that ignores OE, the session must fail with the point's name. A driver that lets go while OE passes VPWR/2 and takes hold again as OE reaches 0 is refused. ``signoff`` does not simulate disable arcs, so these tests are their only check.
 
 Verilog
 -------
@@ -93,6 +231,8 @@ Agreement with signoff
 ----------------------
 
 ``signoff run signoff/kumo.toml`` simulates the Liberty files again on the same netlists at commit 38b04d7 (``make check``). Its arcs check compared 48 delays and slews, and the largest difference was 0.81 % (the rise slew of A to PAD at ss, 24.43 ns in the table against 24.63 ns). Energy differed by at most 1.6 % and input capacitance lay inside the range that signoff reads over its states. ``signoff`` compares no output's capacitance and does not simulate the clamp against Liberty, so tests/test_char.py holds the PAD capacitance of ku_txoe_8 and of ku_clamp_gg to a small signal at 1 MHz within 20 %, and the clamp's leakage to the current that leaves by VGND within 10 %. The clamp's small-signal test caught a window that ended with the ramp, which halved the clamp's capacitance in the first Liberty files.
+
+At commit 5b2319d the same run compared 48 delays and slews, and the largest difference was again 0.81 %. It also simulates the internal power of A with OE low, whose two entries nearly cancel over a cycle. Their sum is 1.795 fJ in the table against 1.861 fJ in ngspice at tt, and differs by at most 6.3 % (at ss). It simulates no internal power from OE and no disable arc, which section Internal power and section Disable arcs check.
 
 Seed figures
 ------------
@@ -160,8 +300,12 @@ Run time
    * - transients of a driver session at each corner
      - 136
 
-A driver session holds 136 transients at each corner: 49 of A to PAD (each with both edges), 42 enable, 42 disable and 3 capacitance ramps. The pool's wall time is set by the largest session, one ku_txoe_8 corner of about 66 s, so more than three workers do not shorten it. On the 2 cores that CI is allowed, the same 213 core-seconds take about two minutes.
+At that commit a driver session held 136 transients at each corner: 49 of A to PAD (each with both edges), 42 enable, 42 disable and 3 capacitance ramps. The pool's wall time is set by the largest session, one ku_txoe_8 corner of about 66 s, so more than three workers do not shorten it. On the 2 cores that CI is allowed, the same 213 core-seconds take about two minutes.
 
 The budget is the library of ten cells at three corners in 40 core-minutes. The benchmark projects 15.0 core-minutes. It counts each driver as 136 transients at each corner times the measured transient time plus model loading, with the 8-finger time for ku_txoe_4 and the 16-finger time for ku_txoe_16 (8.1 minutes, more than half the total). The receivers and ku_inv_4 are counted as ku_rxen_1's measured sessions, ku_tiehl as model loading alone, and ku_tap and ku_fill as nothing. At the 2 s per 16-finger transient that finding R14 of the design review measured, ku_txoe_16 alone would take 13.6 core-minutes and the library about 20.5, which is still inside the budget, so no table point was trimmed.
 
 Two figures differ from the design review. Model loading takes 0.26 s here, not 10.6 s, because kumo includes the files of the kit's model section directly instead of reading ``sky130.lib.spice`` through ``.lib`` (4.3 s on the same deck). The pad transients take 0.44 s and 1.19 s, against 0.87 s and 2.06 s in the review. Repeated sessions vary by about 0.1 s in model loading and by about 0.02 s in the transients.
+
+Since the disable arcs measure the release, a driver session holds 108 transients at each corner: 49 of A to PAD, 42 enable points that also take the energy of the disable, 6 disable points, 7 points of A with OE low and 4 capacitance ramps. A disable point ends 3 ns after its ramp, where a point with the resistor ran for more than 100 ns at 20 pF. ``make lib`` with ``KUMO_JOBS=3`` on three cores of a shared machine took 690 s of ngspice for 711 transients at commit 645f6f4, and 469 s for 627 transients at commit 5b2319d.
+
+``make bench-char`` at commit 26436ee, on the same three cores, projects 42.0 core-minutes for the library, just outside the budget of 40. Its pad transients took 1.73 s at ss on ku_txoe_8 and 3.94 s on 16 fingers, four and three times the figures at commit c68c0ff, and model loading 0.49 s. With 136 transients in a driver session, as before the release, the same times would project 52.3 core-minutes. The projection counts every transient of a driver at the time of the pad transient, and the three measured sessions of ku_txoe_8 took 471 s against the 562 s projected for them.
