@@ -3,7 +3,7 @@ Design review
 
 The plan of kumo was reviewed before any design work, and Design review of the kumo plan lists ten findings, R1 to R10. The first landing (ku_tap, ku_txoe_8 and the template) was reviewed once more, and the same document, section Review of the first landing, lists six more, R11 to R16. Before the specification was locked and the sizing loop planned in full, one more review worked cases on the committed schematics with the kit's models, and the same document, section Review of the specification and the sizing loop, lists R17 to R21. This is the project's own table of them. For each finding it gives the failing case, the severity, the fix and the test or run that covers it. The failing cases and their figures are those of the review. The project has not run them again, except where section What has been run says so.
 
-Most of the parts that carry these tests are not built yet. What is built is the layout of the four central cells, ku_fill and the three inverters of the study, the build and views structure of the Makefile with its planted stale LEF (R7), the CI script that signs off each configuration once (R8), the site of two grid steps with ku_fill (R11), the LEF whose pins carry their nets' wiring (R12), the clamp's leakage bench (R13), the characterisation with its disable arcs (R5) and its benchmark (R10, R14), the routed block (R11, R12), and the benches of the specification's rows with their second methods (R1, R2, R18). A finding whose test is not built stands in signoff/pending under the key kumo-review:RN, so it is printed by every CI run and blocks a release until its test lands and passes.
+Most of the parts that carry these tests are not built yet. What is built is the layout of the four central cells, ku_fill and the three inverters of the study, the build and views structure of the Makefile with its planted stale LEF (R7), the CI script that signs off each configuration once (R8), the site of two grid steps with ku_fill (R11), the LEF whose pins carry their nets' wiring (R12), the clamp's leakage bench (R13), the characterisation with its disable arcs and their second method (R5, R19) and its benchmark (R10, R14), the routed block (R11, R12), and the benches of the specification's rows with their second methods (R1, R2, R18). A finding whose test is not built stands in signoff/pending under the key kumo-review:RN, so it is printed by every CI run and blocks a release until its test lands and passes.
 
 Findings
 --------
@@ -51,8 +51,8 @@ Findings
      - Disable arcs cannot be measured by a 50 % crossing, and no check simulates them.
      - serious
      - With A = 1 and PAD high into 5 pF, OE falls. Both output devices turn off and PAD holds its level, so no crossing happens. ``signoff`` needs the arc in Liberty but does not simulate it.
-     - A stated resistor from PAD to the opposite rail, and a threshold at 10 % of the swing. The arc is one of our own checks, with a hand calculation.
-     - tests/test_char.py runs both disable edges of the extracted ku_txoe_8 at tt into 20 pF through 10 kohm and holds them to the RC hand figure (21.07 ns) within 10 %. A stand-in driver that never lets go of PAD must fail with the point's name. doc/characterisation.rst, section Disable arcs.
+     - The arc is the driver's release. PAD is held at VPWR/2 by a source, and the arc ends when the current that the driver delivers into it has fallen to 10 % of its value before OE falls. It does not depend on the load. It replaces the first fix, a resistor from PAD to the opposite rail, which measured mostly the load's RC decay (21.07 of the 22.23 ns of the 1-to-Z arc at 20 pF and tt). The arc is one of our own checks.
+     - tests/test_char.py runs stand-in drivers whose conductance follows OE down to 9.5 % and 10.5 % of its on value. The first must give the hand figure (1.236 ns at a 1.5 ns slew) within 1 %. The second, a driver that ignores OE and a driver that takes hold again must each fail with the point's name. Unit cases refuse a current of the wrong sign before the edge, a current back at 10.1 % when the window ends, and a garbled or missing echo. doc/characterisation.rst, section Disable arcs.
      - none
    * - R6
      - A sizing trial cannot be extracted against the committed schematic.
@@ -179,9 +179,9 @@ Findings of the review of the specification and the sizing loop
      - The disable arc's second method passes a swapped edge.
      - serious
      - At ss with PAD held at VPWR/2, the current falls to 10 % after 169 and 153 ps, and the gate nets cross their thresholds after 197 and 159 ps. Swapped, the 0-to-Z arc reads 169 against 159 ps (6 %), inside a 20 % window, while the right 1-to-Z figure lies 16 to 19 % from its crossing.
-     - The second figure is the time at which the output device's gate net reaches the voltage where the bare output device at VDS = VPWR/2 carries 10 % of its on current, held within 5 % at tt.
-     - The tests of the disable arcs in tests/test_char.py. The issue that builds the drive variants replaces the resistor method and builds them.
-     - kumo-review:R19
+     - The second figure is the time at which the output device's gate net reaches the voltage where the bare output device at VDS = VPWR/2 carries 10 % of its on current, held within 5 % at tt at the slowest OE slew (1.5 ns).
+     - tests/test_char.py sweeps the bare output pfet and nfet of the committed CDL at VDS = VPWR/2 (10 % of the on current at 0.7223 V and 0.9345 V of gate at tt). It probes the gate node of every output finger, found by its device lines in the extracted netlist, and holds the committed disable entries at tt and 1.5 ns to the last finger's crossing within 5 % (587.2 against 584.3 ps from 0, 690.4 against 679.2 ps from 1). The entry of the other edge must lie outside the 5 % (18.2 % and 13.5 % away), so a swapped edge fails. At 0.05 ns the two edges lie within 0.6 % of each other, and no window can tell a swap there.
+     - none
    * - R20
      - The worst over corners is taken as the largest value, also for a row with a minimum.
      - serious
@@ -210,8 +210,8 @@ The stale LEF of R7 is planted by the [[fault]] stale_lef of signoff/kumo.toml, 
 - ``signoff run signoff/kumo.toml`` judges ku_tap, ku_fill, ku_txoe_8, ku_rxen_1 and ku_clamp_gg. Its drc, abutment, lvs, pex, lef, original, rebuilt, spec and faults checks pass, and the run ends SIGNOFF OPEN, with routed, logic, liberty and arcs open on signoff/pending. The abutment check puts ku_fill beside every row cell in every flip (R11). The faults stale_lef, split_gate_cut and clamp_gate_to_pad are caught by rebuilt, lvs and spec:clamp_leakage (R13).
 - pytest runs tests/test_access.py (R12) and tests/test_clamp_benches.py (R13) with the rest of the suite.
 
-At the commit that adds the characterisation, ``make library`` characterised ku_txoe_8, ku_rxen_1 and ku_clamp_gg on their rc netlists at the three corners, and ``signoff run signoff/kumo.toml`` passed logic, liberty and arcs on them. The fault a_oe_swapped was caught by logic. pytest runs tests/test_char.py, which holds the disable arcs to the RC hand figure (R5). ``make bench-char`` was run once outside CI, and its figures stand in doc/characterisation.rst (R10, R14).
+At the commit that adds the characterisation, ``make library`` characterised ku_txoe_8, ku_rxen_1 and ku_clamp_gg on their rc netlists at the three corners, and ``signoff run signoff/kumo.toml`` passed logic, liberty and arcs on them. The fault a_oe_swapped was caught by logic. pytest ran tests/test_char.py, which then held the disable arcs to the RC hand figure of the resistor method (R5). ``make bench-char`` was run once outside CI, and its figures stand in doc/characterisation.rst (R10, R14).
 
-At the commit that adds the routed block, ``make block`` placed and routed kumo_bank, and ``signoff run signoff/kumo.toml --only routed`` passed it. The block fills every gap with ku_fill (R11), and the router reaches A and OE of ku_txoe_8 without a wrong-way met1 stub (R12). The exact failing case of R11, a one-site gap between two slices, depends on where the placer puts the cells and was not forced. The failing case of R13 is the reduction's own test, with currents of both signs and with either gate tied to PAD. The failing case of R5, a disable arc without a resistor, was not run as such. Its stand-in is a driver that never lets go of PAD, which must fail. The benchmark measured its own transient and loading times, and it did not run the review's cases of R10 (seven loads in one transient, a fixed 10 ps step) again. At commit 6a320aa, which adds the benches of the specification's rows, ``signoff run signoff/kumo.toml`` held ku_txoe_8 and ku_rxen_1 to their locked rows and ended SIGNOFF OPEN with only spec open, on the ff sleep rows and the rows of the cells not drawn yet. Its delay rows ran at ss_n40C_1v60 at both temperatures (R2). The driver's rising edge took 6.332 ns at -40 C and 4.777 ns at 100 C, and its falling edge 2.511 ns and 2.673 ns (doc/characterisation.rst, section Seed figures), so neither temperature alone gives the slow corner of both edges. tests/test_spec_benches.py runs R1's unit case and R18's comparison. R18's failing case was run on the seed at ff_100C_1v95: the bare output pfet alone gives 566.1 pA against 691.8 pA for the state with A and PAD at 0 (18 % low), and the state with PAD at VPWR gives 764.5 pA. R18's second case, with every device at 0.18 um but the predriver, was not run, because the driver's generator draws the predriver at 0.15 um only. R1's own case, a 16 um pull-up whose signed sum reads 13 times low, was not run as such. Its stand-in is the unit case with 700 pA that leave VPWR and return into the pad's source.
+At the commit that adds the routed block, ``make block`` placed and routed kumo_bank, and ``signoff run signoff/kumo.toml --only routed`` passed it. The block fills every gap with ku_fill (R11), and the router reaches A and OE of ku_txoe_8 without a wrong-way met1 stub (R12). The exact failing case of R11, a one-site gap between two slices, depends on where the placer puts the cells and was not forced. The failing case of R13 is the reduction's own test, with currents of both signs and with either gate tied to PAD. The failing case of R5, a disable arc without a resistor, was not run as such. Its stand-in was a driver that never lets go of PAD, which must fail. At the merge that repairs the three-state arcs (7bd3884), the release into PAD held at VPWR/2 replaced the resistor. Its stand-ins are the drivers of R5's row, and R19's test runs on the extracted ku_txoe_8. R19's own case at ss (169 and 153 ps) was not run again, and our release at ss and 0.05 ns is 249 and 210 ps. The benchmark measured its own transient and loading times, and it did not run the review's cases of R10 (seven loads in one transient, a fixed 10 ps step) again. At commit 6a320aa, which adds the benches of the specification's rows, ``signoff run signoff/kumo.toml`` held ku_txoe_8 and ku_rxen_1 to their locked rows and ended SIGNOFF OPEN with only spec open, on the ff sleep rows and the rows of the cells not drawn yet. Its delay rows ran at ss_n40C_1v60 at both temperatures (R2). The driver's rising edge took 6.332 ns at -40 C and 4.777 ns at 100 C, and its falling edge 2.511 ns and 2.673 ns (doc/characterisation.rst, section Seed figures), so neither temperature alone gives the slow corner of both edges. tests/test_spec_benches.py runs R1's unit case and R18's comparison. R18's failing case was run on the seed at ff_100C_1v95: the bare output pfet alone gives 566.1 pA against 691.8 pA for the state with A and PAD at 0 (18 % low), and the state with PAD at VPWR gives 764.5 pA. R18's second case, with every device at 0.18 um but the predriver, was not run, because the driver's generator draws the predriver at 0.15 um only. R1's own case, a 16 um pull-up whose signed sum reads 13 times low, was not run as such. Its stand-in is the unit case with 700 pA that leave VPWR and return into the pad's source.
 
-None of the failing cases of R3, R4, R6, R9, R15 to R17 and R19 to R21 has been run by the project, and none of these findings is verified.
+None of the failing cases of R3, R4, R6, R9, R15 to R17, R20 and R21 has been run by the project, and none of these findings is verified.
