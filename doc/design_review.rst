@@ -80,7 +80,7 @@ Findings
      - serious
      - A netlist like ku_rxen_1 at ff_100C_1v95 with EN low draws 280 pA, through the output inverter's off pull-up. L of the PAD-gated pair from 0.15 to 0.5 um gives only 278 pA, while L = 0.18 um on the output pull-up alone gives 41 pA.
      - The receiver's variables are w and L of the devices that are off in sleep, the output inverter's pull-up and the EN-gated series nfet. Its delay is from PAD to Y into a stated core load.
-     - The loop's rows for ku_rxen_1. ku_rxen_1 and kumo/sizing are not built.
+     - The loop's rows for ku_rxen_1. kumo/sizing is not built. The receiver's generator draws every device at any nf and any L from 0.15 to 0.25 um (Slice template, section Receivers, ku_rxen_N), so the loop can reach both devices.
      - kumo-review:R9
    * - R10
      - Several loads in one transient cost more than separate runs.
@@ -144,7 +144,7 @@ Findings of the first landing
      - serious
      - With OE low the enable inverter's nfet, the NAND's OE-gated nfet and the NOR's OEB-gated pfet are off at L = 0.15 um whatever A and PAD are, so the worst state cannot fall below their sum by sizing the output stage alone.
      - The loop's variables include the predriver's devices that are off in sleep.
-     - The loop's rows for each driver. kumo/sizing is not built, and the driver's generator still draws the predriver at L = 0.15 um only (``txoe.check`` refuses any other L), so it must first learn to draw those three devices at the loop's L.
+     - The loop's rows for each driver. kumo/sizing is not built. The driver's generator draws every predriver device at any nf and any L from 0.15 to 0.25 um (Slice template, section Drivers, ku_txoe_N), so the loop can reach those three devices.
      - kumo-review:R16
 
 Findings of the review of the specification and the sizing loop
@@ -212,6 +212,6 @@ The stale LEF of R7 is planted by the [[fault]] stale_lef of signoff/kumo.toml, 
 
 At the commit that adds the characterisation, ``make library`` characterised ku_txoe_8, ku_rxen_1 and ku_clamp_gg on their rc netlists at the three corners, and ``signoff run signoff/kumo.toml`` passed logic, liberty and arcs on them. The fault a_oe_swapped was caught by logic. pytest runs tests/test_char.py, which holds the disable arcs to the RC hand figure (R5). ``make bench-char`` was run once outside CI, and its figures stand in doc/characterisation.rst (R10, R14).
 
-At the commit that adds the routed block, ``make block`` placed and routed kumo_bank, and ``signoff run signoff/kumo.toml --only routed`` passed it. The block fills every gap with ku_fill (R11), and the router reaches A and OE of ku_txoe_8 without a wrong-way met1 stub (R12). The exact failing case of R11, a one-site gap between two slices, depends on where the placer puts the cells and was not forced. The failing case of R13 is the reduction's own test, with currents of both signs and with either gate tied to PAD. The failing case of R5, a disable arc without a resistor, was not run as such. Its stand-in is a driver that never lets go of PAD, which must fail. The benchmark measured its own transient and loading times, and it did not run the review's cases of R10 (seven loads in one transient, a fixed 10 ps step) again. At commit 6a320aa, which adds the benches of the specification's rows, ``signoff run signoff/kumo.toml`` held ku_txoe_8 and ku_rxen_1 to their locked rows and ended SIGNOFF OPEN with only spec open, on the ff sleep rows and the rows of the cells not drawn yet. Its delay rows ran at ss_n40C_1v60 at both temperatures (R2). The driver's rising edge took 6.332 ns at -40 C and 4.777 ns at 100 C, and its falling edge 2.511 ns and 2.673 ns (doc/characterisation.rst, section Seed figures), so neither temperature alone gives the slow corner of both edges. tests/test_spec_benches.py runs R1's unit case and R18's comparison. R18's failing case was run on the seed at ff_100C_1v95: the bare output pfet alone gives 566.1 pA against 691.8 pA for the state with A and PAD at 0 (18 % low), and the state with PAD at VPWR gives 764.5 pA. R18's second case, with every device at 0.18 um but the predriver, was not run, because the driver's generator draws the predriver at 0.15 um only. R1's own case, a 16 um pull-up whose signed sum reads 13 times low, was not run as such. Its stand-in is the unit case with 700 pA that leave VPWR and return into the pad's source.
+At the commit that adds the routed block, ``make block`` placed and routed kumo_bank, and ``signoff run signoff/kumo.toml --only routed`` passed it. The block fills every gap with ku_fill (R11), and the router reaches A and OE of ku_txoe_8 without a wrong-way met1 stub (R12). The exact failing case of R11, a one-site gap between two slices, depends on where the placer puts the cells and was not forced. The failing case of R13 is the reduction's own test, with currents of both signs and with either gate tied to PAD. The failing case of R5, a disable arc without a resistor, was not run as such. Its stand-in is a driver that never lets go of PAD, which must fail. The benchmark measured its own transient and loading times, and it did not run the review's cases of R10 (seven loads in one transient, a fixed 10 ps step) again. At commit 6a320aa, which adds the benches of the specification's rows, ``signoff run signoff/kumo.toml`` held ku_txoe_8 and ku_rxen_1 to their locked rows and ended SIGNOFF OPEN with only spec open, on the ff sleep rows and the rows of the cells not drawn yet. Its delay rows ran at ss_n40C_1v60 at both temperatures (R2). The driver's rising edge took 6.332 ns at -40 C and 4.777 ns at 100 C, and its falling edge 2.511 ns and 2.673 ns (doc/characterisation.rst, section Seed figures), so neither temperature alone gives the slow corner of both edges. tests/test_spec_benches.py runs R1's unit case and R18's comparison. R18's failing case was run on the seed at ff_100C_1v95: the bare output pfet alone gives 566.1 pA against 691.8 pA for the state with A and PAD at 0 (18 % low), and the state with PAD at VPWR gives 764.5 pA. R18's second case, with every device at 0.18 um but the predriver, was not run. The driver's generator could not draw it at that commit, and it can since ku_txoe_4, ku_txoe_16 and ku_rxen_2 were added. R1's own case, a 16 um pull-up whose signed sum reads 13 times low, was not run as such. Its stand-in is the unit case with 700 pA that leave VPWR and return into the pad's source.
 
 None of the failing cases of R3, R4, R6, R9, R15 to R17 and R19 to R21 has been run by the project, and none of these findings is verified.

@@ -1,7 +1,7 @@
 Seed sizes
 ==========
 
-The sizing loop starts from a hand sizing of each target, its seed, and is judged against it (kumo architecture, section Sizing loop). The seed sizes are in sizes.toml, in um per finger. This note gives the reasons for each seed.
+The sizing loop starts from a hand sizing of each target, its seed, and is judged against it (kumo architecture, section Sizing loop). The seed sizes are in sizes.toml, in um per finger, and nf is the number of fingers of one device. In the driver's NAND and NOR each side has two devices, one for each input, and each of them has nf fingers. This note gives the reasons for each seed.
 
 ku_txoe_8
 ---------
@@ -33,25 +33,25 @@ The output stage uses the finger widths of the SKY130 inverter (Argon guide), se
    * - nand_n
      - nfet_01v8
      - 1.0
-     - 2
+     - 1
      - 0.15
      - PG low, which turns the pull-up on
    * - nand_p
      - pfet_01v8_hvt
      - 1.0
-     - 2
+     - 1
      - 0.15
      - PG high
    * - nor_n
      - nfet_01v8
      - 0.65
-     - 2
+     - 1
      - 0.15
      - NG low
    * - nor_p
      - pfet_01v8_hvt
      - 1.6
-     - 2
+     - 1
      - 0.15
      - NG high, which turns the pull-down on
    * - inv_n
@@ -69,7 +69,7 @@ The output stage uses the finger widths of the SKY130 inverter (Argon guide), se
 
 The pull-up is a high-threshold pfet, so we expect it to be the weaker of the two output devices even at 1.6 times the width of the pull-down. We keep the guide's ratio for the seed and leave the balance to the loop, whose variables are nf, w and L of the two output devices.
 
-The predriver is sized for the edges that switch the output on. A rising edge at PAD needs PG to fall through the NAND's two series nfets, so they are as wide as an output finger. A falling edge at PAD needs NG to rise through the NOR's two series pfets, which are high-threshold and in series, so they take the pfet width of an output finger. The devices that turn an output device off, and the enable inverter, which loads only two gates, are smaller. Every predriver device has one finger at L = 0.15 um, because the predriver is drawn on the slice grid.
+The predriver is sized for the edges that switch the output on. A rising edge at PAD needs PG to fall through the NAND's two series nfets, so they are as wide as an output finger. A falling edge at PAD needs NG to rise through the NOR's two series pfets, which are high-threshold and in series, so they take the pfet width of an output finger. The devices that turn an output device off, and the enable inverter, which loads only two gates, are smaller. Every predriver device has one finger at L = 0.15 um. The generator draws the predriver at any nf and any L from 0.15 to 0.25 um (Slice template, section Drivers, ku_txoe_N), and we leave both to the loop.
 
 The seed is 22 grid steps wide, 9.46 um by 5.78 um, since every row slice is a whole number of sites of two grid steps (doc/slice_template.rst). ``signoff run signoff/kumo.toml`` reports an area of 54.679 um2 for it at the commit that lands ku_rxen_1 and ku_clamp_gg. No delay, energy or leakage of the seed has been characterised yet, so the delay bound that the seed will set is not known.
 
@@ -132,7 +132,7 @@ Both edges of PAD pass through two stages. A rising PAD pulls X low through the 
 - en_p only pulls X high when EN falls and puts the receiver to sleep. No delay is specified for this edge, so it gets a small device.
 - The output inverter drives the core load. Its pull-up is a high-threshold pfet, so we give it the band's largest w against 0.65 um for the pull-down, a larger ratio than the 1.6 of the driver's output stage.
 
-With EN low, X is high and Y is low, so the sleep leakage flows through out_p, which is off, and through the NAND's stack, whose en_n is off. These two devices are the loop's variables. The seed gives them L = 0.15 um, and the generator draws them at any nf, any w that the band takes and any L from 0.15 to 0.25 um.
+With EN low, X is high and Y is low, so the sleep leakage flows through out_p, which is off, and through the NAND's stack, whose en_n is off. These two devices are the loop's variables. The seed gives them L = 0.15 um, and the generator draws every device of the receiver at any nf, any w that the band takes and any L from 0.15 to 0.25 um.
 
 The seed is 10 grid steps wide, 4.3 um by 5.78 um. ``signoff run signoff/kumo.toml --only lvs`` reports an area of 24.854 um2 for it at the commit that adds this section. No delay, energy or leakage of the seed has been characterised by a committed bench yet, so the delay bound that the seed will set is not known.
 

@@ -288,34 +288,73 @@ A label marks one shape of a port, and the LEF takes the port's whole net from i
 
 On each metal the shapes of a net are merged and written as rectangles that do not overlap, in horizontal or in vertical slabs, whichever gives fewer. Two labels on one net stop the command with an error, whether they share one shape or are joined through a cut.
 
-ku_txoe_8
----------
+Stages of shared fingers
+------------------------
 
-ku_txoe_8 fits the template as it stands, and the template did not change for it. Its split gate keeps only the two gate rails in the route band, NG on the lower rail and PG on the upper rail, and the output drains go up to met1, as kumo architecture, section Circuits, plans. The predriver is wired on two metals above li1 (``kumo.tech.grids.m1`` and ``m2``): met1 runs up and down on the grid lines, 230 nm wide, and met2 runs across on the wiring tracks (``WIRE_TRACKS``: 1590, 2245, 2585, 2925, 3580 and 4100), 200 nm wide, between the supply straps. The mcon of a device column sits 300 nm inside its band (``N_CONTACT``, ``P_CONTACT``), which lies within the li1 of any legal w.
+The predriver of the drivers and every stage of the receivers are drawn as stages of shared fingers (``kumo/cells/stage.py``). A stage holds an nfet in the nfet band and a pfet above it in the pfet band, and each gate finger runs straight through the route band from one device to the other, as in the inverters of the study. The devices of a stage may differ in w, nf and L:
 
-The stages sit on fixed grid lines (``COLUMNS`` in ``kumo/cells/txoe.py``):
+- Both devices take the finger pitch of the longer L, so their columns line up. Each gate lies licon.11 right of its left column, and the device with the shorter L has the wider gap on its right.
+- Where the two L differ, a finger is as wide as the longer L in the route band and narrows to the shorter L poly.8 (130 nm) from that device's diffusion, so no wider poly meets the diffusion.
+- Where one device has more fingers than the other, its extra fingers run only from its own band to their gate rail.
+- Neighbouring fingers on one rail share one poly pad, with a licon on each finger and one npc over the pad. The pad encloses the licons by licon.8 in x and licon.8a in y, as a single finger's pad does, so its edge stays poly.2 from a finger of another net beside it. li1 along the rail joins the pads of one net to the net's pickup.
+
+A stage begins on a grid line. The next stage's column 0 is the first grid line at least 560 nm (``STAGE_GAP``) past the last column, which is twice the 145 nm of diffusion past a column's centre plus difftap.3. A pin on a grid line after a stage lies at least 400 nm (``PIN_CLEAR``) past its last column, which is the met1 of two via1 cuts across their narrow side plus m1.2, so an access via on the pin keeps m1.2 from any via or met1 stripe of that column.
+
+Columns off the slice grid are wired by shapes at their own x. An mcon or a via1 sits on the column at the nfet or pfet contact track (``N_CONTACT``, 1590, or ``P_CONTACT``, 3580), a met1 stripe 230 nm wide runs up or down the column, and met2 200 nm wide runs across on the wiring tracks (``WIRE_TRACKS``: 1590, 2245, 2585, 2925, 3580 and 4100). The mcon of a device column sits 300 nm inside its band, within the li1 of any legal w. These are the widths and ends of the grids ``kumo.tech.grids.m1`` and ``m2``, so on the grid lines the shapes equal the routes of those grids.
+
+Drivers, ku_txoe_N
+------------------
+
+A driver fits the template as it stands. Its output stage has split gates, which keep only the two gate rails in the route band, NG on the lower rail and PG on the upper rail, and the output drains go up to met1, as kumo architecture, section Circuits, plans. The predriver is three stages of shared fingers, the enable inverter, the NAND of A and OE and the NOR of A and OEB, left to right from grid line 1.
+
+The nf of a device in sizes.toml is the number of its fingers. The NAND and the NOR have two devices on each side, one for each input, and each of them has nf fingers, so each side of those stages draws 2 nf fingers. The CDL gives every device m = nf. At nf = 1 this is the circuit of the seed, two series devices of one finger each in every stack.
+
+On each side of the NAND and the NOR the fingers run first, second, second, first, first, second, and so on, where the first input is OE in the NAND and A in the NOR. On the series side (the NAND's nfets, the NOR's pfets) column c then carries:
+
+- the supply where c is a multiple of 4, next to fingers of the first input,
+- the stack's middle node (NX, PY) on the odd columns, each between one finger of each input,
+- the output (PG, NG) where c is 2 more than a multiple of 4, next to fingers of the second input.
+
+The parallel side takes the same order, with the output on the even columns of the NAND's pfets and on the odd columns of the NOR's nfets, and the supply on the others. The first input's fingers have their pads on the lower rail and the second input's on the upper rail, so two neighbouring fingers of different inputs never carry pads on neighbouring rails, whose poly would come closer than poly.2. The enable inverter has every finger on the middle rail, and its odd columns carry OEB.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 24 16 30 30
 
    * - stage
      - column 0
-     - gate contacts
+     - lower rail, pickup
+     - upper rail, pickup
    * - enable inverter
-     - 1
-     - OE on the middle rail
+     - grid line 1
+     - OE on the middle rail, picked up by the OE pin on column 0
+     -
    * - NAND of A and OE
-     - 4
-     - OE on the lower rail, A on the upper rail
+     - 560 nm past the inverter
+     - OE, column 0
+     - A, column 1
    * - NOR of A and OEB
-     - 8
-     - A on the lower rail, OEB on the upper rail
+     - past the A pin
+     - A, column 0 (column 1 when nor_p has nf > 1)
+     - OEB, column 1 (column 0 when nor_p has nf > 1)
    * - output stage
-     - 12
-     - NG on the lower rail, PG on the upper rail, one pad across the fingers
+     - 560 nm past the NOR
+     - NG, column 0
+     - PG, column 0
 
-Two fingers side by side carry their contacts on the lower and upper rails, never on neighbouring rails, because their poly pads would then come closer than poly.2. For the same reason a single finger's poly pad is licon.1 plus licon.8 on each side in x and licon.8a in y.
+The nets are wired as follows:
+
+- OE. The OE pin's stripe on grid line 1 has an mcon on the middle rail and a via1 to met2 along the middle rail, which runs to the NAND's pickup. At each pickup an mcon on the rail, a met1 stripe and a via1 join the rail to its met2.
+- A. The A pin lies on the first grid line at least 400 nm past the NAND. Its via1 joins the met2 along the middle rail that runs from the NAND's pickup to the NOR's.
+- OEB. Every odd column of the inverter has mcons at both contact tracks and a met1 stripe up to 4100, where met2 runs to the NOR's OEB pickup.
+- PG. The NAND's pfet columns have an mcon and a via1 at the pfet contact, and its nfet output columns a met1 stripe up to it. met2 along the pfet contact takes PG to the output stage, where a met1 stripe on its column 0 comes down to the upper rail.
+- NG. The NOR's nfet output columns have an mcon and a via1 at the nfet contact, and its pfet output columns a met1 stripe down to it. met2 along the nfet contact takes NG to the output stage, where a met1 stripe on its column 0 goes up to the lower rail.
+
+With nf > 1 a stack has more than one middle column, and the CDL's one middle node joins them. The NAND's middle columns take an mcon and a via1 at the nfet contact and join on met2 along it, which no other net uses in the NAND. The NOR's middle columns take an mcon at the pfet contact, a met1 stripe up to 4100 and a via1, and join on met2 along 4100 right of the end of OEB's met2. A middle column's stripe on column 1 would meet OEB's pickup there, so A and OEB change pickup columns. With one finger for each device no stack has a second middle column, and nothing is added.
+
+The generator draws every device with any nf of at least 1, any w that its band takes and any L from 0.15 um to 0.25 um (``L_MAX`` in ``kumo/cells/txoe.py``), and refuses a longer L. It refuses an nfet that is not nfet_01v8 and a pfet that is not pfet_01v8_hvt. At the seed sizes it draws the layout of ku_txoe_8 that the earlier generator drew on fixed grid lines, shape for shape.
+
+The slice takes whole sites up to the output stage's column 0, plus the wider of the two output devices, plus 280 nm for the diffusion past the last column and half of difftap.3. The seed sizes of sizes.toml give these slices and pins:
 
 .. list-table::
    :header-rows: 1
@@ -328,76 +367,78 @@ Two fingers side by side carry their contacts on the lower and upper rails, neve
      - x0
      - x1
      - centre
-   * - ku_txoe_8
-     - 22
-     - 9460
+   * - ku_txoe_4, ku_txoe_8, ku_txoe_16
+     - 18, 22, 30
+     - 7740, 9460, 12900
      - OE
      - 315
      - 545
      - 430 (grid line 1)
-   * - ku_txoe_8
-     - 22
-     - 9460
+   * - ku_txoe_4, ku_txoe_8, ku_txoe_16
+     - 18, 22, 30
+     - 7740, 9460, 12900
      - A
      - 2895
      - 3125
      - 3010 (grid line 7)
+   * - ku_txoe_4
+     - 18
+     - 7740
+     - PAD
+     - 5475
+     - 6565
+     - a met1 bar on the middle rail (2470 to 2700) over the drain stripes on grid lines 13 and 15
    * - ku_txoe_8
      - 22
      - 9460
      - PAD
      - 5475
      - 8285
-     - a met1 bar on the middle rail (2470 to 2700) over the drain stripes on grid lines 13, 15, 17 and 19
+     - a met1 bar on the middle rail over the drain stripes on grid lines 13, 15, 17 and 19
+   * - ku_txoe_16
+     - 30
+     - 12900
+     - PAD
+     - 5475
+     - 11725
+     - a met1 bar on the middle rail over the drain stripes on the odd grid lines from 13 to 27
 
-OE and A are stripes from 1445 to 3070. They reach below the rails to the nfet contact track, which section Routing tracks and access points explains. PAD is the met1 bar that joins the drain stripes of the output stage, and the stripes run on the grid lines while the output nfet keeps L = 0.15 um. A longer output nfet moves its drain columns off the grid, and the bar still joins them.
+OE and A are stripes from 1445 to 3070. They reach below the rails to the nfet contact track, which section Routing tracks and access points explains. PAD is the met1 bar that joins the drain stripes of the output stage, and the stripes run on the grid lines while the output nfet keeps L = 0.15 um. A longer output nfet moves its drain columns off the grid, and the bar still joins them. A longer L or more fingers in the predriver move A, the NOR and the output stage right by whole grid steps, and OE stays on grid line 1.
 
-ku_rxen_1
----------
+Receivers, ku_rxen_N
+--------------------
 
-ku_rxen_1 fits the template as it stands. A NAND of PAD and EN drives the net X, and an inverter drives Y from X. The NAND and the output pull-down keep L = 0.15 um and sit on fixed grid lines. The two devices that are off in sleep, the EN-gated series nfet ``en_n`` and the output pull-up ``out_p``, are the variables of the sizing loop, so we place them at the right end of the slice, one above the other. A longer L moves only their own columns, and the pins and every other column keep their grid lines. The wiring uses li1 rails and the two metals of ku_txoe_8, with its own met2 only on the nfet and pfet contact tracks (1590 and 3580).
-
-The stages sit on these grid lines (``kumo/cells/rxen.py``), where n is the number of fingers of ``out_n`` (1 in the seed):
+A receiver fits the template as it stands. A NAND of PAD and EN drives the net X, and an inverter drives Y from X. We draw it as three stages of shared fingers, each with its gate on the middle rail: the PAD stage (pad_n, pad_p), the EN stage (en_n, en_p) and the output inverter (out_n, out_p). The series stack of the NAND runs from X through pad_n to its middle node M and through en_n to VGND, and its two pull-ups join X to VPWR.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 14 40
+   :widths: 20 20 30 30
 
    * - stage
-     - devices
      - column 0
-     - gate contacts
-   * - NAND, PAD input
-     - pad_n, pad_p
-     - 2
-     - PAD on the middle rail, one straight finger through the route band
-   * - NAND, EN pull-up
-     - en_p
-     - 5
-     - EN on the upper rail
-   * - output pull-down
-     - out_n
-     - 5
-     - X on the lower rail, one pad across the fingers
-   * - NAND, EN series nfet
-     - en_n
-     - n + 7
-     - EN on the lower rail, one pad across the fingers
-   * - output pull-up
-     - out_p
-     - n + 7
-     - X on the upper rail, one pad across the fingers
+     - even columns
+     - odd columns
+   * - PAD stage
+     - grid line 1
+     - M (nfet), VPWR (pfet)
+     - X (both)
+   * - EN stage
+     - 560 nm past the PAD stage
+     - VGND, VPWR
+     - M (nfet), X (pfet)
+   * - output inverter
+     - past the Y pin
+     - VGND, VPWR
+     - Y (both)
 
-The source and drain columns carry these nets:
+The nets are wired as follows:
 
-- pad_n has X on grid line 2 and the stack's middle node M on grid line 3. pad_p has VPWR on grid line 2 and X on grid line 3. en_p has X on grid line 5 and VPWR on grid line 6.
-- out_n has VGND on its even columns and Y on its odd columns. en_n has VGND on its even columns and M on its odd columns, and out_p has VPWR on its even columns and Y on its odd columns.
-- X runs on the lower rail from pad_n's column on grid line 2 to the gate pad of out_n. A met1 stripe on grid line 3 takes it up to pad_p's drain, and a met1 bar on the pfet contact track joins en_p's drain.
-- X reaches out_p on the upper rail, and EN reaches en_n on the lower rail, so the two nets cross at the EN pin (grid line n + 6). EN changes rail through its own pin stripe, which has an mcon on the lower and on the upper rail. X passes under the stripe on the middle rail. It leaves the lower rail on grid line n + 5 and enters the upper rail one li.1 width plus one li.3 spacing right of the EN pin, where the gate rail of out_p begins.
-- M runs on met2 along the nfet contact track from grid line 3 to every drain of en_n.
-- Y runs on met1 up every drain of out_n from the nfet contact to the pfet contact, and on met2 along the pfet contact track to every drain of out_p.
+- PAD and EN. Each pin is a met1 stripe across the rails on the column 0 of its stage, with an mcon on the middle rail, where the stage's gate rail begins.
+- M. Every M column has an mcon and a via1 at the nfet contact, and met2 along it joins the PAD stage to the EN stage.
+- X. Every X column of a pfet has an mcon and a via1 at the pfet contact, and every X column of pad_n a met1 stripe up to it. met2 along the pfet contact runs to the output inverter's column 0, where a met1 stripe comes down to the middle rail.
+- Y. Every Y column has a met1 stripe from the nfet contact to the pfet contact, with an mcon where a device has that column, and a via1 at the nfet contact. The Y pin lies on the first grid line at least 400 nm past the EN stage. Its stripe reaches down to the nfet contact, where a via1 joins the met2 along it to the output's Y columns. That met2 begins at least 140 nm right of the end of M's.
 
-The seed is 10 grid steps wide (4300 nm). The slice takes whole sites up to grid line n + 7, plus the wider of en_n and out_p, plus 280 nm for the diffusion past the last column and half of difftap.3.
+The generator draws every device with any nf of at least 1, any w that its band takes and any L from 0.15 um to 0.25 um (``L_MAX`` in ``kumo/cells/rxen.py``), and refuses a longer L. It refuses an nfet that is not nfet_01v8 and a pfet that is not pfet_01v8_hvt. The slice takes whole sites up to the output inverter's last column plus 280 nm.
 
 .. list-table::
    :header-rows: 1
@@ -417,6 +458,13 @@ The seed is 10 grid steps wide (4300 nm). The slice takes whole sites up to grid
      - 315
      - 545
      - 430 (grid line 1)
+   * - ku_rxen_1
+     - 10
+     - 4300
+     - EN
+     - 1605
+     - 1835
+     - 1720 (grid line 4)
    * - ku_rxen_1
      - 10
      - 4300
@@ -424,20 +472,34 @@ The seed is 10 grid steps wide (4300 nm). The slice takes whole sites up to grid
      - 2465
      - 2695
      - 2580 (grid line 6)
-   * - ku_rxen_1
-     - 10
-     - 4300
+   * - ku_rxen_2
+     - 12
+     - 5160
+     - PAD
+     - 315
+     - 545
+     - 430 (grid line 1)
+   * - ku_rxen_2
+     - 12
+     - 5160
      - EN
-     - 2895
-     - 3125
-     - 3010 (grid line 7, n + 6)
+     - 2035
+     - 2265
+     - 2150 (grid line 5)
+   * - ku_rxen_2
+     - 12
+     - 5160
+     - Y
+     - 3325
+     - 3555
+     - 3440 (grid line 8)
 
-Every pin is a met1 stripe from 2100 to 3070, like the pins of ku_txoe_8. The Y stripe is part of the met1 on out_n's first drain. With more fingers of out_n, EN and the variable devices move right by one grid line for each finger, and PAD and Y stay where they are.
+PAD and EN are stripes from 2100 to 3070, and Y from 1445 to 3070. A longer L or more fingers in the PAD stage move EN, Y and the output inverter right by whole grid steps, and PAD stays on grid line 1. The earlier generator drew only en_n and out_p at other L than 0.15 um, and put EN on grid line 7 of ku_rxen_1. This one keeps ku_rxen_1 at 10 grid steps with PAD and Y on their grid lines and EN on grid line 4.
 
 Access points
 ~~~~~~~~~~~~~
 
-The access points of the three pins are listed in section Routing tracks and access points. The variable devices keep their met1 and met2 between 1430 and 1750 and between 3420 and 3740, on the contact tracks, while a via's enclosure at the pins reaches from 2050 to 3050, so a longer L of en_n or out_p cannot come near an access point. The met2 of the NAND's middle node passes under Y and EN at 1590, 360 nm below the lowest landing.
+The access points of the three pins are listed in section Routing tracks and access points. M and Y keep their met2 at 1590 and X at 3580, with via landings from 1430 to 1750 and from 3420 to 3740, while a via's landing on PAD, EN or Y at 2210, 2550 or 2890 reaches from 2050 to 3050. So no met2 of another net comes within m2.2 of a landing at any L.
 
 ku_clamp_gg
 -----------
@@ -513,30 +575,38 @@ Spacings are measured edge to edge (corner to corner, on the diagonal, where two
 
    .venv/bin/python -m kumo access CELL [--gds build/gds/CELL.gds] [--sizes sizes.toml]
 
-Every signal pin of a row cell must offer at least two access points at each L that its cell's variable devices may take. tests/test_access.py builds each row cell of sizes.toml with the L of each variable device, alone and together, set to 0.15, 0.18, 0.20 and 0.25 um (ku_clamp_gg: 0.15, 0.25, 0.5 and 2 um), and holds every signal pin to two points. The same file places a via1 with the shapes above on every access point of ku_txoe_8 and runs the kit's KLayout deck (sky130A_mr.drc, back-end rules) on the cell, which must find nothing, and places one on a crossing that the rules refuse, where the deck must find a violation.
+Every signal pin of a row cell must offer at least two access points at each L that its cell's devices may take. tests/test_access.py builds each row cell of sizes.toml with the L of each device of a driver or a receiver, alone and all together, set to 0.15, 0.18, 0.20 and 0.25 um (ku_clamp_gg: both devices, 0.15, 0.25, 0.5 and 2 um), and holds every signal pin to two points. tests/test_device_sizes.py and tests/test_rxen.py do the same for their cases of other nf, unequal nf in one stage and L = 0.25 um on several devices at once. tests/test_access.py also places a via1 with the shapes above on every access point of each row cell with signal pins and runs the kit's KLayout deck (sky130A_mr.drc, back-end rules) on the cell, which must find nothing, and places one on a crossing of ku_txoe_8 that the rules refuse, where the deck must find a violation.
 
 The LEF gives each signal pin its own mcon and via1 cuts as well as its metal, because a router's via merges with the pin's metal and must keep via.2 from the pin's own cuts. Other nets need no cuts in the LEF, since their metal already keeps a router's via further away than via.2.
 
-Each input stripe of ku_txoe_8 has its own via1 to met2 on the middle rail at y = 2585, 35 nm off the track at 2550. A via1 at 2550 overlaps it, and a via1 at 2890 comes closer to it than via.2. At 2210 the via's landing leaves a notch narrower than m1.2 beside the landing of the own via. The input stripes therefore reach down to the nfet contact track, and the tracks at y = 1530 and 1870 give each of them two access points away from their own via.
+Each input stripe of a driver has its own via1 to met2 on the middle rail at y = 2585, 35 nm off the track at 2550. A via1 at 2550 overlaps it, and a via1 at 2890 comes closer to it than via.2. At 2210 the via's landing leaves a notch narrower than m1.2 beside the landing of the own via. The input stripes therefore reach down to the nfet contact track, and the tracks at y = 1530 and 1870 give each of them two access points away from their own via.
 
-The access points of the seed cells are listed below in nm, as ``make gds`` and the command above print them at the commit that adds this table.
+The access points of the seed cells are listed below in nm, as ``make gds`` and the command above print them at the commit that adds ku_txoe_4, ku_txoe_16 and ku_rxen_2.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 8 36 40
+   :widths: 22 8 34 36
 
    * - cell
      - pin
      - x
      - y
-   * - ku_txoe_8
+   * - ku_txoe_4, ku_txoe_8, ku_txoe_16
      - OE
      - 430
      - 1530, 1870
-   * - ku_txoe_8
+   * - ku_txoe_4, ku_txoe_8, ku_txoe_16
      - A
      - 3010
      - 1530, 1870
+   * - ku_txoe_4
+     - PAD
+     - 5590, 6450
+     - every track from 1190 to 4590 but 2210 and 2890 (9 tracks)
+   * - ku_txoe_4
+     - PAD
+     - 6020
+     - 2550
    * - ku_txoe_8
      - PAD
      - 5590, 6450, 7310, 8170
@@ -545,18 +615,46 @@ The access points of the seed cells are listed below in nm, as ``make gds`` and 
      - PAD
      - 6020, 6880, 7740
      - 2550
+   * - ku_txoe_16
+     - PAD
+     - the odd grid lines from 13 to 27 (5590 to 11610)
+     - every track from 1190 to 4590 but 2210 and 2890 (9 tracks)
+   * - ku_txoe_16
+     - PAD
+     - the even grid lines from 14 to 26 (6020 to 11180)
+     - 2550
    * - ku_rxen_1
      - PAD
      - 430
+     - 2210, 2550, 2890
+   * - ku_rxen_1
+     - EN
+     - 1720
      - 2210, 2550, 2890
    * - ku_rxen_1
      - Y
      - 2580
      - 2210, 2550, 2890
    * - ku_rxen_1
-     - EN
-     - 3010
+     - Y
+     - 3440
+     - 2210, 2550, 2890, 3230, 3570
+   * - ku_rxen_2
+     - PAD
+     - 430
      - 2210, 2550, 2890
+   * - ku_rxen_2
+     - EN
+     - 2150
+     - 2210, 2550, 2890
+   * - ku_rxen_2
+     - Y
+     - 3440
+     - 2210, 2550, 2890
+   * - ku_rxen_2
+     - Y
+     - 4300
+     - 2210, 2550, 2890, 3230, 3570
    * - ku_clamp_gg
      - PAD
      - 1290
@@ -566,4 +664,4 @@ The access points of the seed cells are listed below in nm, as ``make gds`` and 
      - 1720, 2150, 2580, 3010, 3440
      - 2550
 
-With L = 0.25 um on its variable devices, no drain stripe of ku_txoe_8 or ku_clamp_gg holds a cut on a grid line, so the access points of PAD all lie on its bar at y = 2550. The points of OE and A of ku_txoe_8 and of the three pins of ku_rxen_1 do not move.
+The points of Y at 3440 (ku_rxen_1) and 4300 (ku_rxen_2) lie on the output inverter's first drain stripe, which runs on a grid line while the output stage keeps L = 0.15 um. With L = 0.25 um on its output devices, no drain stripe of a driver or of ku_clamp_gg holds a cut on a grid line, so the access points of PAD all lie on its bar at y = 2550, and Y of a receiver keeps only the points of its own stripe. OE and A of the drivers and PAD, EN and Y of the receivers keep their points at every L, although a longer L in the predriver or in the NAND moves A, EN and Y to later grid lines.

@@ -1,6 +1,8 @@
+import os
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -10,14 +12,14 @@ CASES = ROOT / "tests" / "cases"
 
 
 def kumo_many(runs):
-    """Runs `python -m kumo` once for each argument list, all at once; the results keep their order."""
-    jobs = [subprocess.Popen([sys.executable, "-m", "kumo", *map(str, args)], cwd=ROOT, text=True,
-                             stdout=subprocess.PIPE, stderr=subprocess.PIPE) for args in runs]
-    results = []
-    for job in jobs:
-        stdout, stderr = job.communicate()
-        results.append(subprocess.CompletedProcess(job.args, job.returncode, stdout, stderr))
-    return results
+    """Runs `python -m kumo` once for each argument list, one on each core that this process may use at once; the
+    results keep their order."""
+    def run(args):
+        return subprocess.run([sys.executable, "-m", "kumo", *map(str, args)], cwd=ROOT, text=True,
+                              capture_output=True)
+
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        return list(pool.map(run, runs))
 
 
 def kumo(*args):

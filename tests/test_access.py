@@ -191,8 +191,8 @@ LOOP_LENGTHS = (150, 180, 200, 250)  # nm, the L that the sizing loop steps
 VARIABLE = {  # devices whose L may change, with the lengths to try
     "tap": ((), ()),
     "fill": ((), ()),
-    "txoe": (("out_n", "out_p"), LOOP_LENGTHS),
-    "rxen": (("en_n", "out_p"), LOOP_LENGTHS),
+    "txoe": (tuple(f"{stage}_{side}" for stage in ("inv", "nand", "nor", "out") for side in "np"), LOOP_LENGTHS),
+    "rxen": (tuple(f"{stage}_{side}" for stage in ("pad", "en", "out") for side in "np"), LOOP_LENGTHS),
     "clamp": (("nfet", "pfet"), (150, 250, 500, 2000)),  # up to the generator's limit
 }
 ROW_CELLS = {name: table["family"] for name, table in sizes_tables().items()
@@ -291,14 +291,19 @@ def spread(points, gap=680):
     return groups
 
 
-def test_vias_on_every_access_point_of_the_driver_pass_the_kit_deck(built, tmp_path):
-    layout = lef.read(built / "ku_txoe_8.gds", "ku_txoe_8")
-    found = {point: via for pin in ("A", "OE", "PAD") for point, via in access.vias(layout, pin).items()}
-    assert len(found) >= 3 * access.LEAST_POINTS
+SIGNAL_CELLS = [name for name, family in ROW_CELLS.items()
+                if any(port not in lef.SUPPLIES for port, _ in cells.PORTS[family])]
+
+
+@pytest.mark.parametrize("name", SIGNAL_CELLS)
+def test_vias_on_every_access_point_pass_the_kit_deck(built, tmp_path, name):
+    layout = lef.read(built / f"{name}.gds", name)
+    pins = [port for port, _ in cells.PORTS[ROW_CELLS[name]] if port not in lef.SUPPLIES]
+    found = {point: via for pin in pins for point, via in access.vias(layout, pin).items()}
+    assert len(found) >= len(pins) * access.LEAST_POINTS
     for index, group in enumerate(spread(sorted(found))):
-        path = with_vias(built / "ku_txoe_8.gds", "ku_txoe_8", [found[point] for point in group],
-                         tmp_path / f"vias{index}.gds")
-        assert deck_rules(path, "ku_txoe_8") == [], group
+        path = with_vias(built / f"{name}.gds", name, [found[point] for point in group], tmp_path / f"vias{index}.gds")
+        assert deck_rules(path, name) == [], group
 
 
 def test_via_on_a_refused_crossing_fails_the_kit_deck(built, tmp_path):

@@ -1,10 +1,12 @@
 import pytest
 
-from conftest import sizes_tables
+from conftest import CASES, ROOT, sizes_tables
+from kumo import sizes
+from kumo.views import cdl
 
 INVERTER_DEVICES = {"XMN": "nfet", "XMP": "pfet"}  # CDL instance -> fet of sizes.toml
 DRIVER_STAGES = ["inv", "nand", "nor", "out"]
-SERIES_STAGES = ["nand", "nor"]  # one CDL device per finger, suffixed 0, 1, ...
+TWO_INPUT_STAGES = ["nand", "nor"]  # one CDL device for each input, suffixed 0 and 1, each of nf fingers
 
 
 def devices_of(text):
@@ -37,8 +39,8 @@ def driver_devices(table):
         for side in "np":
             fet = table[f"{stage}_{side}"]
             name = f"XM{stage.upper()}{side.upper()}"
-            if stage in SERIES_STAGES:
-                devices.update({f"{name}{finger}": device(fet, 1) for finger in range(fet["nf"])})
+            if stage in TWO_INPUT_STAGES:
+                devices.update({f"{name}{number}": device(fet, fet["nf"]) for number in range(2)})
             else:
                 devices[name] = device(fet, fet["nf"])
     return devices
@@ -121,3 +123,10 @@ def test_driver_cdl_change_is_caught(texts, old, new):
     text = texts["ku_txoe_8"]
     assert text.count(old) == 1
     assert device_faults(text.replace(old, new), sizes_tables()["ku_txoe_8"]) != []
+
+
+def test_nf_of_a_two_input_stage_counts_the_fingers_of_each_device():
+    table = sizes.cell("ku_txoe_8", CASES / "txoe" / "nand_n_nf2.toml")
+    devices = devices_of(cdl.text("ku_txoe_8", table, templates=ROOT / "cdl" / "templates"))
+    assert {name: int(parameters["m"]) for name, (_, parameters) in devices.items() if name.startswith("XMNAND")} == \
+        {"XMNANDN0": 2, "XMNANDN1": 2, "XMNANDP0": 1, "XMNANDP1": 1}

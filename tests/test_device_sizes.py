@@ -2,9 +2,11 @@ import pytest
 
 from conftest import CASES, assert_built, assert_refused, kumo_many, views_of_cases
 from kumo import cells
+from kumo import sizes as sizes_file
 from kumo.errors import SizeError
 from kumo.tech import slice as st
 from kumo.tech.templates import fet
+from kumo.views import access
 
 
 def inverter(nfet_w=1000, pfet_w=1600, nf=1, l=150, nfet_kind="nfet_01v8", pfet_kind="pfet_01v8"):
@@ -37,6 +39,18 @@ def test_template_refuses(kind, w, nf, l, named):
 ])
 def test_template_takes(kind, w, nf, l):
     assert fet(kind, w, nf, l)[1] == {"kind": kind, "w": w, "nf": nf, "l": l}
+
+
+# PITCH OF A LONGER DEVICE
+@pytest.mark.parametrize("l, pitch", [(150, 430), (150, 530), (250, 530), (180, 460)])
+def test_template_takes_a_pitch_that_holds_the_finger(l, pitch):
+    assert fet("nfet_01v8", 1000, 2, l, pitch)[1]["pitch"] == pitch
+
+
+@pytest.mark.parametrize("l, pitch", [(150, 425), (250, 525), (180, 455), (150, 432)])
+def test_template_refuses_a_pitch_too_narrow_or_off_grid(l, pitch):
+    with pytest.raises(SizeError, match="does not hold"):
+        fet("nfet_01v8", 1000, 2, l, pitch)
 
 
 # SLICE BAND LIMITS
@@ -104,16 +118,22 @@ def test_command_line_builds_at_limit(runs, cell):
 # DRIVER ON THE COMMAND LINE
 DRIVER = "ku_txoe_8"
 VIEWS = ["gds", "cdl"]
+DRIVER_DEVICES = [f"{stage}_{side}" for stage in ("inv", "nand", "nor", "out") for side in "np"]
 DRIVER_REFUSED = [
     ("out_n_w1065.toml", "w = 1.065 um"),
     ("out_p_w1705.toml", "w = 1.705 um"),
-    ("out_n_nf0.toml", "nf = 0"),
+    ("out_n_nf0.toml", "out_n: nf = 0"),
+    ("inv_n_nf0.toml", "inv_n: nf = 0"),
+    ("nand_n_nf0.toml", "nand_n: nf = 0"),
+    ("nor_p_nf0.toml", "nor_p: nf = 0"),
     ("out_n_l0145.toml", "l = 0.145 um"),
-    ("nand_n_nf1.toml", "nand_n has nf = 1"),
-    ("nor_p_l0180.toml", "nor_p has l = 0.18 um"),
     ("out_p_pfet_01v8.toml", "out_p must be pfet_01v8_hvt"),
+    ("nor_p_pfet_01v8.toml", "nor_p must be pfet_01v8_hvt"),
+    *((f"{device}_l0255.toml", f"{device} has l = 0.255 um, above the 0.25 um") for device in DRIVER_DEVICES),
 ]
-DRIVER_BUILT = ["out_n_w1060.toml", "out_p_w1700.toml", "out_n_l0150.toml", "out_n_l0180.toml"]
+DRIVER_BUILT = ["out_n_w1060.toml", "out_p_w1700.toml", "out_n_l0150.toml", "out_n_l0180.toml", "nor_p_l0180.toml",
+                "nand_n_nf2.toml", "nor_p_nf2.toml", "predriver_nf3.toml", "predriver_nf2_l0250.toml",
+                "off_l0250_nf_unequal.toml", *(f"{device}_l0250.toml" for device in DRIVER_DEVICES)]
 
 
 @pytest.fixture(scope="module")
@@ -132,3 +152,19 @@ def test_driver_refused_and_nothing_written(driver_runs, sizes, named, view):
 @pytest.mark.parametrize("sizes", DRIVER_BUILT)
 def test_driver_builds(driver_runs, sizes, view):
     assert_built(*driver_runs[sizes, view], f"{DRIVER}.{view}")
+
+
+@pytest.mark.parametrize("sizes", DRIVER_BUILT)
+def test_driver_cases_keep_their_access_points(driver_runs, sizes):
+    result, folder = driver_runs[sizes, "gds"]
+    assert result.returncode == 0, result.stderr
+    found = access.cell_points(str(folder / f"{DRIVER}.gds"), DRIVER, cells.PORTS["txoe"])
+    assert {pin: len(points) for pin, points in found.items() if len(points) < access.LEAST_POINTS} == {}
+
+
+def test_predriver_nf_counts_fingers_of_each_device():
+    table = sizes_file.cell(DRIVER, CASES / "txoe" / "predriver_nf3.toml")
+    built = cells.build(DRIVER, table)
+    fingers = {device.name: device.params["nf"] for device in built.devices}
+    assert fingers == {"MINVN": 3, "MINVP": 1, "MNANDN": 6, "MNANDP": 4, "MNORN": 4, "MNORP": 6, "MOUTN": 8,
+                       "MOUTP": 8}

@@ -28,7 +28,10 @@ def check(name, sizes):
     """Stops with SizeError on any size that the family's generator refuses, before any view is written."""
     for key, value in sizes.items():
         if isinstance(value, dict):
-            check_fet(value["kind"], value["w"], value["nf"], value["l"])
+            try:
+                check_fet(value["kind"], value["w"], value["nf"], value["l"])
+            except SizeError as error:
+                raise SizeError(f"{name}: {key}: {error}") from None
             limit = st.W_MAX.get(value["kind"])
             if limit is not None and value["w"] > limit:
                 raise SizeError(f"{name}: w = {value['w'] / 1000:g} um of {key} ({value['kind']}) is above the "

@@ -101,15 +101,16 @@ class Slice:
                 self.append(tap_grid.via(mn=[m, track]))
 
     # DEVICES
-    def fet(self, kind, w, nf, l, column, name):
-        """Places a fet with its column 0 on grid line `column` of its band."""
+    def fet(self, kind, w, nf, l, column, name, pitch=None):
+        """Places a fet with its column 0 on grid line `column` of its band, its columns on the finger pitch of l
+        or on a wider pitch."""
         limit = st.W_MAX[kind] if kind in st.W_MAX else None
         if limit is not None and w > limit:
             raise SizeError(f"{self.name}: w = {w / 1000:g} um of {name} ({kind}) is above the "
                             f"{limit / 1000:g} um that the slice template's band takes")
         if self.hvt and kind == "pfet_01v8":
             raise SizeError(f"{self.name}: {name} is pfet_01v8 in a slice with the hvtp band")
-        template, params = fet(kind, w, nf, l)
+        template, params = fet(kind, w, nf, l, pitch)
         inst = template.generate(name=name, params=params)
         row = grids.ROW_NFET if kind.startswith("nfet") else grids.ROW_PFET
         self.design.place(inst, self.place_grid, [column, row])
@@ -127,22 +128,22 @@ class Slice:
         inst.xy = np.array([x, y])
         self.design.append(inst)
 
-    def gate_contact(self, finger, rail, column_x):
-        """A poly pad, licon and npc on one finger at a rail, and its li1 pad out to column_x."""
-        gx0, _, gx1, _ = finger
+    def gate_contact(self, fingers, rail, column_x):
+        """One poly pad, a licon on each and one npc over neighbouring fingers at a rail, and its li1 out to
+        column_x."""
         y = st.RAILS[rail]
-        licon_x = gx0 + ((gx1 - gx0) // 2 - rule("licon.1") // 2) // 5 * 5
         half = rule("licon.1") // 2
+        centres = [gx0 + ((gx1 - gx0) // 2 - half) // 5 * 5 + half for gx0, _, gx1, _ in fingers]
         pad_x = half + rule("licon.8")  # narrow in x to keep poly.2 from the next finger
         pad_y = half + rule("licon.8a")
-        centre = licon_x + half
-        self.rect(centre - pad_x, y - pad_y, centre + pad_x, y + pad_y, "poly")
-        self.rect(licon_x, y - half, licon_x + 2 * half, y + half, "licon1")
+        self.rect(centres[0] - pad_x, y - pad_y, centres[-1] + pad_x, y + pad_y, "poly")
+        for centre in centres:
+            self.rect(centre - half, y - half, centre + half, y + half, "licon1")
         npc = half + rule("licon.15")
-        self.rect(centre - npc, y - npc, centre + npc, y + npc, "npc")
+        self.rect(centres[0] - npc, y - npc, centres[-1] + npc, y + npc, "npc")
         reach = half + rule("li.5")
-        x0 = min(centre - reach, column_x - rule("li.1") // 2)
-        x1 = max(centre + reach, column_x + rule("li.1") // 2)
+        x0 = min(centres[0] - reach, column_x - rule("li.1") // 2)
+        x1 = max(centres[-1] + reach, column_x + rule("li.1") // 2)
         self.rect(x0, y - rule("li.1") // 2, x1, y + rule("li.1") // 2, "li1")
 
     def gate_rail(self, fingers, rail, column_x):

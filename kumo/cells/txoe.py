@@ -1,93 +1,158 @@
 """ku_txoe_N: the tri-state pad driver, PAD = OE ? A : Z."""
 
-from kumo.cells.inverter import bbox_of_wire
+from kumo.cells import stage
 from kumo.cells.slice import Slice, bbox_of
+from kumo.cells.stage import metal1, metal2, mcon, strap, via1
 from kumo.errors import SizeError
 from kumo.tech import grids
 from kumo.tech import slice as st
 from kumo.tech.numbers import finger_pitch
-from kumo.tech.rules import rule
 
-# column 0 of each stage on the slice grid
-COLUMNS = {"inv": 1, "nand": 4, "nor": 8, "out": 12}
-FINGERS = {"inv": 1, "nand": 2, "nor": 2}
+KINDS = {"n": "nfet_01v8", "p": "pfet_01v8_hvt"}
+STAGES = ("inv", "nand", "nor", "out")
+L_MAX = 250  # longest L that the driver is drawn for
+OE_PIN = 1  # grid line of OE and of the enable inverter's column 0
 R1, R2, R3 = 0, 1, 2
+N, P, P2 = grids.WIRE_TRACKS[grids.WIRE_N], grids.WIRE_TRACKS[grids.WIRE_P], grids.WIRE_TRACKS[grids.WIRE_P2]
+W1, W2, W3 = (grids.WIRE_TRACKS[track] for track in (grids.WIRE_RAIL1, grids.WIRE_RAIL2, grids.WIRE_RAIL3))
 
 
 def check(name, sizes):
-    for gate, fingers in FINGERS.items():
-        for side in "np":
-            fet = sizes[f"{gate}_{side}"]
-            if fet["nf"] != fingers:
-                raise SizeError(f"{name}: {gate}_{side} has nf = {fet['nf']}, and the {gate} stage is drawn "
-                                f"with {fingers} finger{'s' if fingers > 1 else ''}")
-            if fet["l"] != rule("poly.1a"):
-                raise SizeError(f"{name}: {gate}_{side} has l = {fet['l'] / 1000:g} um; the predriver is drawn "
-                                f"at l = {rule('poly.1a') / 1000:g} um on the slice grid")
-    for side, kind in (("n", "nfet_01v8"), ("p", "pfet_01v8_hvt")):
-        for gate in (*FINGERS, "out"):
-            if sizes[f"{gate}_{side}"]["kind"] != kind:
-                raise SizeError(f"{name}: {gate}_{side} must be {kind}")
+    for gate in STAGES:
+        for side, kind in KINDS.items():
+            key = f"{gate}_{side}"
+            if sizes[key]["kind"] != kind:
+                raise SizeError(f"{name}: {key} must be {kind}")
+            if sizes[key]["l"] > L_MAX:
+                raise SizeError(f"{name}: {key} has l = {sizes[key]['l'] / 1000:g} um, above the "
+                                f"{L_MAX / 1000:g} um that the driver is drawn for")
+
+
+def two_input_rail(first, second):
+    """Rail of each finger of a gate of two inputs. The series side's fingers run first, second, second, first,
+    first, ..., so every middle node of the stack lies between a finger of each input."""
+    return lambda j: first if j % 4 in (0, 3) else second
 
 
 def build(name, sizes):
     check(name, sizes)
+    step = st.GRID_STEP
     out_n, out_p = sizes["out_n"], sizes["out_p"]
+
+    # STAGES, left to right, with the pins OE and A on grid lines beside them
+    inv = stage.plan(sizes["inv_n"], sizes["inv_p"], OE_PIN * step)
+    nand = stage.plan(sizes["nand_n"], sizes["nand_p"], stage.grid_up(inv.last + stage.STAGE_GAP), per_device=2)
+    a_x = stage.grid_up(nand.last + stage.PIN_CLEAR)
+    nor_x = stage.grid_up(max(a_x + step, nand.last + stage.STAGE_GAP))
+    nor = stage.plan(sizes["nor_n"], sizes["nor_p"], nor_x, per_device=2)
+    out_x = stage.grid_up(nor.last + stage.STAGE_GAP)
     pitch_n, pitch_p = finger_pitch(out_n["l"]), finger_pitch(out_p["l"])
-    out_x = COLUMNS["out"] * st.GRID_STEP
-    right = out_x + max(out_n["nf"] * pitch_n, out_p["nf"] * pitch_p) + 145 + 135
+    right = out_x + max(out_n["nf"] * pitch_n, out_p["nf"] * pitch_p) + stage.EDGE_CLEAR
     cell = Slice(name, steps=st.row_steps(right), hvt=True)
     cell.frame()
 
-    # PREDRIVER: enable inverter, NAND of A and OE, NOR of A and OEB
-    fets = {}
-    for gate in FINGERS:
-        for side in "np":
-            fet = sizes[f"{gate}_{side}"]
-            fets[gate, side] = cell.fet(fet["kind"], fet["w"], fet["nf"], fet["l"], COLUMNS[gate],
-                                        f"M{gate.upper()}{side.upper()}")
-    fingers = {gate: [bbox_of(fets[gate, "n"].pins[f"G{j}"]) for j in range(FINGERS[gate])] for gate in FINGERS}
-    for gate in FINGERS:
-        for gx0, _, gx1, _ in fingers[gate]:
-            cell.rect(gx0, st.NFET_ANCHOR, gx1, st.PFET_ANCHOR, "poly")
-    step = st.GRID_STEP
-    cell.gate_contact(fingers["inv"][0], R2, 1 * step)  # OE
-    cell.gate_contact(fingers["nand"][0], R1, 4 * step)  # OE, next to VGND in the series stack
-    cell.gate_contact(fingers["nand"][1], R3, 5 * step)  # A
-    cell.gate_contact(fingers["nor"][0], R1, 8 * step)  # A, next to VPWR in the series stack
-    cell.gate_contact(fingers["nor"][1], R3, 9 * step)  # OEB
+    # ENABLE INVERTER: OE on rail 2, OEB on the odd columns up to met2
+    stage.place(cell, inv, "MINV")
+    stage.gates(cell, inv, lambda j: R2, {R2: inv.x0})
+    for c in range(inv.slots + 1):
+        x = inv.x(c)
+        if c % 2 == 0:
+            for side in stage.SIDES:
+                if inv.has(side, c):
+                    strap(cell, side, x)
+            continue
+        for side, y in (("n", N), ("p", P)):
+            if inv.has(side, c):
+                mcon(cell, x, y)
+        metal1(cell, x, N if inv.has("n", c) else P, P2)
+        via1(cell, x, P2)
 
-    li = grids.li()
-    for column in (1, 4, 8, 10):
-        cell.append(li.route(mn=[[column, grids.TRACK_PTAP], [column, grids.TRACK_NFET]]))
-    for column in (1, 5, 8):
-        cell.append(li.route(mn=[[column, grids.TRACK_PFET], [column, grids.TRACK_NTAP]]))
+    # NAND OF A AND OE: OE on rail 1, A on rail 3; PG where the series nfets end and on the even pfet columns
+    stage.place(cell, nand, "MNAND")
+    stage.gates(cell, nand, two_input_rail(R1, R3), {R1: nand.x0, R3: nand.x(1)})
+    for c in range(nand.slots + 1):
+        x = nand.x(c)
+        on_n, on_p = nand.has("n", c), nand.has("p", c)
+        if on_n and c % 4 == 0:
+            strap(cell, "n", x)
+        if on_n and c % 2 and nand.fingers["n"] > 2:  # middle nodes of the stack, joined on met2
+            mcon(cell, x, N)
+            via1(cell, x, N)
+        if on_p and c % 2:
+            strap(cell, "p", x)
+        if on_n and c % 4 == 2:
+            mcon(cell, x, N)
+            metal1(cell, x, N, P)
+        if on_p and c % 2 == 0:
+            mcon(cell, x, P)
+        if (on_n and c % 4 == 2) or (on_p and c % 2 == 0):
+            via1(cell, x, P)
+    for x, rail, wire in ((nand.x0, W1, (W1, W2)), (nand.x(1), W3, (W2, W3))):  # OE, A
+        mcon(cell, x, rail)
+        metal1(cell, x, *wire)
+        via1(cell, x, W2)
 
-    # WIRING: met1 up and down on the slice grid, met2 across
-    m1, m2 = grids.m1(), grids.m2()
-    N, P, P2 = grids.WIRE_N, grids.WIRE_P, grids.WIRE_P2
-    W1, W2, W3 = grids.WIRE_RAIL1, grids.WIRE_RAIL2, grids.WIRE_RAIL3
-    for column, track in ((2, N), (2, P), (6, N), (4, P), (6, P), (9, N), (10, P),
-                          (1, W2), (4, W1), (5, W3), (8, W1), (9, W3), (12, W1), (12, W3)):
-        cell.append(m1.via(mn=[column, track]))
-    for column, low, high in ((2, N, P2), (4, W1, W2), (5, W2, W3), (6, N, P), (8, W1, W2), (9, W3, P2),
-                              (10, N, P), (12, N, W1), (12, W3, P)):
-        cell.append(m1.route(mn=[[column, low], [column, high]]))
-    for column, track in ((1, W2), (4, W2), (5, W2), (7, W2), (8, W2), (2, P2), (9, P2),
-                          (4, P), (6, P), (12, P), (9, N), (10, N), (12, N)):
-        cell.append(m2.via(mn=[column, track]))
-    for track, first, last in ((W2, 1, 4), (W2, 5, 8), (P2, 2, 9), (P, 4, 12), (N, 9, 12)):
-        cell.append(m2.route(mn=[[first, track], [last, track]]))
-    # The input stripes reach down to the nfet contact track. A router's via1 on a track next to a stripe's own
-    # via1 on a rail comes closer than via.2 or leaves a notch below m1.2, and two tracks below are clear of both.
-    for pin, column in (("OE", 1), ("A", 7)):
-        wire = m1.route(mn=[[column, N], [column, W3]])
-        cell.append(wire)
-        cell.pin(pin, "met1", *bbox_of_wire(wire))
+    # NOR OF A AND OEB: A on rail 1, OEB on rail 3; NG on the odd nfet columns and where the series pfets end.
+    # Series pfets of more than one finger each join their middle nodes on met2 along P2, right of OEB's end, so A
+    # and OEB then take each other's pickup column.
+    stage.place(cell, nor, "MNOR")
+    stacked = nor.fingers["p"] > 2
+    a_pick, oeb_pick = (nor.x(1), nor.x0) if stacked else (nor.x0, nor.x(1))
+    stage.gates(cell, nor, two_input_rail(R1, R3), {R1: a_pick, R3: oeb_pick})
+    for c in range(nor.slots + 1):
+        x = nor.x(c)
+        on_n, on_p = nor.has("n", c), nor.has("p", c)
+        if on_n and c % 2 == 0:
+            strap(cell, "n", x)
+        if on_p and c % 4 == 0:
+            strap(cell, "p", x)
+        if on_n and c % 2:
+            mcon(cell, x, N)
+        if on_p and c % 4 == 2:
+            mcon(cell, x, P)
+            metal1(cell, x, N, P)
+        if (on_n and c % 2) or (on_p and c % 4 == 2):
+            via1(cell, x, N)
+        if on_p and c % 2 and stacked:
+            mcon(cell, x, P)
+            metal1(cell, x, P, P2)
+            via1(cell, x, P2)
+    mcon(cell, a_pick, W1)
+    metal1(cell, a_pick, W1, W2)
+    via1(cell, a_pick, W2)
+    mcon(cell, oeb_pick, W3)
+    metal1(cell, oeb_pick, W3, P2)
+    via1(cell, oeb_pick, P2)
+
+    # MET2 ACROSS: OE and A on rail 2, OEB above the pfets, PG on the pfet contacts, NG on the nfet contacts
+    metal2(cell, W2, inv.x0, nand.x0)
+    metal2(cell, W2, nand.x(1), a_pick)
+    metal2(cell, P2, inv.x(1), oeb_pick)
+    metal2(cell, P, nand.x0, out_x)
+    metal2(cell, N, nor.x(1), out_x)
+    if nand.fingers["n"] > 2:
+        metal2(cell, N, nand.x(1), nand.x(nand.fingers["n"] - 1))
+    if stacked:
+        metal2(cell, P2, nor.x(1), nor.x(nor.fingers["p"] - 1))
+
+    # PINS: the input stripes reach down to the nfet contact track. A router's via1 on a track next to a stripe's
+    # own via1 on rail 2 comes closer than via.2 or leaves a notch below m1.2, and two tracks below are clear of both.
+    for pin, x in (("OE", inv.x0), ("A", a_x)):
+        metal1(cell, x, N, W3)
+        via1(cell, x, W2)
+        cell.pin(pin, "met1", x - stage.HALF_M1, N - stage.M1_END, x + stage.HALF_M1, W3 + stage.M1_END)
+    mcon(cell, inv.x0, W2)
 
     # OUTPUT STAGE: split-gate fingers, NG on rail 1 and PG on rail 3
-    mn = cell.fet(out_n["kind"], out_n["w"], out_n["nf"], out_n["l"], COLUMNS["out"], "MOUTN")
-    mp = cell.fet(out_p["kind"], out_p["w"], out_p["nf"], out_p["l"], COLUMNS["out"], "MOUTP")
+    via1(cell, out_x, N)
+    metal1(cell, out_x, N, W1)
+    mcon(cell, out_x, W1)
+    via1(cell, out_x, P)
+    metal1(cell, out_x, W3, P)
+    mcon(cell, out_x, W3)
+    column = out_x // step
+    mn = cell.fet(out_n["kind"], out_n["w"], out_n["nf"], out_n["l"], column, "MOUTN")
+    mp = cell.fet(out_p["kind"], out_p["w"], out_p["nf"], out_p["l"], column, "MOUTP")
     n_fingers = [bbox_of(mn.pins[f"G{j}"]) for j in range(out_n["nf"])]
     p_fingers = [bbox_of(mp.pins[f"G{j}"]) for j in range(out_p["nf"])]
     for gx0, _, gx1, _ in n_fingers:
@@ -98,14 +163,11 @@ def build(name, sizes):
     cell.gate_rail(p_fingers, R3, out_x)
 
     drains = []
-    for fet, size, pitch, sign in ((mn, out_n, pitch_n, -1), (mp, out_p, pitch_p, 1)):
+    for fet, size, pitch, side in ((mn, out_n, pitch_n, "n"), (mp, out_p, pitch_p, "p")):
         for i in range(size["nf"] + 1):
             column_x = out_x + i * pitch
             if i % 2 == 0:
-                grid = grids.li(pitch, out_x)
-                m = grids.grid_m(grid, column_x)
-                tracks = ((grids.TRACK_PTAP, grids.TRACK_NFET) if sign < 0 else (grids.TRACK_PFET, grids.TRACK_NTAP))
-                cell.append(grid.route(mn=[[m, tracks[0]], [m, tracks[1]]]))
+                strap(cell, side, column_x)
                 continue
             cell.drain_stripe(fet, i, column_x, st.RAILS[R2])
             drains.append(column_x)

@@ -54,12 +54,16 @@ def check_fet(kind, w, nf, l):
                         f"{MODEL_L_MIN / 1000:g} to {MODEL_L_MAX / 1000:g} um")
 
 
-def fet_geometry(kind, w, nf, l):
+def fet_geometry(kind, w, nf, l, pitch=None):
     """Shapes and pins of a fet whose column 0 is at x = 0 and whose diffusion starts at y = 0
-    and grows away from the route band (down for nfets, up for pfets)."""
+    and grows away from the route band (down for nfets, up for pfets). A pitch wider than the finger pitch of l
+    puts the columns on the pitch of a longer device, with each gate next to its left column."""
     check_fet(kind, w, nf, l)
     info = FET_KINDS[kind]
-    pitch = finger_pitch(l)
+    least = finger_pitch(l)
+    pitch = least if pitch is None else pitch
+    if pitch < least or pitch % GRID:
+        raise SizeError(f"a pitch of {pitch / 1000:g} um does not hold {kind} fingers of l = {l / 1000:g} um")
     y0, y1 = (-w, 0) if info["grows"] < 0 else (0, w)
     half = rule("li.1") // 2
     diff_x0 = -half - DIFF_PAST_LICON
@@ -169,10 +173,14 @@ def _template(name, geometry, fixed=None):
     return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=name)
 
 
-def fet(kind, w, nf, l):
+def fet(kind, w, nf, l, pitch=None):
     """A fet template bound to its size; generate() gives the placed device."""
     check_fet(kind, w, nf, l)
-    return _template(f"{kind}_w{w}_nf{nf}_l{l}", fet_geometry), {"kind": kind, "w": w, "nf": nf, "l": l}
+    params = {"kind": kind, "w": w, "nf": nf, "l": l}
+    if pitch is not None:
+        fet_geometry(kind, w, nf, l, pitch)
+        params["pitch"] = pitch
+    return _template(f"{kind}_w{w}_nf{nf}_l{l}" + (f"_p{pitch}" if pitch else ""), fet_geometry), params
 
 
 def tap(kind, w, h):

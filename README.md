@@ -2,7 +2,7 @@
 
 kumo generates I/O slices for SKY130 at 1.8 V: tri-state pad drivers, receivers with enable, a secondary clamp, and the tap, fill and tie slices that complete a row. Every slice is drawn from laygo2 templates (`fet`, `tap` and two vias) placed and routed on laygo2 grids, on one slice template with fixed bands, so a change of size is a change of sizes.toml and never a redraw. The topology of each cell is written once more as a CDL template by hand, apart from the layout code, so LVS compares two independent descriptions.
 
-Today the library holds the four central cells, the pad driver ku_txoe_8, the receiver ku_rxen_1, the secondary clamp ku_clamp_gg and the tap slice ku_tap, with the filler ku_fill. As a study of the templates it also holds the three inverters of the SKY130 inverter (Argon guide), inv(1000, 1600, nf) for nf = 1, 4 and 5. The cells, views and studies still to come are listed in signoff/pending.
+Today the library holds the four central cells, the pad driver ku_txoe_8, the receiver ku_rxen_1, the secondary clamp ku_clamp_gg and the tap slice ku_tap, with the filler ku_fill and the drive variants ku_txoe_4, ku_txoe_16 and ku_rxen_2. As a study of the templates it also holds the three inverters of the SKY130 inverter (Argon guide), inv(1000, 1600, nf) for nf = 1, 4 and 5. The cells, views and studies still to come are listed in signoff/pending.
 
 ## Set-up and use
 
