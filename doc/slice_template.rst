@@ -352,9 +352,9 @@ The nets are wired as follows:
 
 With nf > 1 a stack has more than one middle column, and the CDL's one middle node joins them. The NAND's middle columns take an mcon and a via1 at the nfet contact and join on met2 along it, which no other net uses in the NAND. The NOR's middle columns take an mcon at the pfet contact, a met1 stripe up to 4100 and a via1, and join on met2 along 4100 right of the end of OEB's met2. A middle column's stripe on column 1 would meet OEB's pickup there, so A and OEB change pickup columns. With one finger for each device no stack has a second middle column, and nothing is added.
 
-The generator draws every device with any nf of at least 1, any w that its band takes and any L from 0.15 um to 0.25 um (``L_MAX`` in ``kumo/cells/txoe.py``), and refuses a longer L. It refuses an nfet that is not nfet_01v8 and a pfet that is not pfet_01v8_hvt. At the seed sizes it draws the layout of ku_txoe_8 that the earlier generator drew on fixed grid lines, shape for shape.
+The generator draws every device with any nf of at least 1, any w that its band takes and any L from 0.15 um to 0.25 um (``L_MAX`` in ``kumo/cells/txoe.py``), and refuses a longer L. It refuses an nfet that is not nfet_01v8 and a pfet that is not pfet_01v8_hvt. At the seed sizes it draws the predriver of ku_txoe_8 that the earlier generator drew on fixed grid lines, shape for shape.
 
-The slice takes whole sites up to the output stage's column 0, plus the wider of the two output devices, plus 280 nm for the diffusion past the last column and half of difftap.3. The seed sizes of sizes.toml give these slices and pins:
+The slice takes whole sites up to the output stage's column 0, plus the wider of the two output devices, plus 280 nm for the diffusion past the last column and half of difftap.3, or up to half of m1.2 past the PAD bar where that is further. The seed sizes of sizes.toml give these slices and pins:
 
 .. list-table::
    :header-rows: 1
@@ -385,25 +385,27 @@ The slice takes whole sites up to the output stage's column 0, plus the wider of
      - 18
      - 7740
      - PAD
-     - 5475
-     - 6565
-     - a met1 bar on the middle rail (2470 to 2700) over the drain stripes on grid lines 13 and 15
+     - 5430
+     - 6610
+     - a met1 bar on the via1 track (2420 to 2680) over the drain stripes on grid lines 13 and 15
    * - ku_txoe_8
      - 22
      - 9460
      - PAD
-     - 5475
-     - 8285
-     - a met1 bar on the middle rail over the drain stripes on grid lines 13, 15, 17 and 19
+     - 5430
+     - 8330
+     - a met1 bar on the via1 track over the drain stripes on grid lines 13, 15, 17 and 19
    * - ku_txoe_16
      - 30
      - 12900
      - PAD
-     - 5475
-     - 11725
-     - a met1 bar on the middle rail over the drain stripes on the odd grid lines from 13 to 27
+     - 5430
+     - 11770
+     - a met1 bar on the via1 track over the drain stripes on the odd grid lines from 13 to 27
 
-OE and A are stripes from 1445 to 3070. They reach below the rails to the nfet contact track, which section Routing tracks and access points explains. PAD is the met1 bar that joins the drain stripes of the output stage, and the stripes run on the grid lines while the output nfet keeps L = 0.15 um. A longer output nfet moves its drain columns off the grid, and the bar still joins them. A longer L or more fingers in the predriver move A, the NOR and the output stage right by whole grid steps, and OE stays on grid line 1.
+OE and A are stripes from 1445 to 3070. They reach below the rails to the nfet contact track, which section Routing tracks and access points explains. A longer L or more fingers in the predriver move A, the NOR and the output stage right by whole grid steps, and OE stays on grid line 1.
+
+PAD is the clamp's bar (section ku_clamp_gg), a met1 bar on the via1 track at y = 2550, 260 nm tall. It runs from the grid line at or left of the first drain to the grid line at or right of the last, over two grid lines at least, and reaches via.5a plus half the cut past both end lines, so a via1 with its met1 enclosure fits on every grid line that it crosses at any L. The drain stripes end on it, and they run on the grid lines while the output devices keep L = 0.15 um. The earlier bar was 230 nm tall on the middle rail and ended at the outer drain stripes. With the output devices of ku_txoe_4 at L = 0.20 or 0.25 um it held one access point and none, because a via between two drain stripes off the grid left a notch below m1.2 beside one of them, which the thinner bar did not fill. The new bar changes ku_txoe_8 only in its PAD metal.
 
 Receivers, ku_rxen_N
 --------------------

@@ -1,10 +1,12 @@
 import pytest
 
-from conftest import CASES, assert_built, assert_refused, kumo_many, views_of_cases
+from conftest import CASES, ROOT, assert_built, assert_refused, kumo_many, views_of_cases
 from kumo import cells
 from kumo import sizes as sizes_file
+from kumo.cells.slice import PAD_Y, bbox_of
 from kumo.errors import SizeError
 from kumo.tech import slice as st
+from kumo.tech.rules import rule
 from kumo.tech.templates import fet
 from kumo.views import access
 
@@ -168,3 +170,38 @@ def test_predriver_nf_counts_fingers_of_each_device():
     fingers = {device.name: device.params["nf"] for device in built.devices}
     assert fingers == {"MINVN": 3, "MINVP": 1, "MNANDN": 6, "MNANDP": 4, "MNORN": 4, "MNORP": 6, "MOUTN": 8,
                        "MOUTP": 8}
+
+
+# DRIVER PAD BAR
+def driver(out_n=(150, 8), out_p=(150, 8)):
+    table = sizes_file.cell(DRIVER, ROOT / "sizes.toml")
+    for key, (l, nf) in (("out_n", out_n), ("out_p", out_p)):
+        table[key] = dict(table[key], l=l, nf=nf)
+    return table
+
+
+def output_drains(cell):
+    return [bbox_of(pin) for device in cell.devices if device.name.startswith("MOUT")
+            for key, pin in device.pins.items() if key[0] == "D"]
+
+
+@pytest.mark.parametrize("nf", [1, 4])
+@pytest.mark.parametrize("l", [150, 180, 200, 250])
+def test_driver_pad_bar_crosses_two_grid_lines(l, nf):
+    cell = cells.build(DRIVER, driver((l, nf), (l, nf)))
+    (x0, y0, x1, y1), = [label.xy for label in cell.labels if label.name == "PAD"]
+    half_cut = rule("via.1a") // 2
+    lines = [k * st.GRID_STEP for k in range(cell.steps + 1)
+             if x0 <= k * st.GRID_STEP - half_cut and k * st.GRID_STEP + half_cut <= x1]
+    assert len(lines) >= 2
+    assert y0 <= PAD_Y - half_cut and PAD_Y + half_cut <= y1
+
+
+@pytest.mark.parametrize("out_n, out_p", [((250, 1), (150, 3)), ((150, 3), (250, 1))])
+def test_driver_pad_bar_spans_every_drain_in_both_orders(out_n, out_p):
+    cell = cells.build(DRIVER, driver(out_n, out_p))
+    (x0, _, x1, _), = [label.xy for label in cell.labels if label.name == "PAD"]
+    columns = output_drains(cell)
+    assert len(columns) == 3
+    assert all(x0 <= cx0 and cx1 <= x1 for cx0, _, cx1, _ in columns)
+    assert x1 <= cell.width - rule("m1.2") // 2

@@ -12,12 +12,12 @@ module ku_txoe_8 (A, OE, PAD, VPWR, VGND);
     bufif1 driver (PAD, A, OE);
 
     specify
-        specparam a_pad_rise = 3.5749;  // kumo__tt_025C_1v80 PAD from A combinational cell_rise slew 0.4 load 5
-        specparam a_pad_fall = 1.8700;  // kumo__tt_025C_1v80 PAD from A combinational cell_fall slew 0.4 load 5
+        specparam a_pad_rise = 3.5750;  // kumo__tt_025C_1v80 PAD from A combinational cell_rise slew 0.4 load 5
+        specparam a_pad_fall = 1.8694;  // kumo__tt_025C_1v80 PAD from A combinational cell_fall slew 0.4 load 5
         specparam oe_pad_on_rise = 3.5574;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_rise slew 0.4 load 5
-        specparam oe_pad_on_fall = 1.8221;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_fall slew 0.4 load 5
-        specparam oe_pad_off_low = 5.7197;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_rise slew 0.4 load 5
-        specparam oe_pad_off_high = 5.8654;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_fall slew 0.4 load 5
+        specparam oe_pad_on_fall = 1.8223;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_fall slew 0.4 load 5
+        specparam oe_pad_off_low = 5.7199;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_rise slew 0.4 load 5
+        specparam oe_pad_off_high = 5.8655;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_fall slew 0.4 load 5
         (A => PAD) = (a_pad_rise, a_pad_fall);
         (OE => PAD) = (oe_pad_on_rise, oe_pad_on_fall, oe_pad_off_low, oe_pad_on_rise, oe_pad_off_high, oe_pad_on_fall);
     endspecify

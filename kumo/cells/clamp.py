@@ -1,6 +1,6 @@
 """ku_clamp_gg: the secondary clamp, a grounded-gate nfet and a pfet with its gate on VPWR."""
 
-from kumo.cells.slice import Slice, bbox_of
+from kumo.cells.slice import PAD_Y, Slice, bbox_of, pad_bar
 from kumo.errors import SizeError
 from kumo.tech import grids
 from kumo.tech import slice as st
@@ -12,11 +12,6 @@ COLUMN = 1  # grid line of column 0 of both devices
 KINDS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8_hvt"}
 L_MAX = 2000  # longest L that the generator draws
 R1, R3 = 0, 2
-
-# PAD BAR on the via1 track y = 2550, holding a via1 with its met1 enclosure at every grid line it crosses
-PAD_Y = st.TRACK // 2 + 7 * st.TRACK
-PAD_HALF_HEIGHT = rule("via.1a") // 2 + rule("via.4a")
-PAD_END = rule("via.1a") // 2 + rule("via.5a")
 
 
 def check(name, sizes):
@@ -37,9 +32,7 @@ def build(name, sizes):
 
     # PAD BAR AND WIDTH
     drains = sorted({x0 + i * pitch[key] for key in KINDS for i in range(1, sizes[key]["nf"] + 1, 2)})
-    first = drains[0] // step
-    last = max(-(-drains[-1] // step), first + 1)  # two grid lines at least, so PAD has two via1 points
-    bar = (first * step - PAD_END, PAD_Y - PAD_HALF_HEIGHT, last * step + PAD_END, PAD_Y + PAD_HALF_HEIGHT)
+    bar = pad_bar(drains)
 
     diff_edge = rule("li.1") // 2 + DIFF_PAST_LICON + -(-rule("difftap.3") // 2)
     right = max(x0 + max(sizes[key]["nf"] * pitch[key] for key in KINDS) + diff_edge,

@@ -13,6 +13,21 @@ from kumo.tech.rules import rule
 from kumo.tech.templates import VIA_MCON, fet, tap
 
 
+# PAD BAR on the via1 track y = 2550, holding a via1 with its met1 enclosure at every grid line it crosses
+PAD_Y = st.TRACK // 2 + 7 * st.TRACK
+PAD_HALF_HEIGHT = rule("via.1a") // 2 + rule("via.4a")
+PAD_END = rule("via.1a") // 2 + rule("via.5a")
+
+
+def pad_bar(drains):
+    """The PAD bar over drain stripes at x = drains (nm): from the grid line at or left of the first drain to the
+    grid line at or right of the last, over two grid lines at least, and PAD_END past both end lines."""
+    step = st.GRID_STEP
+    first = min(drains) // step
+    last = max(-(-max(drains) // step), first + 1)
+    return first * step - PAD_END, PAD_Y - PAD_HALF_HEIGHT, last * step + PAD_END, PAD_Y + PAD_HALF_HEIGHT
+
+
 @dataclass
 class Label:
     name: str

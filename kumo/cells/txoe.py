@@ -1,12 +1,13 @@
 """ku_txoe_N: the tri-state pad driver, PAD = OE ? A : Z."""
 
 from kumo.cells import stage
-from kumo.cells.slice import Slice, bbox_of
+from kumo.cells.slice import PAD_Y, Slice, bbox_of, pad_bar
 from kumo.cells.stage import metal1, metal2, mcon, strap, via1
 from kumo.errors import SizeError
 from kumo.tech import grids
 from kumo.tech import slice as st
 from kumo.tech.numbers import finger_pitch
+from kumo.tech.rules import rule
 
 KINDS = {"n": "nfet_01v8", "p": "pfet_01v8_hvt"}
 STAGES = ("inv", "nand", "nor", "out")
@@ -47,7 +48,11 @@ def build(name, sizes):
     nor = stage.plan(sizes["nor_n"], sizes["nor_p"], nor_x, per_device=2)
     out_x = stage.grid_up(nor.last + stage.STAGE_GAP)
     pitch_n, pitch_p = finger_pitch(out_n["l"]), finger_pitch(out_p["l"])
-    right = out_x + max(out_n["nf"] * pitch_n, out_p["nf"] * pitch_p) + stage.EDGE_CLEAR
+    drains = sorted({out_x + i * pitch for size, pitch in ((out_n, pitch_n), (out_p, pitch_p))
+                     for i in range(1, size["nf"] + 1, 2)})
+    bar = pad_bar(drains)
+    right = max(out_x + max(out_n["nf"] * pitch_n, out_p["nf"] * pitch_p) + stage.EDGE_CLEAR,
+                bar[2] + rule("m1.2") // 2)
     cell = Slice(name, steps=st.row_steps(right), hvt=True)
     cell.frame()
 
@@ -162,17 +167,14 @@ def build(name, sizes):
     cell.gate_rail(n_fingers, R1, out_x)
     cell.gate_rail(p_fingers, R3, out_x)
 
-    drains = []
+    # PAD: the drain stripes end on a bar along the via1 track, which holds a via1 on every grid line it crosses
     for fet, size, pitch, side in ((mn, out_n, pitch_n, "n"), (mp, out_p, pitch_p, "p")):
         for i in range(size["nf"] + 1):
             column_x = out_x + i * pitch
             if i % 2 == 0:
                 strap(cell, side, column_x)
-                continue
-            cell.drain_stripe(fet, i, column_x, st.RAILS[R2])
-            drains.append(column_x)
-    bar = (min(drains) - st.PIN_STRIPE // 2, st.RAILS[R2] - st.PIN_STRIPE // 2,
-           max(drains) + st.PIN_STRIPE // 2, st.RAILS[R2] + st.PIN_STRIPE // 2)
+            else:
+                cell.drain_stripe(fet, i, column_x, PAD_Y)
     cell.rect(*bar, "met1")
     cell.pin("PAD", "met1", *bar)
     return cell
