@@ -73,6 +73,100 @@ The predriver is sized for the edges that switch the output on. A rising edge at
 
 The seed is 22 grid steps wide, 9.46 um by 5.78 um, since every row slice is a whole number of sites of two grid steps (doc/slice_template.rst). ``signoff run signoff/kumo.toml`` reports an area of 54.679 um2 for it at the commit that lands ku_rxen_1 and ku_clamp_gg. No delay, energy or leakage of the seed has been characterised yet, so the delay bound that the seed will set is not known.
 
+ku_txoe_4 and ku_txoe_16
+------------------------
+
+The drive variants take the output stage of ku_txoe_8 with four and with sixteen fingers, at its finger widths (1.0 um for out_n, 1.6 um for out_p) and L = 0.15 um, behind the predriver of ku_txoe_8, device for device. Every device has L = 0.15 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 10 14 10 24
+
+   * - device
+     - kind
+     - w
+     - nf
+     - l
+     - as in
+   * - out_n
+     - nfet_01v8
+     - 1.0
+     - 4 and 16
+     - 0.15
+     - ku_txoe_8, other nf
+   * - out_p
+     - pfet_01v8_hvt
+     - 1.6
+     - 4 and 16
+     - 0.15
+     - ku_txoe_8, other nf
+   * - predriver
+     -
+     -
+     - 1
+     - 0.15
+     - ku_txoe_8, every device
+
+We keep the predriver of ku_txoe_8 for two reasons:
+
+- The delay rows of both cells were set from this sizing (Specification, section Drivers and receivers). The bound of a target is its seed's delay with 2 %, so the seed must be the sizing that the bound names, or meeting the bound would no longer mean a delay no worse than the seed's.
+- The predriver's size and L belong to the loop, whose variables include the predriver's devices that are off in sleep (design review R16). A seed with one predriver for the three drivers gives the loop one starting point for them.
+
+ku_txoe_4 puts half the gate load of ku_txoe_8 on PG and NG, and ku_txoe_16 twice, so the predriver is faster than ku_txoe_4 needs and slower than ku_txoe_16 could use. The rising edge of ku_txoe_16 at -40 C takes more than half of the 6.33 ns of ku_txoe_8, and that of ku_txoe_4 less than twice.
+
+The seeds are 18 and 30 grid steps wide, 7.74 um and 12.9 um by 5.78 um. Their output stages begin on grid line 12, as in ku_txoe_8, and OE and A keep grid lines 1 and 7.
+
+``signoff run signoff/kumo.toml`` measured the seeds on their rc netlists at commit f9b5446. Every row is met but the two ff sleep rows, which the seeds miss with every device at L = 0.15 um, as ku_txoe_8 does.
+
+.. list-table:: Seed figures of ku_txoe_4 and ku_txoe_16 against the rows
+   :header-rows: 1
+   :widths: 20 18 16 12 16 12
+
+   * - row
+     - where
+     - ku_txoe_4
+     - limit
+     - ku_txoe_16
+     - limit
+   * - delay
+     - ss_n40C_1v60, -40 C
+     - 12.097 ns (rise)
+     - 12.35 ns
+     - 3.4817 ns (rise)
+     - 3.55 ns
+   * - delay
+     - ss_n40C_1v60, 100 C
+     - 9.000 ns (rise)
+     - 12.35 ns
+     - 2.7297 ns (rise)
+     - 3.55 ns
+   * - sleep_ff
+     - ff_100C_1v95
+     - 443.8 pA, missed
+     - 100 pA
+     - 1405.8 pA, missed
+     - 400 pA
+   * - sleep_tt
+     - tt_025C_1v80
+     - 6.974 pA
+     - 8 pA
+     - 23.21 pA
+     - 32 pA
+   * - sleep_ss
+     - ss_n40C_1v60
+     - 1.265 pA
+     - 1.6 pA
+     - 4.306 pA
+     - 6.4 pA
+   * - area
+     - every corner
+     - 44.74 um2 (18 grid steps)
+     - 60 um2
+     - 74.56 um2 (30 grid steps)
+     - 95 um2
+
+The worst sleep state is A = 0 with PAD at VPWR at ff_100C_1v95 and A at VPWR with PAD at 0 at the other two corners, in both cells. The falling edges take 4.039 and 4.575 ns (ku_txoe_4) and 1.980 and 1.893 ns (ku_txoe_16) at -40 and 100 C.
+
 ku_rxen_1
 ---------
 
@@ -135,6 +229,109 @@ Both edges of PAD pass through two stages. A rising PAD pulls X low through the 
 With EN low, X is high and Y is low, so the sleep leakage flows through out_p, which is off, and through the NAND's stack, whose en_n is off. These two devices are the loop's variables. The seed gives them L = 0.15 um, and the generator draws every device of the receiver at any nf, any w that the band takes and any L from 0.15 to 0.25 um.
 
 The seed is 10 grid steps wide, 4.3 um by 5.78 um. ``signoff run signoff/kumo.toml --only lvs`` reports an area of 24.854 um2 for it at the commit that adds this section. No delay, energy or leakage of the seed has been characterised by a committed bench yet, so the delay bound that the seed will set is not known.
+
+ku_rxen_2
+---------
+
+ku_rxen_2 drives twice the core load of ku_rxen_1, 20 fF, within the delay of ku_rxen_1 into that load with 3 % (Specification, section Drivers and receivers). Its seed gives every device of ku_rxen_1 two fingers at the same w and L = 0.15 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 10 10 10 28
+
+   * - device
+     - kind
+     - w
+     - nf
+     - l
+     - drives
+   * - pad_n
+     - nfet_01v8
+     - 0.84
+     - 2
+     - 0.15
+     - X low, in series with en_n
+   * - en_n
+     - nfet_01v8
+     - 0.84
+     - 2
+     - 0.15
+     - X low, and cuts the NAND's path to VGND while EN is low
+   * - pad_p
+     - pfet_01v8_hvt
+     - 1.7
+     - 2
+     - 0.15
+     - X high when PAD falls
+   * - en_p
+     - pfet_01v8_hvt
+     - 0.65
+     - 2
+     - 0.15
+     - X high when EN falls
+   * - out_n
+     - nfet_01v8
+     - 0.65
+     - 2
+     - 0.15
+     - Y low
+   * - out_p
+     - pfet_01v8_hvt
+     - 1.7
+     - 2
+     - 0.15
+     - Y high
+
+Both stages of ku_rxen_1 scale together. The output inverter has twice the width for twice the load, and then puts twice the gate load on X, so the NAND gets twice the width too. Every node then sees twice the load through twice the drive, and the delay into 20 fF stays near that of ku_rxen_1 into 10 fF. The ratio of every pull-up to its pull-down is that of ku_rxen_1, so the switching point and the input levels stay where they are. pad_p and out_p already have the largest w that the pfet band takes (1.7 um), so they need a second finger, and every other device takes one too so that the ratios hold finger by finger.
+
+The sleep leakage doubles with the widths. ku_rxen_1 takes 73 % of its tt row and 52 % of its ss row, so ku_rxen_2 keeps the same margins against rows that also double.
+
+The seed is 12 grid steps wide, 5.16 um by 5.78 um.
+
+``signoff run signoff/kumo.toml`` measured the seed on its rc netlist at commit f9b5446. Every row is met but rxen2_sleep_ff, which the seed misses with every device at L = 0.15 um, as ku_rxen_1 does.
+
+.. list-table:: Seed figures of ku_rxen_2 against the rows
+   :header-rows: 1
+   :widths: 22 30 26 22
+
+   * - row
+     - where
+     - measured
+     - limit
+   * - rxen2_delay
+     - ss_n40C_1v60, -40 C
+     - 0.4404 ns (fall)
+     - at most 0.49 ns
+   * - rxen2_delay
+     - ss_n40C_1v60, 100 C
+     - 0.3520 ns (fall)
+     - at most 0.49 ns
+   * - rxen2_sleep_ff
+     - ff_100C_1v95
+     - 235.1 pA (PAD = VPWR), missed
+     - at most 60 pA
+   * - rxen2_sleep_tt
+     - tt_025C_1v80
+     - 2.909 pA (PAD = VPWR)
+     - at most 4 pA
+   * - rxen2_sleep_ss
+     - ss_n40C_1v60
+     - 0.5234 pA (PAD = VPWR)
+     - at most 1.0 pA
+   * - rxen2_area
+     - every corner
+     - 29.82 um2 (12 grid steps)
+     - at most 45 um2
+   * - rxen2_vil
+     - tt, ss, ff
+     - 0.4441, 0.4162, 0.4637
+     - at least 0.35
+   * - rxen2_vih
+     - tt, ss, ff
+     - 0.4581, 0.4224, 0.4973
+     - at most 0.65
+
+The rising edges take 0.3549 and 0.3132 ns at -40 and 100 C. ku_rxen_1 as now drawn takes 0.4677 ns into 10 fF at -40 C on the same run, so the seed of ku_rxen_2 is faster into twice the load. With two fingers every drain column of X and Y lies between two fingers, so X and Y carry less drain junction for each um of width than in ku_rxen_1.
 
 ku_clamp_gg
 -----------

@@ -261,6 +261,8 @@ Measured figures
      - at most 50 fF
      - met
 
+The drive variants ku_txoe_4, ku_txoe_16 and ku_rxen_2 were drawn later. Seed sizes, sections ku_txoe_4 and ku_txoe_16 and ku_rxen_2, gives their figures against these rows, which ``signoff run signoff/kumo.toml`` measured at commit f9b5446. That commit also draws ku_rxen_1 as three stages of shared fingers and puts the PAD bar of the drivers on the via1 track (Slice template, sections Drivers, ku_txoe_N and Receivers, ku_rxen_N). On the same run rxen1_delay reads 0.4677 ns (fall) at -40 C and 0.3826 ns at 100 C, against 0.4642 and 0.3787 ns above, and is still met. The other figures of ku_txoe_8 and ku_rxen_1 on that run differ from the table by less than 0.01 %.
+
 Both edges of the driver and the receiver equal the Liberty entries of lib/ at the same point within 0.001 % at every corner, as the functions of tests/test_spec_benches.py printed them at commit 6a320aa, because both decks simulate the same netlist with the same step.
 
 Open rows
@@ -269,7 +271,7 @@ Open rows
 signoff/pending lists every row that is not met, with its figure, and no release is cut while one stands there.
 
 - txoe8_sleep_ff and rxen1_sleep_ff are missed by the hand-sized seeds, which have every device at L = 0.15 um. The seeds leak 3.8 and 4.1 times their ff budget. No size is changed until the sizing loop runs, and its result will be committed to sizes.toml.
-- The rows of ku_txoe_4, ku_txoe_16 and ku_rxen_2 have no layout and no bench yet, because those cells are not drawn.
+- txoe4_sleep_ff, txoe16_sleep_ff and rxen2_sleep_ff are missed by the seeds of the drive variants for the same reason. They leak 4.4, 3.5 and 3.9 times their ff budget.
 
 Secondary clamp
 ---------------
