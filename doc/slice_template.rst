@@ -302,6 +302,8 @@ A stage begins on a grid line. The next stage's column 0 is the first grid line 
 
 Columns off the slice grid are wired by shapes at their own x. An mcon or a via1 sits on the column at the nfet or pfet contact track (``N_CONTACT``, 1590, or ``P_CONTACT``, 3580), a met1 stripe 230 nm wide runs up or down the column, and met2 200 nm wide runs across on the wiring tracks (``WIRE_TRACKS``: 1590, 2245, 2585, 2925, 3580 and 4100). The mcon of a device column sits 300 nm inside its band, within the li1 of any legal w. These are the widths and ends of the grids ``kumo.tech.grids.m1`` and ``m2``, so on the grid lines the shapes equal the routes of those grids.
 
+The drawn checks of ``signoff run`` (drc, abutment, lvs, lef and original) were run with the generators of commit f9b5446 on 22 variants of the drivers and receivers, in a configuration of their own outside the repository, and they passed. The variants held every device at L = 0.18, 0.20 and 0.25 um, the devices that are off in sleep alone at those L, the devices that are on in sleep alone at 0.25 um, one to five fingers for each device with unequal nf on the two sides of every stage, and the least and the largest w of each band.
+
 Drivers, ku_txoe_N
 ------------------
 
