@@ -233,5 +233,5 @@ Not run
 - The kit's cell on an rc netlist, which ``signoff extract`` does not give.
 - Enable and disable timing from OE and TE_B, and any slew or load other than 0.4 ns and 5 pF. The kit's own Liberty tables for this cell end at 0.381 pF, so they hold no figure at the pad load.
 - Sleep leakage at ss_100C_1v60.
-- ku_txoe_4 and ku_txoe_16, which are not drawn yet.
+- ku_txoe_4 and ku_txoe_16. They were drawn after this study and have not been compared with it.
 - ``make study-ebufn`` is outside CI, and ``signoff run`` does not repeat it.
