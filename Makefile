@@ -124,14 +124,15 @@ study-ebufn: extract lef
 # COMMITTED VIEWS
 views: layout-views model-views
 
+# cp -p keeps the built files' times, so a copy never makes the extraction or the characterisation look stale.
 layout-views: cdl lef
-	cp $(CDL) cdl/
-	cp $(LEF) lef/
+	cp -p $(CDL) cdl/
+	cp -p $(LEF) lef/
 
 model-views: lib verilog
 	mkdir -p lib verilog
-	cp build/lib/*.lib lib/
-	cp build/verilog/*.v verilog/
+	cp -p build/lib/*.lib lib/
+	cp -p build/verilog/*.v verilog/
 
 # TESTS AND SIGN-OFF
 test: | $(VENV_READY)

@@ -1,15 +1,17 @@
-// Four pad channels, each a driver, a receiver and a clamp on one block pad.
+// Six pad channels, each a driver, a receiver and a clamp on one block pad.
 module kumo_bank (
     PAD0, A0, OE0, EN0, Y0,
     PAD1, A1, OE1, EN1, Y1,
     PAD2, A2, OE2, EN2, Y2,
-    PAD3, A3, OE3, EN3, Y3
+    PAD3, A3, OE3, EN3, Y3,
+    PAD4, A4, OE4, EN4, Y4,
+    PAD5, A5, OE5, EN5, Y5
 );
-    inout PAD0, PAD1, PAD2, PAD3;
-    input A0, A1, A2, A3;
-    input OE0, OE1, OE2, OE3;
-    input EN0, EN1, EN2, EN3;
-    output Y0, Y1, Y2, Y3;
+    inout PAD0, PAD1, PAD2, PAD3, PAD4, PAD5;
+    input A0, A1, A2, A3, A4, A5;
+    input OE0, OE1, OE2, OE3, OE4, OE5;
+    input EN0, EN1, EN2, EN3, EN4, EN5;
+    output Y0, Y1, Y2, Y3, Y4, Y5;
 
     // CHANNEL 0
     ku_txoe_8 driver0 (.A(A0), .OE(OE0), .PAD(PAD0));
@@ -30,4 +32,14 @@ module kumo_bank (
     ku_txoe_8 driver3 (.A(A3), .OE(OE3), .PAD(PAD3));
     ku_rxen_1 receiver3 (.PAD(PAD3), .EN(EN3), .Y(Y3));
     ku_clamp_gg clamp3 (.PAD(PAD3));
+
+    // CHANNEL 4
+    ku_txoe_4 driver4 (.A(A4), .OE(OE4), .PAD(PAD4));
+    ku_rxen_1 receiver4 (.PAD(PAD4), .EN(EN4), .Y(Y4));
+    ku_clamp_gg clamp4 (.PAD(PAD4));
+
+    // CHANNEL 5
+    ku_txoe_16 driver5 (.A(A5), .OE(OE5), .PAD(PAD5));
+    ku_rxen_2 receiver5 (.PAD(PAD5), .EN(EN5), .Y(Y5));
+    ku_clamp_gg clamp5 (.PAD(PAD5));
 endmodule

@@ -1,7 +1,25 @@
 Routed block
 ============
 
-The block kumo_bank proves that the row cells abut, take power and can be reached by a router. block/kumo_bank.v holds four pad channels. Each channel has a block port PAD with ku_txoe_8, ku_rxen_1 and ku_clamp_gg on it, and the core-side ports A, OE, EN and Y. The flow adds ku_tap at both ends of every row and ku_fill in every gap, so the block uses every row cell that is drawn today. A row cell drawn later joins the netlist in the issue that draws it.
+The block kumo_bank proves that the row cells abut, take power and can be reached by a router. block/kumo_bank.v holds six pad channels. Each channel has a block port PAD with a driver, a receiver and ku_clamp_gg on it, and the core-side ports A, OE, EN and Y.
+
+.. list-table:: Channels
+   :header-rows: 1
+
+   * - channel
+     - driver
+     - receiver
+   * - 0 to 3
+     - ku_txoe_8
+     - ku_rxen_1
+   * - 4
+     - ku_txoe_4
+     - ku_rxen_1
+   * - 5
+     - ku_txoe_16
+     - ku_rxen_2
+
+The flow adds ku_tap at both ends of every row and ku_fill in every gap, so the block uses every row cell that is drawn today. A row cell drawn later joins the netlist when it is drawn.
 
 Flow
 ----
@@ -9,7 +27,7 @@ Flow
 ``make block`` runs block/flow.tcl in OpenROAD and then block/stream.py in KLayout's Python, and ``make library`` ends with it. Both read the built views (build/lef, build/lib/kumo__tt_025C_1v80.lib and build/gds), and everything is written under build/block.
 
 - The kit's sky130_fd_sc_hd technology LEF gives the routing layers and vias. Our LEF gives the site and the cells.
-- The floorplan has five ku_site rows. The core's corner lies on whole sites and whole rows, so it falls on the slice grid and on the met1 tracks. The met2 tracks are laid on the slice grid (430 nm), and the met1 tracks at 170 nm plus whole multiples of 340 nm, so every cell's own tracks and access points fall on the block's (doc/slice_template.rst, section Routing tracks and access points). The other layers keep the hd platform's tracks.
+- The floorplan has six ku_site rows of 35 sites. The core's corner lies on whole sites and whole rows, so it falls on the slice grid and on the met1 tracks. The met2 tracks are laid on the slice grid (430 nm), and the met1 tracks at 170 nm plus whole multiples of 340 nm, so every cell's own tracks and access points fall on the block's (doc/slice_template.rst, section Routing tracks and access points). The other layers keep the hd platform's tracks.
 - The block pins lie on met3 and met4. The slices' VPWR and VGND straps fill met1 and met2 along every row edge, so a wire that enters the core crosses them on met3 or above. With the pins on met2 the detailed router needed 10 passes in one run and 33 in another, because it kept trying met1 and met2 through the bottom row's VGND strap.
 - ``tapcell`` places ku_tap at both ends of each row and none inside, since every slice ties its own wells.
 - The power grid follows the cells' met2 straps and joins them to met4 stripes through via2 and via3, so no via1 of the grid comes near a via1 of a slice. The met4 stripes are the block's VPWR and VGND pins.
@@ -23,7 +41,7 @@ signoff/kumo.toml names final.odb and final.gds in [routed]. The check routed of
 Figures
 -------
 
-The figures below come from ``make block`` at commit cf0459f on a machine with 8 cores, and from ``signoff run signoff/kumo.toml --only routed`` on its result.
+The figures below come from ``make block`` at commit COMMIT on a machine with 8 cores, and from ``signoff run signoff/kumo.toml`` on its result.
 
 .. list-table::
    :header-rows: 1
@@ -31,30 +49,32 @@ The figures below come from ``make block`` at commit cf0459f on a machine with 8
    * - figure
      - value
    * - die
-     - 40.42 um by 40.46 um
+     - 40.42 um by 46.24 um
    * - core
-     - 30.10 um by 28.90 um (five rows of 35 sites), 869.9 um\ :sup:`2`
+     - 30.10 um by 34.68 um (six rows of 35 sites), 1043.9 um\ :sup:`2`
    * - cells
-     - 12 channel cells (417.5 um\ :sup:`2`), 10 ku_tap and 81 ku_fill
+     - 18 channel cells (641.2 um\ :sup:`2`), 12 ku_tap and 69 ku_fill
    * - utilisation
-     - 48.0 % by the channel cells, 53.7 % with the taps
+     - 61.4 % by the channel cells, 67.1 % with the taps
    * - wire length after detailed routing
-     - 534 um (global routing estimated 722 um)
+     - 785 um (global routing estimated 1219 um)
    * - vias
-     - 68
+     - 100
    * - violations after each pass of the detailed router
-     - 2, 3, 3, 0
+     - 11, 13, 5, 0
    * - run time of ``make block`` (flow and stream)
-     - 9.5 s
+     - 60 s
    * - routed check
-     - 8 of 8 items pass, with 80 devices matched in LVS and no DRC violation from Magic or KLayout
+     - ROUTED
 
-The violations of the early passes were met1 shorts and met2 spacing errors of signal wires against the VGND strap at a row edge. The router cleared all of them itself. After the last pass no cell needed a change.
+The four-channel block of commit cf0459f (five rows, 12 channel cells) routed with 534 um of wire, 68 vias and 2, 3, 3 and 0 violations after the passes of the detailed router, in 9.5 s.
+
+The violations of the first pass were 5 met1 shorts and 6 spacing errors on met1, met2 and met3 (the router's own report in build/block/flow.log), and the router cleared them all itself. In the four-channel block they were met1 shorts and met2 spacing errors of signal wires against the VGND strap at a row edge.
 
 How the router reached the pins
 -------------------------------
 
-Every signal pin of the 12 channel cells was reached, and the block is clean in DRC and LVS. An ad hoc script (not committed) read final.def and the cells' LEF and sorted the 28 pin connections by what touches the pin's own metal:
+In the four-channel block of commit cf0459f every signal pin of the 12 channel cells was reached, and the block was clean in DRC and LVS. An ad hoc script (not committed) read final.def and the cells' LEF and sorted the 28 pin connections by what touches the pin's own metal:
 
 .. list-table::
    :header-rows: 1

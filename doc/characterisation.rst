@@ -6,7 +6,7 @@ kumo characterises the netlists that ``signoff extract signoff/kumo.toml`` write
 Netlists
 --------
 
-Every cell with devices is extracted with ``parasitics = "rc"`` (``[library]`` of signoff/kumo.toml), because finding R14 of the design review measured the delay of ku_txoe_8 into 5 pF 14.6 % slower on rc than on c. ku_tap and ku_fill keep ``parasitics = "c"``, since Magic's resistance extraction needs a MOS device, and they have no session anyway. rc extraction succeeded on ku_txoe_8, ku_rxen_1 and ku_clamp_gg. Before a session starts, kumo checks that the netlist holds exactly one ``.subckt`` of the cell, with the port order of the cell's family and an ``.ends``.
+Every cell with devices is extracted with ``parasitics = "rc"`` (``[library]`` of signoff/kumo.toml), because finding R14 of the design review measured the delay of ku_txoe_8 into 5 pF 14.6 % slower on rc than on c. ku_tap and ku_fill keep ``parasitics = "c"``, since Magic's resistance extraction needs a MOS device, and they have no session anyway. rc extraction succeeded on ku_txoe_4, ku_txoe_8, ku_txoe_16, ku_rxen_1, ku_rxen_2 and ku_clamp_gg. Before a session starts, kumo checks that the netlist holds exactly one ``.subckt`` of the cell, with the port order of the cell's family and an ``.ends``.
 
 Sessions
 --------
@@ -50,19 +50,19 @@ The points are denser at the low end, where delay bends against slew and load. A
    * - cell
      - pin
      - figures
-   * - ku_txoe_8
+   * - ku_txoe_4, ku_txoe_8, ku_txoe_16
      - PAD, function ``A``, three_state ``!OE``
      - A to PAD combinational (7 by 7, with rise_power and fall_power), OE to PAD three_state_enable and three_state_disable (3 slews by 7 loads), internal power from OE when A and when !A (3 slews by 7 loads), capacitance with the driver off
-   * - ku_txoe_8
+   * - ku_txoe_4, ku_txoe_8, ku_txoe_16
      - A
      - capacitance, internal power when !OE (7 slews)
-   * - ku_txoe_8
+   * - ku_txoe_4, ku_txoe_8, ku_txoe_16
      - OE
      - capacitance
-   * - ku_rxen_1
+   * - ku_rxen_1, ku_rxen_2
      - Y, function ``PAD & EN``
      - PAD to Y and EN to Y combinational (7 by 7, with rise_power and fall_power)
-   * - ku_rxen_1
+   * - ku_rxen_1, ku_rxen_2
      - PAD, EN
      - capacitance
    * - ku_clamp_gg

@@ -26,13 +26,22 @@ def stream(out, cells, def_path=None):
                           capture_output=True, text=True, cwd=ROOT)
 
 
-def test_the_block_instantiates_every_row_cell_with_signal_ports_in_four_channels():
+def test_the_block_instantiates_every_row_cell_with_signal_ports():
     netlist = (ROOT / "block" / "kumo_bank.v").read_text()
     for cell in row_cells():
         family = sizes_tables()[cell]["family"]
         if {port for port, _ in PORTS[family]} == SUPPLIES:
             continue  # taps and fill are placed by the flow
-        assert len(re.findall(rf"^\s*{cell}\s+\w+\s*\(", netlist, re.M)) >= 4, f"{cell} is not in four channels"
+        assert re.search(rf"^\s*{cell}\s+\w+\s*\(", netlist, re.M), f"{cell} is not in the block"
+
+
+def test_every_pad_has_a_driver_a_receiver_and_a_clamp():
+    netlist = (ROOT / "block" / "kumo_bank.v").read_text()
+    pads = sorted(set(re.findall(r"\.PAD\((PAD\d+)\)", netlist)))
+    assert len(pads) >= 4
+    for pad in pads:
+        users = re.findall(rf"^\s*(ku_\w+)\s+\w+\s*\([^;]*\.PAD\({pad}\)", netlist, re.M)
+        assert sorted(user.rsplit("_", 1)[0] for user in users) == ["ku_clamp", "ku_rxen", "ku_txoe"], pad
 
 
 def test_the_flow_places_taps_and_fill():

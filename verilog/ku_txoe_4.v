@@ -14,10 +14,10 @@ module ku_txoe_4 (A, OE, PAD, VPWR, VGND);
     specify
         specparam a_pad_rise = 6.7495;  // kumo__tt_025C_1v80 PAD from A combinational cell_rise slew 0.4 load 5
         specparam a_pad_fall = 3.1590;  // kumo__tt_025C_1v80 PAD from A combinational cell_fall slew 0.4 load 5
-        specparam oe_pad_on_rise = 6.7332;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_rise slew 0.4 load 5
-        specparam oe_pad_on_fall = 3.1098;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_fall slew 0.4 load 5
-        specparam oe_pad_off_low = 5.7483;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_rise slew 0.4 load 5
-        specparam oe_pad_off_high = 6.0179;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_fall slew 0.4 load 5
+        specparam oe_pad_on_rise = 6.7337;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_rise slew 0.4 load 5
+        specparam oe_pad_on_fall = 3.1138;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_fall slew 0.4 load 5
+        specparam oe_pad_off_low = 0.2901;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_rise slew 0.4 load 5
+        specparam oe_pad_off_high = 0.2743;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_fall slew 0.4 load 5
         (A => PAD) = (a_pad_rise, a_pad_fall);
         (OE => PAD) = (oe_pad_on_rise, oe_pad_on_fall, oe_pad_off_low, oe_pad_on_rise, oe_pad_off_high, oe_pad_on_fall);
     endspecify

@@ -14,10 +14,10 @@ module ku_txoe_8 (A, OE, PAD, VPWR, VGND);
     specify
         specparam a_pad_rise = 3.5750;  // kumo__tt_025C_1v80 PAD from A combinational cell_rise slew 0.4 load 5
         specparam a_pad_fall = 1.8694;  // kumo__tt_025C_1v80 PAD from A combinational cell_fall slew 0.4 load 5
-        specparam oe_pad_on_rise = 3.5574;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_rise slew 0.4 load 5
-        specparam oe_pad_on_fall = 1.8223;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_fall slew 0.4 load 5
-        specparam oe_pad_off_low = 5.7199;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_rise slew 0.4 load 5
-        specparam oe_pad_off_high = 5.8655;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_fall slew 0.4 load 5
+        specparam oe_pad_on_rise = 3.5573;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_rise slew 0.4 load 5
+        specparam oe_pad_on_fall = 1.8232;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_fall slew 0.4 load 5
+        specparam oe_pad_off_low = 0.3139;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_rise slew 0.4 load 5
+        specparam oe_pad_off_high = 0.3309;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_fall slew 0.4 load 5
         (A => PAD) = (a_pad_rise, a_pad_fall);
         (OE => PAD) = (oe_pad_on_rise, oe_pad_on_fall, oe_pad_off_low, oe_pad_on_rise, oe_pad_off_high, oe_pad_on_fall);
     endspecify
