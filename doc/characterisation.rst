@@ -308,4 +308,4 @@ Two figures differ from the design review. Model loading takes 0.26 s here, not 
 
 Since the disable arcs measure the release, a driver session holds 108 transients at each corner: 49 of A to PAD, 42 enable points that also take the energy of the disable, 6 disable points, 7 points of A with OE low and 4 capacitance ramps. A disable point ends 3 ns after its ramp, where a point with the resistor ran for more than 100 ns at 20 pF. ``make lib`` with ``KUMO_JOBS=3`` on three cores of a shared machine took 690 s of ngspice for 711 transients at commit 645f6f4, and 469 s for 627 transients at commit 5b2319d.
 
-``make bench-char`` at commit 26436ee, on the same three cores, projects 42.0 core-minutes for the library, just outside the budget of 40. Its pad transients took 1.73 s at ss on ku_txoe_8 and 3.94 s on 16 fingers, four and three times the figures at commit c68c0ff, and model loading 0.49 s. With 136 transients in a driver session, as before the release, the same times would project 52.3 core-minutes. The projection counts every transient of a driver at the time of the pad transient, and the three measured sessions of ku_txoe_8 took 471 s against the 562 s projected for them.
+.ci/run on a clean clone of commit cdc318e, on 2 cores with an empty HOME, characterised the six cells with devices (the three drivers, both receivers and the clamp) in 18 sessions with 1575 transients and 2266 s of ngspice, 37.8 core-minutes. The pool finished in 20.7 minutes. In ``make views`` at the same commit on 8 workers, read from the times of each session's files, the ku_txoe_16 sessions at tt and ss took 549 s and 545 s, ku_txoe_8's about 195 s each, ku_txoe_4's about 100 s, ku_rxen_2's about 52 s and ku_rxen_1's about 20 s. ``make bench-char`` at commit 26436ee, on three cores of the same machine, projects 42.0 core-minutes for the library, just outside the budget of 40. Its pad transients took 1.73 s at ss on ku_txoe_8 and 3.94 s on 16 fingers, four and three times the figures at commit c68c0ff, and model loading 0.49 s. With 136 transients in a driver session, as before the release, the same times would project 52.3 core-minutes. The projection counts every transient of a driver at the time of the pad transient, and the three measured sessions of ku_txoe_8 took 471 s against the 562 s projected for them.

@@ -3,7 +3,7 @@ Design review
 
 The plan of kumo was reviewed before any design work, and Design review of the kumo plan lists ten findings, R1 to R10. The first landing (ku_tap, ku_txoe_8 and the template) was reviewed once more, and the same document, section Review of the first landing, lists six more, R11 to R16. Before the specification was locked and the sizing loop planned in full, one more review worked cases on the committed schematics with the kit's models, and the same document, section Review of the specification and the sizing loop, lists R17 to R21. This is the project's own table of them. For each finding it gives the failing case, the severity, the fix and the test or run that covers it. The failing cases and their figures are those of the review. The project has not run them again, except where section What has been run says so.
 
-Most of the parts that carry these tests are not built yet. What is built is the layout of the four central cells, ku_fill and the three inverters of the study, the build and views structure of the Makefile with its planted stale LEF (R7), the CI script that signs off each configuration once (R8), the site of two grid steps with ku_fill (R11), the LEF whose pins carry their nets' wiring (R12), the clamp's leakage bench (R13), the characterisation with its disable arcs and their second method (R5, R19) and its benchmark (R10, R14), the routed block (R11, R12), and the benches of the specification's rows with their second methods (R1, R2, R18). A finding whose test is not built stands in signoff/pending under the key kumo-review:RN, so it is printed by every CI run and blocks a release until its test lands and passes.
+Most of the parts that carry these tests are not built yet. What is built is the layout of the four central cells, the drive variants ku_txoe_4, ku_txoe_16 and ku_rxen_2 with generators that draw every predriver and receiver device at the loop's L (R9, R16), ku_fill and the three inverters of the study, the build and views structure of the Makefile with its planted stale LEF (R7), the CI script that signs off each configuration once (R8), the site of two grid steps with ku_fill (R11), the LEF whose pins carry their nets' wiring (R12), the clamp's leakage bench (R13), the characterisation with its disable arcs and their second method (R5, R19) and its benchmark (R10, R14), the routed block (R11, R12), and the benches of the specification's rows with their second methods (R1, R2, R18). A finding whose test is not built stands in signoff/pending under the key kumo-review:RN, so it is printed by every CI run and blocks a release until its test lands and passes.
 
 Findings
 --------
@@ -130,7 +130,7 @@ Findings of the first landing
      - serious
      - At ss a pad transient on an rc netlist takes 0.29 s (4 fingers), 0.87 s (ku_txoe_8) and 2.06 s (16 fingers) against the 0.6 s budgeted, and each session spends 10.6 s loading models, so the drivers alone need 42.8 core-minutes against 40 for the library. rc moves the delay by 14.6 %, so it stays.
      - The A to PAD tables are 7 by 7 and the enable and disable tables 7 loads by 3 slews, about 133 transients a corner. The benchmark measures the largest driver, and table points are trimmed before rc is.
-     - ``make bench-char`` measured 0.44 s (ku_txoe_8) and 1.19 s (16 fingers) for a pad transient at ss on rc, 0.26 s of model loading a session, and projects 15.0 core-minutes for ten cells at three corners (doc/characterisation.rst, section Run time). Every cell with devices is extracted with rc.
+     - ``make bench-char`` measured 0.44 s (ku_txoe_8) and 1.19 s (16 fingers) for a pad transient at ss on rc, 0.26 s of model loading a session, and projects 15.0 core-minutes for ten cells at three corners (doc/characterisation.rst, section Run time). Every cell with devices is extracted with rc. With the drive variants, .ci/run on a clean clone of commit cdc318e on 2 cores characterised the six cells with devices in 2266 s of ngspice (37.8 core-minutes, 20.7 minutes on 2 cores), inside the 40 core-minutes. No table point is trimmed yet, and ku_inv_4 and ku_tiehl are still to come.
      - none
    * - R15
      - One sizing evaluation takes about 30 s, not 20 s.

@@ -169,30 +169,35 @@ A bench prints no figure and exits non-zero when ngspice prints an error or a fa
 Measured figures
 ----------------
 
-``signoff run signoff/kumo.toml`` measured the seeds of sizes.toml on their rc netlists at commit 6a320aa. The table gives the worst over the corners of each row. Every row of ku_txoe_8, ku_rxen_1 and ku_clamp_gg is met but the two ff sleep rows.
+``signoff run signoff/kumo.toml`` measured the seeds of sizes.toml on their rc netlists at commit cdc318e. The table gives each row's figure at every corner and temperature that it runs at, in the order of the limits file. Every row of the five targets and of ku_clamp_gg is met but the five ff sleep rows.
 
-.. list-table:: Seed figures against the rows
+.. list-table:: Seed figures against the rows (``signoff run signoff/kumo.toml`` at commit cdc318e)
    :header-rows: 1
-   :widths: 22 22 16 18 12
+   :widths: 22 24 22 18 12
 
    * - row
      - where
      - measured
      - limit
      - status
-   * - txoe8_delay
-     - ss_n40C_1v60, -40 C
-     - 6.332 ns (rise)
-     - at most 6.45 ns
+   * - clamp_leakage
+     - tt, ss, ff
+     - 0.7308, 0.1672, 34.70 pA
+     - at most 100 pA
+     - met
+   * - clamp_capacitance
+     - tt, ss, ff
+     - 6.296, 6.562, 6.037 fF
+     - at most 50 fF
      - met
    * - txoe8_delay
-     - ss_n40C_1v60, 100 C
-     - 4.777 ns (rise)
+     - ss_n40C_1v60 at -40 C, 100 C
+     - 6.333, 4.777 ns
      - at most 6.45 ns
      - met
    * - txoe8_sleep_ff
      - ff_100C_1v95
-     - 764.5 pA (A = 0, PAD = VPWR)
+     - 764.5 pA
      - at most 200 pA
      - missed
    * - txoe8_sleep_tt
@@ -206,23 +211,68 @@ Measured figures
      - at most 3.2 pA
      - met
    * - txoe8_area
-     - every corner
-     - 54.68 um2 (22 grid steps)
+     - bounding box of ku_txoe_8
+     - 54.68 um2
      - at most 70 um2
      - met
-   * - rxen1_delay
-     - ss_n40C_1v60, -40 C
-     - 0.4642 ns (fall)
-     - at most 0.475 ns
+   * - txoe4_delay
+     - ss_n40C_1v60 at -40 C, 100 C
+     - 12.10, 9.000 ns
+     - at most 12.35 ns
+     - met
+   * - txoe4_sleep_ff
+     - ff_100C_1v95
+     - 443.8 pA
+     - at most 100 pA
+     - missed
+   * - txoe4_sleep_tt
+     - tt_025C_1v80
+     - 6.974 pA
+     - at most 8 pA
+     - met
+   * - txoe4_sleep_ss
+     - ss_n40C_1v60
+     - 1.265 pA
+     - at most 1.6 pA
+     - met
+   * - txoe4_area
+     - bounding box of ku_txoe_4
+     - 44.74 um2
+     - at most 60 um2
+     - met
+   * - txoe16_delay
+     - ss_n40C_1v60 at -40 C, 100 C
+     - 3.482, 2.730 ns
+     - at most 3.55 ns
+     - met
+   * - txoe16_sleep_ff
+     - ff_100C_1v95
+     - 1406 pA
+     - at most 400 pA
+     - missed
+   * - txoe16_sleep_tt
+     - tt_025C_1v80
+     - 23.21 pA
+     - at most 32 pA
+     - met
+   * - txoe16_sleep_ss
+     - ss_n40C_1v60
+     - 4.306 pA
+     - at most 6.4 pA
+     - met
+   * - txoe16_area
+     - bounding box of ku_txoe_16
+     - 74.56 um2
+     - at most 95 um2
      - met
    * - rxen1_delay
-     - ss_n40C_1v60, 100 C
-     - 0.3787 ns (fall)
+     - ss_n40C_1v60 at -40 C, 100 C
+     - 0.4677, 0.3826 ns
      - at most 0.475 ns
      - met
    * - rxen1_sleep_ff
      - ff_100C_1v95
-     - 121.9 pA (PAD = VPWR)
+     - 121.9 pA
      - at most 30 pA
      - missed
    * - rxen1_sleep_tt
@@ -236,8 +286,8 @@ Measured figures
      - at most 0.5 pA
      - met
    * - rxen1_area
-     - every corner
-     - 24.85 um2 (10 grid steps)
+     - bounding box of ku_rxen_1
+     - 24.85 um2
      - at most 30 um2
      - met
    * - rxen1_vil
@@ -247,21 +297,44 @@ Measured figures
      - met
    * - rxen1_vih
      - tt, ss, ff
-     - 0.4578, 0.4223, 0.4962
+     - 0.4578, 0.4224, 0.4961
      - at most 0.65
      - met
-   * - clamp_leakage
+   * - rxen2_delay
+     - ss_n40C_1v60 at -40 C, 100 C
+     - 0.4404, 0.3520 ns
+     - at most 0.49 ns
+     - met
+   * - rxen2_sleep_ff
      - ff_100C_1v95
-     - 34.70 pA
-     - at most 100 pA
+     - 235.1 pA
+     - at most 60 pA
+     - missed
+   * - rxen2_sleep_tt
+     - tt_025C_1v80
+     - 2.909 pA
+     - at most 4 pA
      - met
-   * - clamp_capacitance
+   * - rxen2_sleep_ss
      - ss_n40C_1v60
-     - 6.562 fF
-     - at most 50 fF
+     - 0.5234 pA
+     - at most 1 pA
      - met
-
-The drive variants ku_txoe_4, ku_txoe_16 and ku_rxen_2 were drawn later. Seed sizes, sections ku_txoe_4 and ku_txoe_16 and ku_rxen_2, gives their figures against these rows, which ``signoff run signoff/kumo.toml`` measured at commit f9b5446. That commit also draws ku_rxen_1 as three stages of shared fingers and puts the PAD bar of the drivers on the via1 track (Slice template, sections Drivers, ku_txoe_N and Receivers, ku_rxen_N). On the same run rxen1_delay reads 0.4677 ns (fall) at -40 C and 0.3826 ns at 100 C, against 0.4642 and 0.3787 ns above, and is still met. The other figures of ku_txoe_8 and ku_rxen_1 on that run differ from the table by less than 0.01 %.
+   * - rxen2_area
+     - bounding box of ku_rxen_2
+     - 29.82 um2
+     - at most 45 um2
+     - met
+   * - rxen2_vil
+     - tt, ss, ff
+     - 0.4441, 0.4162, 0.4637
+     - at least 0.35
+     - met
+   * - rxen2_vih
+     - tt, ss, ff
+     - 0.4581, 0.4224, 0.4973
+     - at most 0.65
+     - met
 
 Both edges of the driver and the receiver equal the Liberty entries of lib/ at the same point within 0.001 % at every corner, as the functions of tests/test_spec_benches.py printed them at commit 6a320aa, because both decks simulate the same netlist with the same step.
 
