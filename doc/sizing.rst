@@ -301,11 +301,11 @@ The seed is 12 grid steps wide, 5.16 um by 5.78 um.
    * - rxen2_delay
      - ss_n40C_1v60, -40 C
      - 0.4404 ns (fall)
-     - at most 0.49 ns
+     - at most 0.449 ns
    * - rxen2_delay
      - ss_n40C_1v60, 100 C
      - 0.3520 ns (fall)
-     - at most 0.49 ns
+     - at most 0.449 ns
    * - rxen2_sleep_ff
      - ff_100C_1v95
      - 235.1 pA (PAD = VPWR), missed
@@ -321,7 +321,7 @@ The seed is 12 grid steps wide, 5.16 um by 5.78 um.
    * - rxen2_area
      - every corner
      - 29.82 um2 (12 grid steps)
-     - at most 45 um2
+     - at most 40 um2
    * - rxen2_vil
      - tt, ss, ff
      - 0.4441, 0.4162, 0.4637

@@ -58,6 +58,7 @@ The limits follow four rules:
 - The delay bound of a target is its seed's measured delay with 2 % for the bench's own step and thresholds, so meeting it means no worse delay than the seed.
 - The sleep-leakage limits scale with the drive N. For a driver they are 25 N pA at ff_100C_1v95, 2 N pA at tt_025C_1v80 and 0.4 N pA at ss_n40C_1v60, and for a receiver 30 N, 2 N and 0.5 N pA. The ff limit is the standby budget.
 - The area bound leaves about a quarter more grid steps than the seed, in whole sites of two grid steps. A grid step is 0.43 um and a slice is 5.78 um tall.
+- A bound that was locked before its cell was drawn is tightened to these rules once the drawn seed is measured, and it is never eased.
 - VIL must be at least 0.35 and VIH at most 0.65 of VPWR at every corner, the window of JEDEC JESD8-7 for 1.8 V, so that every level that the standard calls low or high is read so.
 
 .. list-table:: Rows
@@ -136,9 +137,9 @@ The limits follow four rules:
      - JEDEC JESD8-7
    * - rxen2_delay
      - ku_rxen_2
-     - at most 0.49 ns
+     - at most 0.449 ns
      - ss_n40C_1v60 at -40 and 100 C
-     - ku_rxen_1's delay into 20 fF with 3 %
+     - drawn seed 0.4404 ns with 2 %
    * - rxen2_sleep_ff, _tt, _ss
      - ku_rxen_2
      - at most 60, 4 and 1.0 pA
@@ -146,14 +147,16 @@ The limits follow four rules:
      - 30 N, 2 N and 0.5 N pA
    * - rxen2_area
      - ku_rxen_2
-     - at most 45 um2
+     - at most 40 um2
      - every corner
-     - 18 grid steps
+     - 16 grid steps (drawn seed 12)
    * - rxen2_vil, rxen2_vih
      - ku_rxen_2
      - at least 0.35, at most 0.65
      - every corner
      - JEDEC JESD8-7
+
+ku_rxen_2's delay and area rows were first locked before the cell was drawn, from ku_rxen_1's delay into twice the load (at most 0.49 ns and 18 grid steps, 45 um2). The drawn seed gave 0.4404 ns at ss_n40C_1v60 and -40 C and 12 grid steps (29.82 um2) in ``signoff run signoff/kumo.toml`` at commit d4efc15. The old bounds would have let the sizing loop trade 11 % of delay for leakage, which the loop's acceptance (no worse delay than the seed) forbids. By the rules above the rows are now 0.449 ns (the seed with 2 %) and 16 grid steps (40 um2), and no other row changed.
 
 Benches
 -------
@@ -303,7 +306,7 @@ Measured figures
    * - rxen2_delay
      - ss_n40C_1v60 at -40 C, 100 C
      - 0.4404, 0.3520 ns
-     - at most 0.49 ns
+     - at most 0.449 ns
      - met
    * - rxen2_sleep_ff
      - ff_100C_1v95
@@ -323,7 +326,7 @@ Measured figures
    * - rxen2_area
      - bounding box of ku_rxen_2
      - 29.82 um2
-     - at most 45 um2
+     - at most 40 um2
      - met
    * - rxen2_vil
      - tt, ss, ff
