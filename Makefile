@@ -10,7 +10,7 @@ SOURCES = $(wildcard kumo/cells/*.py kumo/tech/*.py kumo/views/*.py) kumo/__init
 	kumo/errors.py kumo/sizes.py sizes.toml
 
 .PHONY: library gds cdl lef extract lib verilog block block-plot views layout-views model-views check test \
-	signoff bench-char seed-table study-ebufn clean
+	signoff bench-char profile-char seed-table study-ebufn clean
 .DELETE_ON_ERROR:
 
 library: gds cdl lef extract lib verilog block
@@ -109,6 +109,10 @@ block-plot: build/block/final.gds
 # Timing of the characterisation; never part of CI's gate.
 bench-char: extract lef
 	$(KUMO) bench-char --work build/bench-char
+
+# Where a ku_txoe_16 session spends its time, by kind of point, solver and reltol; never part of CI's gate.
+profile-char: extract
+	$(KUMO) profile-char --work build/profile-char
 
 # The seed figures of doc/characterisation.rst, from build/lib and one more session at ss, 1.6 V, 100 C.
 seed-table: lib

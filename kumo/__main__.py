@@ -1,5 +1,6 @@
 """python -m kumo {gds,cdl,lef} CELL [--out PATH] | access CELL [--gds PATH] | site [--out PATH] | cells
-| lib [--out FOLDER] | verilog [--out FOLDER] | bench-char [--work FOLDER] | seed-table [--work FOLDER]
+| lib [--out FOLDER] | verilog [--out FOLDER] | bench-char [--work FOLDER] | profile-char [--work FOLDER]
+| seed-table [--work FOLDER]
 | {delay,sleep,vtc} CELL, as a command bench of signoff run."""
 
 import argparse
@@ -58,7 +59,7 @@ def _verilog(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kumo")
     parser.add_argument("view", choices=["gds", "cdl", "lef", "access", "site", "cells", "lib", "verilog",
-                                         "bench-char", "seed-table", *spec.KINDS])
+                                         "bench-char", "profile-char", "seed-table", *spec.KINDS])
     parser.add_argument("cell", nargs="?")
     parser.add_argument("--out")
     parser.add_argument("--sizes", default="sizes.toml")
@@ -76,6 +77,9 @@ def main(argv=None):
         if args.view == "bench-char":
             from kumo.char import bench
             return bench.main(args)
+        if args.view == "profile-char":
+            from kumo.char import profile
+            return profile.main(args)
         if args.view == "seed-table":
             from kumo.char import seed
             return seed.main(args)

@@ -27,6 +27,11 @@ TRANSIENT_GMIN = 1e-12
 # Internal energy is the small difference of the supply's charge and the load's, and at the default reltol of
 # 1e-3 it came out 20 % low into 5 pF and unevenly over the loads. 1e-4 costs about 13 % more time.
 RELTOL = 1e-4
+# Transients of a netlist with at least KLU_RESISTORS resistors run on ngspice's KLU solver instead of Sparse 1.3,
+# 2 to 3.3 times faster on ku_txoe_8 and ku_txoe_16. On the smaller netlists it saved a third at most and moved an
+# energy of ku_txoe_4 by 2.1 %, and the leakage points keep Sparse, because at ss their figures lie below
+# ngspice's abstol and shifted by up to 20 % with the solver (doc/characterisation.rst, section Run time).
+KLU_RESISTORS = 500
 SWITCH = ".model kumo_switch sw vt=0.5 vh=0.1 ron=1 roff=1e18"
 
 
@@ -83,8 +88,8 @@ def _level(setup, vdd, state):
 class Deck:
     """The control lines of each point, and the names that each point echoes."""
 
-    def __init__(self, cell, setup, corner):
-        self.cell, self.setup, self.corner = cell, setup, corner
+    def __init__(self, cell, setup, corner, klu=False, reltol=RELTOL):
+        self.cell, self.setup, self.corner, self.klu, self.reltol = cell, setup, corner, klu, reltol
         self.vdd = corner.vdd
         self.switched = tuple(setup.three_state) + tuple(
             pin for pin in setup.capacitance if pin not in setup.inputs and pin not in setup.three_state)
@@ -283,13 +288,16 @@ class Deck:
     # WHOLE DECK
     def text(self, netlist, points):
         lines = self.circuit(netlist)
-        lines += [".control", "set noaskquit", self.saved(), f"option gmin={LEAKAGE_GMIN:g} reltol={RELTOL:g}"]
-        gmin = LEAKAGE_GMIN
+        lines += [".control", "set noaskquit", self.saved(), f"option gmin={LEAKAGE_GMIN:g} reltol={self.reltol:g}"]
+        gmin, solver_set = LEAKAGE_GMIN, False
         for number, point in enumerate(points):
             wanted = LEAKAGE_GMIN if point.kind == "leakage" else TRANSIENT_GMIN
             if wanted != gmin:
                 lines.append(f"option gmin={wanted:g}")
                 gmin = wanted
+            if self.klu and point.kind != "leakage" and not solver_set:
+                lines.append("option klu")
+                solver_set = True
             body, names = self.point(point)
             lines.append(f"* point {number}: {point.label()}")
             lines += body

@@ -22,3 +22,8 @@ def read_subckt(path, cell, ports):
     if not any(line.lower().startswith(".ends") for line in lines):
         raise KumoError(f"{path}: {cell} has no .ends")
     return path
+
+
+def resistors(path):
+    """The count of resistor cards in the netlist at path."""
+    return sum(1 for line in Path(path).read_text().splitlines() if line.lstrip()[:1] in ("R", "r"))

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from kumo import spice
 from kumo.char import deck as decks
-from kumo.char.netlist import read_subckt
+from kumo.char.netlist import read_subckt, resistors
 from kumo.char.setup import setup as cell_setup
 from kumo.errors import KumoError
 
@@ -26,6 +26,8 @@ class Job:
     netlist: str
     folder: str
     points: tuple = ()  # the points to run; every point of the cell when empty
+    klu: object = None  # KLU for the transients, or Sparse; by the netlist's size when None
+    reltol: float = decks.RELTOL
 
 
 @dataclass
@@ -123,7 +125,8 @@ def run(job):
     read_subckt(job.netlist, job.cell, setup.ports)
     points = list(job.points) or decks.points(setup)
     folder = Path(job.folder)
-    deck = decks.Deck(job.cell, setup, job.corner)
+    klu = resistors(job.netlist) >= decks.KLU_RESISTORS if job.klu is None else job.klu
+    deck = decks.Deck(job.cell, setup, job.corner, klu, job.reltol)
     began = time.monotonic()
     done, log = spice.batch(folder, deck.text(Path(job.netlist).resolve(), points),
                             f"{job.cell} at {job.corner.name}", TIMEOUT)
