@@ -1,7 +1,7 @@
 import gdstk
 import pytest
 
-from conftest import sizes_tables
+from conftest import ROOT, sizes_tables
 from kumo.cells import PORTS
 
 METALS = {67: "li1", 68: "met1", 69: "met2"}  # GDS layer of each pin metal
@@ -64,3 +64,16 @@ def test_label_off_metal_is_caught(tmp_path, label_xy, label_layer, label_type, 
 def test_port_without_label_is_caught(tmp_path):
     top = one_shape_gds(tmp_path / "a.gds", (0.215, 2.0), 68, LABEL)
     assert unlabelled(top, ["A", "Y"]) == ["Y"]
+
+
+def test_same_cell_written_twice_in_one_process(tmp_path):
+    # the sizing loop and the pool of the tests write many trials of one cell in a process
+    from kumo import cells, sizes
+    from kumo.views import gds
+
+    table = sizes.load(ROOT / "sizes.toml")["ku_rxen_1"]
+    paths = [tmp_path / f"ku_rxen_1_{n}.gds" for n in range(2)]
+    for path in paths:
+        gds.write(cells.build("ku_rxen_1", table), path)
+    shapes = [sorted(len(c.polygons) for c in gdstk.read_gds(str(path)).cells) for path in paths]
+    assert shapes[0] == shapes[1] and shapes[0][0] > 0

@@ -3,6 +3,7 @@
 import os
 import tempfile
 
+import gdspy
 import gdstk
 import laygo2.interface
 from laygo2.object.database import Library
@@ -24,6 +25,9 @@ def write(cell, path):
         with open(layermap, "w") as handle:
             handle.write(layermap_text())
         raw = os.path.join(tmp, "raw.gds")
+        # gdspy enters every new cell in its global library and refuses a name twice, so a second export of
+        # the same cell in one process failed; each export starts from an empty global library.
+        gdspy.current_library = gdspy.GdsLibrary()
         laygo2.interface.gdspy.export(library, filename=raw, cellname=cell.name, layermapfile=layermap)
         fixed = _fix(raw, cell)
         part = os.path.join(tmp, "cell.gds")
