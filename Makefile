@@ -13,7 +13,24 @@ SOURCES = $(wildcard kumo/cells/*.py kumo/tech/*.py kumo/views/*.py) kumo/__init
 	signoff bench-char profile-char seed-table study-ebufn clean
 .DELETE_ON_ERROR:
 
-library: gds cdl lef extract lib verilog block
+library: step-block
+
+# STEP TIMES
+# Where KUMO_STEPS names a file, each step of the plan's budget table appends its name and the time it ended,
+# so .ci/run can print the time of every step; make alone writes nothing.
+stamp = $(if $(KUMO_STEPS),echo "$(1) $$(date +%s)" >> $(KUMO_STEPS),true)
+
+.PHONY: step-install step-layout step-extraction step-characterisation step-block
+step-install: | $(VENV_READY)
+	@$(call stamp,install)
+step-layout: step-install gds cdl lef
+	@$(call stamp,layout)
+step-extraction: step-layout extract
+	@$(call stamp,extraction)
+step-characterisation: step-extraction lib verilog
+	@$(call stamp,characterisation)
+step-block: step-characterisation block
+	@$(call stamp,block)
 
 # VIRTUAL ENVIRONMENT
 # Made from pyproject.toml on first use, so a fresh clone needs only `make library`.
@@ -139,14 +156,17 @@ model-views: lib verilog
 	cp -p build/verilog/*.v verilog/
 
 # TESTS AND SIGN-OFF
+# One pytest worker a core, each taking whole files, so a module's builds are made once.
 test: | $(VENV_READY)
-	$(PYTHON) -m pytest -q
+	@status=0; $(PYTHON) -m pytest -q -n auto --dist loadfile || status=$$?; $(call stamp,pytest); exit $$status
 
 # Each configuration is signed off once, and a failed run fails the target after both have run.
 signoff:
 	@status=0; \
 	signoff run signoff/kumo.toml || status=1; \
+	$(call stamp,signoff-kumo); \
 	signoff run signoff/inverter.toml || status=1; \
+	$(call stamp,signoff-inverter); \
 	exit $$status
 
 check: test signoff

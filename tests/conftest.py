@@ -1,29 +1,56 @@
+import contextlib
+import io
+import multiprocessing
 import os
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
+
+from kumo import __main__ as kumo_main
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
-def kumo_many(runs):
-    """Runs `python -m kumo` once for each argument list, one on each core that this process may use at once; the
-    results keep their order."""
-    def run(args):
-        return subprocess.run([sys.executable, "-m", "kumo", *map(str, args)], cwd=ROOT, text=True,
-                              capture_output=True)
+def pytest_xdist_auto_num_workers(config):
+    """-n auto counts the cores that this process may use, which taskset and CI's limits can make fewer."""
+    return len(os.sched_getaffinity(0))
 
-    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-        return list(pool.map(run, runs))
+
+def _command_line(args):
+    """`python -m kumo ARGS` inside a pool worker, which imported kumo once: its exit status and what it printed."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        try:
+            status = kumo_main.main(list(args))
+        except SystemExit as stop:
+            status = stop.code if isinstance(stop.code, int) else 1
+    return subprocess.CompletedProcess(["python", "-m", "kumo", *args], status, out.getvalue(), err.getvalue())
+
+
+def in_pool(function, arguments):
+    """function(*each) for each tuple of arguments, in a pool of forked workers, one on each core that this process
+    may use, from the project's root; the results keep their order. A worker imports kumo once for all its calls."""
+    arguments = list(arguments)
+    with ProcessPoolExecutor(max_workers=min(len(os.sched_getaffinity(0)), len(arguments) or 1),
+                             mp_context=multiprocessing.get_context("fork"), initializer=os.chdir,
+                             initargs=(ROOT,)) as pool:
+        return list(pool.map(function, *zip(*arguments))) if arguments else []
+
+
+def kumo_many(runs):
+    """The command line's main() once for each argument list, in the pool of in_pool; where a process for each run
+    spent most of its time importing kumo."""
+    return in_pool(_command_line, [(tuple(map(str, args)),) for args in runs])
 
 
 def kumo(*args):
-    return kumo_many([args])[0]
+    """One run of `python -m kumo` as its own process, as a user starts it."""
+    return subprocess.run([sys.executable, "-m", "kumo", *map(str, args)], cwd=ROOT, text=True, capture_output=True)
 
 
 def cdl_devices(cell, names):
