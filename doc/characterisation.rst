@@ -309,3 +309,81 @@ Two figures differ from the design review. Model loading takes 0.26 s here, not 
 Since the disable arcs measure the release, a driver session holds 108 transients at each corner: 49 of A to PAD, 42 enable points that also take the energy of the disable, 6 disable points, 7 points of A with OE low and 4 capacitance ramps. A disable point ends 3 ns after its ramp, where a point with the resistor ran for more than 100 ns at 20 pF. ``make lib`` with ``KUMO_JOBS=3`` on three cores of a shared machine took 690 s of ngspice for 711 transients at commit 645f6f4, and 469 s for 627 transients at commit 5b2319d.
 
 .ci/run on a clean clone of commit cdc318e, on 2 cores with an empty HOME, characterised the six cells with devices (the three drivers, both receivers and the clamp) in 18 sessions with 1575 transients and 2266 s of ngspice, 37.8 core-minutes. The pool finished in 20.7 minutes. In ``make views`` at the same commit on 8 workers, read from the times of each session's files, the ku_txoe_16 sessions at tt and ss took 549 s and 545 s, ku_txoe_8's about 195 s each, ku_txoe_4's about 100 s, ku_rxen_2's about 52 s and ku_rxen_1's about 20 s. ``make bench-char`` at commit 26436ee, on three cores of the same machine, projects 42.0 core-minutes for the library, just outside the budget of 40. Its pad transients took 1.73 s at ss on ku_txoe_8 and 3.94 s on 16 fingers, four and three times the figures at commit c68c0ff, and model loading 0.49 s. With 136 transients in a driver session, as before the release, the same times would project 52.3 core-minutes. The projection counts every transient of a driver at the time of the pad transient, and the three measured sessions of ku_txoe_8 took 471 s against the 562 s projected for them.
+
+Where a ku_txoe_16 session spends its time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make profile-char`` runs the points of a ku_txoe_16 session at ss_n40C_1v60 in one session for each kind of point, once on ngspice's default Sparse 1.3 solver and once on KLU, and the every fourth A to PAD point at reltol 1e-4 and 1e-3. Each session's time is given less the model loading of a session that holds only the leakage points. It ran at commit 90e01d7 on four cores of an 8-core machine, with two other cores busy.
+
+.. list-table:: A ku_txoe_16 session at ss_n40C_1v60 by kind of point (``make profile-char`` at commit 90e01d7; model loading 0.94 s)
+   :header-rows: 1
+
+   * - kind of point
+     - points
+     - Sparse (s)
+     - per point (s)
+     - KLU (s)
+     - per point (s)
+     - Sparse / KLU
+   * - A to PAD
+     - 49
+     - 199.0
+     - 4.06
+     - 77.3
+     - 1.58
+     - 2.57
+   * - enable (OE rises, then falls)
+     - 42
+     - 177.4
+     - 4.22
+     - 67.6
+     - 1.61
+     - 2.62
+   * - disable (release into PAD held at VPWR/2)
+     - 6
+     - 18.4
+     - 3.07
+     - 6.4
+     - 1.06
+     - 2.89
+   * - A with OE low (internal power)
+     - 7
+     - 31.5
+     - 4.50
+     - 10.8
+     - 1.55
+     - 2.91
+   * - capacitance
+     - 4
+     - 13.6
+     - 3.41
+     - 3.8
+     - 0.94
+     - 3.61
+   * - all
+     - 108
+     - 440.0
+     - 4.07
+     - 165.9
+     - 1.54
+     - 2.65
+
+Every kind of point costs about the same, 3 to 4.5 s, because the largest step is a fixed 1/1000 of the end time, so every transient takes at least a thousand steps of the 1201-resistor netlist whatever its window. Model loading is below 1 s, so the session is its transients. On the same sample of 13 A to PAD points, reltol 1e-3 took 46.2 s against 52.0 s at 1e-4, 11 % less, and moved a delay or slew by up to 10.8 ps and an energy by up to 25.2 %. reltol stays at 1e-4. KLU moved no delay or slew of the 49 A to PAD points by more than 0.01 ps and no energy by more than 0.04 %.
+
+The cut
+~~~~~~~
+
+Every table point is kept. The transients of a netlist with at least 500 resistors run on KLU (``option klu`` after the leakage points, deck.py's ``KLU_RESISTORS``), which takes ku_txoe_8 (624 resistors) and ku_txoe_16 (1201). Three cuts were tried and only the last was kept:
+
+- The largest step at 1/250 or 1/500 of the end time, on Sparse, cut an A to PAD point by 2 to 3 times, but moved energies by up to 2.3 % from the parent's, and an enable energy of ku_txoe_16 by 2.1 % even at 1/500 with trtol 1. The parent's own enable energy at 1.5 ns and 10 pF lies 1.9 % from a run at reltol 1e-5 with 4000 steps, so no step that is closer to that run holds it within 1 %.
+- KLU for every point of every cell moved one energy of ku_txoe_4 (rise_power at ff_100C_1v95, 0.05 ns, 20 pF) from 0.059196 to 0.057948 pJ, 2.1 %, and 17 leakage values at ss_n40C_1v60 and tt_025C_1v80 by 1.3 % to more than 99 %. The leakage figures at ss lie below ngspice's default abstol of 1 pA, and two of them are not converged operating points (section Leakage at ss below), so they move with any change of the solver.
+- KLU for the transients of ku_txoe_8 and ku_txoe_16 only, with every leakage point on Sparse, left every value within the tolerance. ku_txoe_4 keeps Sparse, where KLU saved a third of its session, and the receivers, where it saved a fifth or nothing.
+
+``python -m kumo.char.compare`` compares two Liberty sets value by value and passes a value within 1 % of the value before, or within 2 ps for a delay or transition where that is larger. A missing table or file on either side, a changed text attribute or a garbled file fails it. doc/liberty-compare.txt is its report of the Liberty of the cut against lib/ at commit d4efc15.
+
+Leakage at ss
+~~~~~~~~~~~~~
+
+The leakage_power entries of the drivers at ss_n40C_1v60 are not sound, and signoff/pending holds them as kumo-char:leakage_ss. A leakage point takes one operating point with the inputs at their levels and every three-state output floating. With OE low, PAD is held by nothing but the leakage of the two off output devices and gmin, and ngspice's operating point fails there. ku_txoe_8 with A = 1 and OE = 0 at ss_n40C_1v60 prints that dynamic gmin stepping, true gmin stepping and source stepping failed, falls back to its transient operating point, and reads 864 nA, so lib/kumo__ss_n40C_1v60.lib gives 1382.54 nW for ``A&!OE`` against 0.000412 nW for ``!A&!OE``. ku_txoe_4 gives 787 nW and 1206 nW in its two states with OE low. The session does not see it, because ngspice prints these warnings on its error stream, after every echo, and none of them matches an error. The converged states at ss also lie below ngspice's default abstol of 1 pA, and they moved by up to 20 % with the solver.
+
+The sleep rows of the specification are not affected. kumo/spec.py holds PAD at 0 or VPWR by a source, with gmin at 1e-15 S and abstol at 1e-16 A, and its figures are sound (txoe8_sleep_ss 2.280 pA).
