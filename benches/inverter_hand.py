@@ -260,7 +260,8 @@ def main(argv=None):
         netlist = extract(work)
         hand = {}
         for process in PROCESSES:
-            for inverter in ("ref", "inv4"):
+            # the rows hold inv_1000_1600_4 alone
+            for inverter in ("inv4",) if args.rows else ("ref", "inv4"):
                 found = figures(work / process, process, inverter, netlist)
                 hand.setdefault(process, {})[inverter] = found
                 if not args.rows:

@@ -381,6 +381,11 @@ Every table point is kept. The transients of a netlist with at least 500 resisto
 
 ``python -m kumo.char.compare`` compares two Liberty sets value by value and passes a value within 1 % of the value before, or within 2 ps for a delay or transition where that is larger. A missing table or file on either side, a changed text attribute or a garbled file fails it. doc/liberty-compare.txt is its report of the Liberty of the cut against lib/ at commit d4efc15.
 
+The cut in CI
+~~~~~~~~~~~~~
+
+.ci/run on a clean clone of commit ca532d0, on two cores of an 8-core machine (``taskset -c 4,5``) with an empty HOME, characterised the same six cells in 18 sessions with 1575 transients and 1121 s of ngspice, 18.7 core-minutes, against 2266 s (37.8 core-minutes) at commit cdc318e and 2142 s in ``make library`` at commit d4efc15. Its characterisation step (``make lib verilog``) took 570 s, against 1202 s for the same step at commit d4efc15 on two cores of the same machine.
+
 Leakage at ss
 ~~~~~~~~~~~~~
 

@@ -1,3 +1,4 @@
+import gdstk
 import pytest
 
 from conftest import CASES, in_pool, kumo, kumo_many, sizes_tables
@@ -211,27 +212,66 @@ def test_every_row_family_names_its_variable_devices():
     assert sorted(set(ROW_CELLS.values()) - set(VARIABLE)) == []
 
 
+def sizes_text(name, devices, l):
+    """The sizes file of a case: the cell's table of sizes.toml with the L of devices set to l nm."""
+    table = sizes_tables()[name]
+    lines = [f"[{name}]", f'family = "{table["family"]}"']
+    for key, value in table.items():
+        if isinstance(value, dict):
+            fet = dict(value, l=l / 1000) if key in devices else value
+            lines.append(f'{key} = {{ kind = "{fet["kind"]}", w = {fet["w"]}, nf = {fet["nf"]}, l = {fet["l"]} }}')
+    return "\n".join(lines) + "\n"
+
+
 @pytest.fixture(scope="module")
 def row_builds(tmp_path_factory, built):
     """The GDS of each case, built by the command line from sizes.toml with the lengths changed, each into a
-    folder of its own; the seed cells from built."""
-    runs, paths = [], {}
+    folder of its own; the seed cells from built. A case whose sizes equal the seed's (a device set to the L
+    that it has already) takes the seed's GDS, which test_a_case_with_the_seeds_sizes_draws_the_seed holds."""
+    seeds = {name: sizes_text(name, (), None) for name in ROW_CELLS}
+    runs, paths, same = [], {}, []
     for name, devices, l in CASES_OF:
+        text = sizes_text(name, devices, l)
+        if text == seeds[name]:
+            same.append((name, devices, l))
+            continue
         folder = tmp_path_factory.mktemp(case_id(name, devices, l))
-        table = sizes_tables()[name]
-        lines = [f"[{name}]", f'family = "{table["family"]}"']
-        for key, value in table.items():
-            if isinstance(value, dict):
-                fet = dict(value, l=l / 1000) if key in devices else value
-                lines.append(f'{key} = {{ kind = "{fet["kind"]}", w = {fet["w"]}, nf = {fet["nf"]}, l = {fet["l"]} }}')
-        (folder / "sizes.toml").write_text("\n".join(lines) + "\n")
+        (folder / "sizes.toml").write_text(text)
         runs.append(("gds", name, "--sizes", folder / "sizes.toml", "--out", folder / f"{name}.gds"))
         paths[name, devices, l] = folder / f"{name}.gds"
     result = {(name, (), None): (built / f"{name}.gds", None) for name in ROW_CELLS}
-    for case, done in zip(CASES_OF, kumo_many(runs)):
+    result.update({case: (built / f"{case[0]}.gds", None) for case in same})
+    for case, done in zip(paths, kumo_many(runs)):
         result[case] = (paths[case], done)
     found = in_pool(points_or_error, [(str(path), name) for (name, _, _), (path, _) in result.items()])
     return {case: (path, done, points) for (case, (path, done)), points in zip(result.items(), found)}
+
+
+def shapes(path, name):
+    """{(layer, datatype): sorted polygon point lists} and the labels of the cell in the GDS at path."""
+    cell = next(c for c in gdstk.read_gds(str(path)).cells if c.name == name)
+    found = {}
+    for polygon in cell.polygons:
+        found.setdefault((polygon.layer, polygon.datatype), []).append(sorted(map(tuple, polygon.points.tolist())))
+    labels = sorted((label.text, label.layer, label.texttype, tuple(label.origin)) for label in cell.labels)
+    return {key: sorted(value) for key, value in found.items()}, labels
+
+
+@pytest.mark.parametrize("name, devices", [("ku_txoe_16", ("out_p",)), ("ku_rxen_2", ("en_n",)),
+                                           ("ku_txoe_4", ("inv_n", "nor_p"))])
+def test_a_case_with_the_seeds_sizes_draws_the_seed(built, tmp_path, name, devices):
+    assert sizes_text(name, devices, 150) == sizes_text(name, (), None)
+    (tmp_path / "sizes.toml").write_text(sizes_text(name, devices, 150))
+    done = kumo("gds", name, "--sizes", tmp_path / "sizes.toml", "--out", tmp_path / f"{name}.gds")
+    assert done.returncode == 0, done.stderr
+    assert shapes(tmp_path / f"{name}.gds", name) == shapes(built / f"{name}.gds", name)
+
+
+def test_the_shape_comparison_sees_a_changed_cell(built, tmp_path):
+    (tmp_path / "sizes.toml").write_text(sizes_text("ku_rxen_2", ("en_n",), 180))
+    done = kumo("gds", "ku_rxen_2", "--sizes", tmp_path / "sizes.toml", "--out", tmp_path / "ku_rxen_2.gds")
+    assert done.returncode == 0, done.stderr
+    assert shapes(tmp_path / "ku_rxen_2.gds", "ku_rxen_2") != shapes(built / "ku_rxen_2.gds", "ku_rxen_2")
 
 
 def points_or_error(path, name):

@@ -280,7 +280,7 @@ def gate_crossing(folder, corner, netlist, edge, gates, volts, slew):
     lines = ["output gates of the driver while OE falls", "xdut a oe pad vpwr vgnd ku_txoe_8",
              "vvpwr vpwr 0 {vdd}", "vvgnd vgnd 0 0", f"va a 0 {vdd if high else 0:g}",
              f"voe oe 0 pulse({vdd:g} 0 0.5n {ramp:g}n {ramp:g}n 1 2)", "vpad pad 0 {vdd / 2}",
-             ".control", f"tran 2p {0.5 + ramp + 2:g}n 0 2p"]
+             ".control", "option klu", f"tran 2p {0.5 + ramp + 2:g}n 0 2p"]
     lines += [f"meas tran cross_{i} trig v(oe) val={vdd / 2:g} fall=1 targ v(xdut.{gate}) val={volts:g} "
               f"{'rise' if high else 'fall'}=1" for i, gate in enumerate(gates)]
     lines += [".endc", ".end"]
