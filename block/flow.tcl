@@ -24,7 +24,7 @@ link_design kumo_bank
 set grid 0.43
 set track 0.34
 set row_height 5.78
-set rows 6
+set rows 7
 set core_x [expr {12 * $grid}]
 set core_y $row_height
 set core_w [expr {70 * $grid}]

@@ -13,6 +13,8 @@ FAMILIES = {
     "txoe": {f"{stage}_{side}": "fet" for stage in ("inv", "nand", "nor", "out") for side in "np"},
     "rxen": {f"{stage}_{side}": "fet" for stage in ("pad", "en", "out") for side in "np"},
     "clamp": {"nfet": "fet", "pfet": "fet"},
+    "inverter": {"nfet": "fet", "pfet": "fet"},
+    "tie": {"nfet": "fet", "pfet": "fet"},
 }
 FET_KEYS = ("kind", "w", "nf", "l")
 

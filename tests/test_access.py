@@ -189,6 +189,8 @@ VARIABLE = {  # devices whose L may change, with the lengths to try
     "txoe": (tuple(f"{stage}_{side}" for stage in ("inv", "nand", "nor", "out") for side in "np"), LOOP_LENGTHS),
     "rxen": (tuple(f"{stage}_{side}" for stage in ("pad", "en", "out") for side in "np"), LOOP_LENGTHS),
     "clamp": (("nfet", "pfet"), (150, 250, 500, 2000)),  # up to the generator's limit
+    "inverter": (("nfet", "pfet"), LOOP_LENGTHS),
+    "tie": ((), ()),  # drawn at one L only
 }
 ROW_CELLS = {name: table["family"] for name, table in sizes_tables().items()
              if cells.LEF_CLASS[table["family"]] != "BLOCK"}
@@ -258,7 +260,7 @@ def shapes(path, name):
 
 
 @pytest.mark.parametrize("name, devices", [("ku_txoe_16", ("out_p",)), ("ku_rxen_2", ("en_n",)),
-                                           ("ku_txoe_4", ("inv_n", "nor_p"))])
+                                           ("ku_inv_4", ("nfet", "pfet"))])
 def test_a_case_with_the_seeds_sizes_draws_the_seed(built, tmp_path, name, devices):
     assert sizes_text(name, devices, 150) == sizes_text(name, (), None)
     (tmp_path / "sizes.toml").write_text(sizes_text(name, devices, 150))

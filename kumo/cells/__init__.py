@@ -1,14 +1,14 @@
 """Cell generators by family, and the ports of each family."""
 
-from kumo.cells import clamp, inverter, rxen, tap, txoe
+from kumo.cells import clamp, inverter, logic, rxen, tap, txoe
 from kumo.errors import SizeError
 from kumo.tech import slice as st
 from kumo.tech.templates import check_fet
 
 BUILDERS = {"tap": tap.build, "fill": tap.build_fill, "inv": inverter.build, "txoe": txoe.build,
-            "rxen": rxen.build, "clamp": clamp.build}
+            "rxen": rxen.build, "clamp": clamp.build, "inverter": logic.build_inverter, "tie": logic.build_tie}
 CHECKS = {"tap": tap.check, "fill": tap.check, "inv": inverter.check, "txoe": txoe.check,
-          "rxen": rxen.check, "clamp": clamp.check}
+          "rxen": rxen.check, "clamp": clamp.check, "inverter": logic.check_inverter, "tie": logic.check_tie}
 
 # (port, LEF direction) in CDL order
 PORTS = {
@@ -18,10 +18,12 @@ PORTS = {
     "txoe": [("A", "INPUT"), ("OE", "INPUT"), ("PAD", "OUTPUT TRISTATE"), ("VPWR", "INOUT"), ("VGND", "INOUT")],
     "rxen": [("PAD", "INPUT"), ("EN", "INPUT"), ("Y", "OUTPUT"), ("VPWR", "INOUT"), ("VGND", "INOUT")],
     "clamp": [("PAD", "INOUT"), ("VPWR", "INOUT"), ("VGND", "INOUT")],
+    "inverter": [("A", "INPUT"), ("Y", "OUTPUT"), ("VPWR", "INOUT"), ("VGND", "INOUT")],
+    "tie": [("HI", "OUTPUT"), ("LO", "OUTPUT"), ("VPWR", "INOUT"), ("VGND", "INOUT")],
 }
 # LEF class of each family; the study's inverters are no row cells
 LEF_CLASS = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "inv": "BLOCK", "txoe": "CORE", "rxen": "CORE",
-             "clamp": "CORE"}
+             "clamp": "CORE", "inverter": "CORE", "tie": "CORE"}
 
 
 def check(name, sizes):

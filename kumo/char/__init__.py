@@ -53,12 +53,12 @@ def jobs(cells, corners, extracted, folder):
     """One job for each cell with devices and each corner, the largest sessions first."""
     result = []
     for cell, sizes in cells.items():
-        if not cell_setup(cell, sizes).capacitance:
+        if not cell_setup(cell, sizes).devices:
             continue
         for corner in corners:
             result.append(session.Job(cell, sizes, corner, str(Path(extracted) / f"{cell}.spice"),
                                       str(Path(folder) / cell / corner.name)))
-    weight = {"txoe": 0, "rxen": 1, "clamp": 2}
+    weight = {"txoe": 0, "rxen": 1, "inverter": 2, "clamp": 3, "tie": 4}
     return sorted(result, key=lambda job: weight.get(job.sizes["family"], 3))
 
 
@@ -81,7 +81,7 @@ def libraries(cells, corners, outcomes, lef_folder, generator):
         for cell, sizes in cells.items():
             setup = cell_setup(cell, sizes)
             outcome = found.get((cell, corner.name))
-            if setup.capacitance and outcome is None:
+            if setup.devices and outcome is None:
                 raise KumoError(f"{cell} at {corner.name}: no session result")
             gathered.append(liberty.Cell(cell, setup, area_um2(Path(lef_folder) / f"{cell}.lef", cell), outcome))
         texts[corner.name] = liberty.text(corner, gathered, generator)

@@ -24,6 +24,9 @@ CAPACITANCE_SETTLE_NS = 2.0  # least time after each ramp, for a pin with no out
 STEPS_PER_TRANSIENT = 1000  # the largest step is this fraction of the end time
 LEAKAGE_GMIN = 1e-15
 TRANSIENT_GMIN = 1e-12
+# The leakage points run with abstol far below ngspice's 1 pA, since at ss, -40 C a state leaks under 1 pA.
+LEAKAGE_ABSTOL = 1e-16
+TRANSIENT_ABSTOL = 1e-12
 # Internal energy is the small difference of the supply's charge and the load's, and at the default reltol of
 # 1e-3 it came out 20 % low into 5 pF and unevenly over the loads. 1e-4 costs about 13 % more time.
 RELTOL = 1e-4
@@ -147,9 +150,23 @@ class Deck:
         return f"tran {step:g} {end_ns * 1e-9:g} 0 {step:g}"
 
     def _leakage(self, point):
+        """The current that VPWR delivers. A three-state output that the state turns off would float on the
+        leakage of its off devices alone, where the operating point does not converge, so it is held at 0 and
+        then at VPWR, and each echoes the power that all sources deliver over VPWR, as the sleep bench counts
+        it; Liberty takes the larger."""
         lines = self._quiet(point.state)
-        lines += ["op", "let leak_a = -i(vvpwr)"]
-        return lines, ["leak_a"]
+        if not self.setup.released(point.state):
+            lines += ["op", "let leak_a = -i(vvpwr)"]
+            return lines, ["leak_a"]
+        for tag, share in (("low", 0), ("high", 1)):
+            volts = share * self.vdd
+            delivered = " + ".join([f"{self.vdd:g} * i(vvpwr)"] +
+                                   [f"{volts:g} * i(v_pre_{pin})" for pin in self.setup.three_state])
+            lines += self._hold(volts)
+            lines += ["op", f"let leak = -({delivered}) / {self.vdd:g}", f'set held_{tag} = "$&leak"']
+        # each operating point's vectors stay in its own plot, so both figures are made again in the last one
+        lines += ["let leak_pad_low = $held_low", "let leak_pad_high = $held_high"]
+        return lines, ["leak_pad_low", "leak_pad_high"]
 
     def _capacitance(self, point):
         setup, vdd = self.setup, self.vdd
@@ -288,13 +305,14 @@ class Deck:
     # WHOLE DECK
     def text(self, netlist, points):
         lines = self.circuit(netlist)
-        lines += [".control", "set noaskquit", self.saved(), f"option gmin={LEAKAGE_GMIN:g} reltol={self.reltol:g}"]
-        gmin, solver_set = LEAKAGE_GMIN, False
+        lines += [".control", "set noaskquit", self.saved(),
+                  f"option gmin={LEAKAGE_GMIN:g} abstol={LEAKAGE_ABSTOL:g} reltol={self.reltol:g}"]
+        tolerances, solver_set = (LEAKAGE_GMIN, LEAKAGE_ABSTOL), False
         for number, point in enumerate(points):
-            wanted = LEAKAGE_GMIN if point.kind == "leakage" else TRANSIENT_GMIN
-            if wanted != gmin:
-                lines.append(f"option gmin={wanted:g}")
-                gmin = wanted
+            wanted = (LEAKAGE_GMIN, LEAKAGE_ABSTOL) if point.kind == "leakage" else (TRANSIENT_GMIN, TRANSIENT_ABSTOL)
+            if wanted != tolerances:
+                lines.append(f"option gmin={wanted[0]:g} abstol={wanted[1]:g}")
+                tolerances = wanted
             if self.klu and point.kind != "leakage" and not solver_set:
                 lines.append("option klu")
                 solver_set = True

@@ -41,7 +41,8 @@ class Cell:
     def _gather(self, outcome):
         for point, values in zip(outcome.points, outcome.values):
             if point.kind == "leakage":
-                self.leakage.append((point.state, values["leak_a"]))
+                held = [values[name] for name in ("leak_pad_low", "leak_pad_high") if name in values]
+                self.leakage.append((point.state, max(held) if held else values["leak_a"]))
             elif point.kind == "capacitance":
                 self._keep_larger(point, values)
             elif point.kind == "input_power":
@@ -231,7 +232,8 @@ def _pin_lines(data, pin, direction):
         if "three_state" in attributes:
             lines.append(f'            three_state : "{attributes["three_state"]}";')
         arcs = [arc for arc in setup.arcs if arc.output == pin]
-        lines.append(f"            max_capacitance : {max(max(arc.loads) for arc in arcs):g};")
+        if arcs:
+            lines.append(f"            max_capacitance : {max(max(arc.loads) for arc in arcs):g};")
         for arc in arcs:
             lines += _timing_lines(data, arc)
         for arc in arcs:

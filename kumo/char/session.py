@@ -15,7 +15,9 @@ from kumo.errors import KumoError
 TIMEOUT = 3600  # s, for the largest session
 SETTLED_SHARE = 0.05  # an output must end each window this close to its rail, as a share of the swing
 ECHO = re.compile(r"^kumo (\d+) (\w+) ?(.*)$")
-ERROR = re.compile(spice.ERROR.pattern + r"|failed!", re.IGNORECASE)  # a failed measurement stops the session too
+# A failed measurement stops the session too, and so does an operating point that only ngspice's transient
+# fallback found after gmin and source stepping failed, since its currents are not those of a steady state.
+ERROR = re.compile(spice.ERROR.pattern + r"|failed!|source stepping failed", re.IGNORECASE)
 
 
 @dataclass(frozen=True)

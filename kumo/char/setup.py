@@ -42,6 +42,24 @@ class Setup:
     drive_kohm: float = 0.0  # output resistance estimate, for end times
     fixed_ns: float = 0.0  # predriver time, for end times
 
+    def released(self, state):
+        """The three-state outputs that the input levels of state turn off, by their three_state function, which
+        is an input or its complement."""
+        found = []
+        for pin in self.three_state:
+            function = self.outputs[pin]["three_state"]
+            name = function.removeprefix("!")
+            if name not in self.inputs:
+                raise KumoError(f"three_state {function!r} of {pin} is no input or its complement")
+            if name in state and bool(state[name]) != function.startswith("!"):
+                found.append(pin)
+        return tuple(found)
+
+    @property
+    def devices(self):
+        """A cell with devices has a session, for its leakage at least."""
+        return bool(self.capacitance or self.outputs)
+
     @property
     def ports(self):
         return tuple(name for name, _ in PORTS[self.family])
@@ -93,6 +111,19 @@ def _rxen(sizes):
                  drive_kohm=_pull_up_kohm(sizes["out_p"]), fixed_ns=3.0)
 
 
+def _inverter(sizes):
+    arcs = (Arc(output="Y", related="A", kind="combinational", sense="negative_unate", side={},
+                slews=tables.CORE_SLEWS, loads=tables.CORE_LOADS),)
+    return Setup(family="inverter", inputs=("A",), outputs={"Y": {"function": "!A"}}, arcs=arcs,
+                 capacitance={"A": ({},)}, directions={"A": "input", "Y": "output"},
+                 drive_kohm=_pull_up_kohm(sizes["pfet"]), fixed_ns=1.0)
+
+
+def _tie(sizes):
+    return Setup(family="tie", inputs=(), outputs={"HI": {"function": "1"}, "LO": {"function": "0"}}, arcs=(),
+                 capacitance={}, directions={"HI": "output", "LO": "output"})
+
+
 def _clamp(sizes):
     return Setup(family="clamp", inputs=(), outputs={}, arcs=(), capacitance={"PAD": ({},)},
                  directions={"PAD": "inout"})
@@ -102,7 +133,8 @@ def _bare(sizes):
     return Setup(family=sizes["family"], inputs=(), outputs={}, arcs=(), capacitance={})
 
 
-SETUPS = {"txoe": _txoe, "rxen": _rxen, "clamp": _clamp, "tap": _bare, "fill": _bare}
+SETUPS = {"txoe": _txoe, "rxen": _rxen, "clamp": _clamp, "inverter": _inverter, "tie": _tie, "tap": _bare,
+          "fill": _bare}
 
 
 def setup(name, sizes):

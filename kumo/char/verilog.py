@@ -37,6 +37,9 @@ ENTRIES = {
              Entry("pad_y_fall", "Y", "PAD", "combinational", "cell_fall"),
              Entry("en_y_rise", "Y", "EN", "combinational", "cell_rise"),
              Entry("en_y_fall", "Y", "EN", "combinational", "cell_fall")),
+    "inverter": (Entry("a_y_rise", "Y", "A", "combinational", "cell_rise"),
+                 Entry("a_y_fall", "Y", "A", "combinational", "cell_fall")),
+    "tie": (),
 }
 
 # FAMILY MODELS
@@ -52,6 +55,14 @@ MODELS = {
              ("input PAD", "input EN", "output Y", "inout VPWR", "inout VGND"),
              ("and gate (Y, PAD, EN);",),
              ("(PAD => Y) = (pad_y_rise, pad_y_fall);", "(EN => Y) = (en_y_rise, en_y_fall);")),
+    "inverter": ("Inverter: Y is the complement of A.",
+                 ("input A", "output Y", "inout VPWR", "inout VGND"),
+                 ("not gate (Y, A);",),
+                 ("(A => Y) = (a_y_rise, a_y_fall);",)),
+    "tie": ("Tie cell: HI holds 1 and LO holds 0.",
+            ("output HI", "output LO", "inout VPWR", "inout VGND"),
+            ("assign HI = 1'b1;", "assign LO = 1'b0;"),
+            ()),
 }
 
 SPECPARAM = re.compile(r"^\s*specparam\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*;\s*//\s*(.*)$")
@@ -79,15 +90,17 @@ def text(cell, family, library, library_path):
              f"module {cell} ({', '.join(names)});",
              *(f"    {port};" for port in ports),
              "",
-             *(f"    {primitive}" for primitive in primitives),
-             "",
-             "    specify"]
-    library_name = library.args[0]
-    for entry in ENTRIES[family]:
-        lines.append(f"        specparam {entry.name} = {value(library, cell, entry):.{DIGITS}f};  "
-                     f"// {entry.comment(library_name)}")
-    lines += [f"        {path}" for path in paths]
-    lines += ["    endspecify", "endmodule", "`endcelldefine"]
+             *(f"    {primitive}" for primitive in primitives)]
+    # a cell with no arc, such as the tie cell, has no specify block
+    if ENTRIES[family]:
+        lines += ["", "    specify"]
+        library_name = library.args[0]
+        for entry in ENTRIES[family]:
+            lines.append(f"        specparam {entry.name} = {value(library, cell, entry):.{DIGITS}f};  "
+                         f"// {entry.comment(library_name)}")
+        lines += [f"        {path}" for path in paths]
+        lines.append("    endspecify")
+    lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 
