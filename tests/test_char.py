@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 import shutil
@@ -7,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, ROOT, cdl_devices, kumo
+from test_spec_benches import measure
 from kumo import sizes as sizes_file
 from kumo import spice
 from kumo.char import deck as decks
@@ -664,3 +666,53 @@ def test_oe_energy_against_a_separate_transient(tmp_path):
     for swapped, figure in ((("A", "fall_power"), enable), (("A", "rise_power"), disable),
                             (("!A", "rise_power"), disable)):
         assert abs(entries[swapped] - figure) > ENERGY_TOLERANCE * figure, f"{swapped} would pass too"
+
+
+# LEAKAGE WITH THE OUTPUT OFF
+SS = spice.corners()["ss_n40C_1v60"]
+
+
+@pytest.mark.parametrize("state, released", [({"A": 1, "OE": 0}, ("PAD",)), ({"A": 0, "OE": 1}, ())])
+def test_the_disabled_pad_is_released(state, released):
+    assert cell_setup("ku_txoe_8", library_sizes()["ku_txoe_8"]).released(state) == released
+
+
+def test_a_receiver_releases_nothing():
+    assert cell_setup("ku_rxen_1", library_sizes()["ku_rxen_1"]).released({"PAD": 0, "EN": 0}) == ()
+
+
+def test_a_three_state_function_of_no_input_is_refused():
+    setup = cell_setup("ku_txoe_8", library_sizes()["ku_txoe_8"])
+    garbled = dataclasses.replace(setup, outputs={"PAD": {"function": "A", "three_state": "!EN"}})
+    with pytest.raises(KumoError, match="three_state '!EN' of PAD is no input"):
+        garbled.released({"A": 0, "OE": 0})
+
+
+@pytest.mark.parametrize("low, high", [(2e-12, 3e-12), (3e-12, 2e-12)], ids=["high larger", "low larger"])
+def test_a_held_state_takes_the_larger_of_its_two_levels(low, high):
+    setup = cell_setup("ku_txoe_8", library_sizes()["ku_txoe_8"])
+    point = decks.Point("leakage", state={"A": 1, "OE": 0})
+    outcome = session.Outcome("ku_txoe_8", TT.name, [point], [{"leak_pad_low": low, "leak_pad_high": high}], 0, 0.0)
+    data = liberty.Cell("ku_txoe_8", setup, 1.0, outcome)
+    assert data.leakage == [({"A": 1, "OE": 0}, 3e-12)]
+
+
+def test_the_disabled_driver_at_ss_converges_and_matches_its_sleep_bench(tmp_path):
+    # The old failing case: with PAD floating, ku_txoe_8 at A = 1, OE = 0 fell back to ngspice's transient
+    # operating point and read 864 nA. Held at 0 and VPWR, the two OE-low states must give the sleep bench's
+    # worst figure, as both count every source's power over VPWR.
+    setup = cell_setup("ku_txoe_8", library_sizes()["ku_txoe_8"])
+    points = tuple(p for p in decks.points(setup) if p.kind == "leakage")
+    job = session.Job("ku_txoe_8", library_sizes()["ku_txoe_8"], SS, extracted("ku_txoe_8"), str(tmp_path / "char"),
+                      points)
+    outcome = session.run(job)
+    held = [max(values["leak_pad_low"], values["leak_pad_high"]) for point, values in zip(points, outcome.values)
+            if point.state["OE"] == 0]
+    bench = measure("sleep", "ku_txoe_8", SS, tmp_path / "bench")["sleep_leakage_pA"]
+    assert len(held) == 2 and max(held) * 1e12 == pytest.approx(bench, rel=0.01)
+    assert "stepping failed" not in (tmp_path / "char" / "ngspice.log").read_text()
+
+
+def test_an_operating_point_found_only_by_the_transient_fallback_is_refused():
+    log = "kumo 0 leak_a 8.6e-07\nkumo done\nWarning: source stepping failed\nNote: Transient op started\n"
+    assert session.ERROR.search(log.splitlines()[2])
