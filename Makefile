@@ -9,7 +9,8 @@ KUMO = $(PYTHON) -m kumo
 SOURCES = $(wildcard kumo/cells/*.py kumo/tech/*.py kumo/views/*.py) kumo/__init__.py kumo/__main__.py \
 	kumo/errors.py kumo/sizes.py sizes.toml
 
-.PHONY: library gds cdl lef extract lib verilog block block-plot views layout-views model-views check test \
+.PHONY: library gds cdl lef extract lib verilog block block-plot views layout-views model-views datasheets \
+	datasheet-views check test \
 	signoff bench-char profile-char seed-table study-ebufn clean
 .DELETE_ON_ERROR:
 
@@ -142,8 +143,24 @@ study-ebufn: extract lef
 		--out build/signoff/ebufn
 	$(PYTHON) -m kumo.ebufn --work build/study/ebufn/run
 
+# DATASHEETS
+# Made after signoff run signoff/kumo.toml, whose spec values they quote and whose commit the signoff target records.
+DATASHEET_INPUTS = build/signoff/kumo/spec/values.csv build/signoff/kumo.commit
+
+datasheets: build/datasheets/.done
+
+build/datasheets/.done: build/lib/.done $(LEF) $(DATASHEET_INPUTS) kumo/datasheet.py kumo/limits.py \
+		signoff/kumo.limits.toml sizes.toml
+	rm -rf build/datasheets
+	$(PYTHON) -m kumo.datasheet --out build/datasheets --lib build/lib --lef build/lef \
+		--values build/signoff/kumo/spec/values.csv --commit-file build/signoff/kumo.commit
+	touch $@
+
+$(DATASHEET_INPUTS):
+	@echo "kumo: $@ is missing; make signoff runs signoff/kumo.toml and writes it" >&2; exit 1
+
 # COMMITTED VIEWS
-views: layout-views model-views
+views: layout-views model-views datasheet-views
 
 # cp -p keeps the built files' times, so a copy never makes the extraction or the characterisation look stale.
 layout-views: cdl lef
@@ -155,21 +172,27 @@ model-views: lib verilog
 	cp -p build/lib/*.lib lib/
 	cp -p build/verilog/*.v verilog/
 
+datasheet-views: datasheets
+	mkdir -p doc/datasheets
+	cp -p build/datasheets/*.rst build/datasheets/*.png doc/datasheets/
+
 # TESTS AND SIGN-OFF
 # One pytest worker a core, each taking whole files, so a module's builds are made once.
 test: | $(VENV_READY)
 	@status=0; $(PYTHON) -m pytest -q -n auto --dist loadfile || status=$$?; $(call stamp,pytest); exit $$status
 
 # Each configuration is signed off once, and a failed run fails the target after both have run.
-signoff:
+signoff: | $(VENV_READY)
 	@status=0; \
+	mkdir -p build/signoff; \
+	$(PYTHON) -c 'from kumo.provenance import commit; print(commit())' > build/signoff/kumo.commit; \
 	signoff run signoff/kumo.toml || status=1; \
 	$(call stamp,signoff-kumo); \
 	signoff run signoff/inverter.toml || status=1; \
 	$(call stamp,signoff-inverter); \
 	exit $$status
 
-check: test signoff
+check: test signoff datasheets
 
 clean:
 	rm -rf build

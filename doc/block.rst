@@ -1,7 +1,7 @@
 Routed block
 ============
 
-The block kumo_bank proves that the row cells abut, take power and can be reached by a router. block/kumo_bank.v holds six pad channels. Each channel has a block port PAD with a driver, a receiver and ku_clamp_gg on it, and the core-side ports A, OE, EN and Y.
+The block kumo_bank proves that the row cells abut, take power and can be reached by a router. block/kumo_bank.v holds seven pad channels. Each channel has a block port PAD with a driver, a receiver and ku_clamp_gg on it, and the core-side ports A, OE, EN and Y. Channel 0 takes its output enable active low (OEB0) through ku_inv_4. Channel 6 is a spare pad with the port Y6 alone: ku_tiehl holds A and OE of its driver low with LO, so the driver stays off, and holds EN of its receiver high with HI.
 
 .. list-table:: Channels
    :header-rows: 1
@@ -18,8 +18,11 @@ The block kumo_bank proves that the row cells abut, take power and can be reache
    * - 5
      - ku_txoe_16
      - ku_rxen_2
+   * - 6 (spare)
+     - ku_txoe_4, held off by ku_tiehl
+     - ku_rxen_1, held on by ku_tiehl
 
-The flow adds ku_tap at both ends of every row and ku_fill in every gap, so the block uses every row cell that is drawn today. A row cell drawn later joins the netlist when it is drawn.
+The flow adds ku_tap at both ends of every row and ku_fill in every gap, so the block uses all ten row cells of the library.
 
 Flow
 ----
@@ -27,7 +30,7 @@ Flow
 ``make block`` runs block/flow.tcl in OpenROAD and then block/stream.py in KLayout's Python, and ``make library`` ends with it. Both read the built views (build/lef, build/lib/kumo__tt_025C_1v80.lib and build/gds), and everything is written under build/block.
 
 - The kit's sky130_fd_sc_hd technology LEF gives the routing layers and vias. Our LEF gives the site and the cells.
-- The floorplan has six ku_site rows of 35 sites. The core's corner lies on whole sites and whole rows, so it falls on the slice grid and on the met1 tracks. The met2 tracks are laid on the slice grid (430 nm), and the met1 tracks at 170 nm plus whole multiples of 340 nm, so every cell's own tracks and access points fall on the block's (doc/slice_template.rst, section Routing tracks and access points). The other layers keep the hd platform's tracks.
+- The floorplan has seven ku_site rows of 35 sites. The core's corner lies on whole sites and whole rows, so it falls on the slice grid and on the met1 tracks. The met2 tracks are laid on the slice grid (430 nm), and the met1 tracks at 170 nm plus whole multiples of 340 nm, so every cell's own tracks and access points fall on the block's (doc/slice_template.rst, section Routing tracks and access points). The other layers keep the hd platform's tracks.
 - The block pins lie on met3 and met4. The slices' VPWR and VGND straps fill met1 and met2 along every row edge, so a wire that enters the core crosses them on met3 or above. With the pins on met2 the detailed router needed 10 passes in one run and 33 in another, because it kept trying met1 and met2 through the bottom row's VGND strap.
 - ``tapcell`` places ku_tap at both ends of each row and none inside, since every slice ties its own wells.
 - The power grid follows the cells' met2 straps and joins them to met4 stripes through via2 and via3, so no via1 of the grid comes near a via1 of a slice. The met4 stripes are the block's VPWR and VGND pins.

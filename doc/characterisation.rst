@@ -376,7 +376,7 @@ The cut
 Every table point is kept. The transients of a netlist with at least 500 resistors run on KLU (``option klu`` after the leakage points, deck.py's ``KLU_RESISTORS``), which takes ku_txoe_8 (624 resistors) and ku_txoe_16 (1201). Three cuts were tried and only the last was kept:
 
 - The largest step at 1/250 or 1/500 of the end time, on Sparse, cut an A to PAD point by 2 to 3 times, but moved energies by up to 2.3 % from the parent's, and an enable energy of ku_txoe_16 by 2.1 % even at 1/500 with trtol 1. The parent's own enable energy at 1.5 ns and 10 pF lies 1.9 % from a run at reltol 1e-5 with 4000 steps, so no step that is closer to that run holds it within 1 %.
-- KLU for every point of every cell moved one energy of ku_txoe_4 (rise_power at ff_100C_1v95, 0.05 ns, 20 pF) from 0.059196 to 0.057948 pJ, 2.1 %, and 17 leakage values at ss_n40C_1v60 and tt_025C_1v80 by 1.3 % to more than 99 %. The leakage figures at ss lie below ngspice's default abstol of 1 pA, and two of them are not converged operating points (section Leakage at ss below), so they move with any change of the solver.
+- KLU for every point of every cell moved one energy of ku_txoe_4 (rise_power at ff_100C_1v95, 0.05 ns, 20 pF) from 0.059196 to 0.057948 pJ, 2.1 %, and 17 leakage values at ss_n40C_1v60 and tt_025C_1v80 by 1.3 % to more than 99 %. The leakage figures at ss lay below ngspice's default abstol of 1 pA, and three of them were not converged operating points (section Leakage with the driver off), so they moved with any change of the solver.
 - KLU for the transients of ku_txoe_8 and ku_txoe_16 only, with every leakage point on Sparse, left every value within the tolerance. ku_txoe_4 keeps Sparse, where KLU saved a third of its session, and the receivers, where it saved a fifth or nothing.
 
 ``python -m kumo.char.compare`` compares two Liberty sets value by value and passes a value within 1 % of the value before, or within 2 ps for a delay or transition where that is larger. A missing table or file on either side, a changed text attribute or a garbled file fails it. doc/liberty-compare.txt is its report of the Liberty of the cut against lib/ at commit d4efc15.
@@ -386,9 +386,9 @@ The cut in CI
 
 .ci/run on a clean clone of commit ca532d0, on two cores of an 8-core machine (``taskset -c 4,5``) with an empty HOME, characterised the same six cells in 18 sessions with 1575 transients and 1121 s of ngspice, 18.7 core-minutes, against 2266 s (37.8 core-minutes) at commit cdc318e and 2142 s in ``make library`` at commit d4efc15. Its characterisation step (``make lib verilog``) took 570 s, against 1202 s for the same step at commit d4efc15 on two cores of the same machine.
 
-Leakage at ss
-~~~~~~~~~~~~~
+Leakage with the driver off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The leakage_power entries of the drivers at ss_n40C_1v60 are not sound, and signoff/pending holds them as kumo-char:leakage_ss. A leakage point takes one operating point with the inputs at their levels and every three-state output floating. With OE low, PAD is held by nothing but the leakage of the two off output devices and gmin, and ngspice's operating point fails there. ku_txoe_8 with A = 1 and OE = 0 at ss_n40C_1v60 prints that dynamic gmin stepping, true gmin stepping and source stepping failed, falls back to its transient operating point, and reads 864 nA, so lib/kumo__ss_n40C_1v60.lib gives 1382.54 nW for ``A&!OE`` against 0.000412 nW for ``!A&!OE``. ku_txoe_4 gives 787 nW and 1206 nW in its two states with OE low. The session does not see it, because ngspice prints these warnings on its error stream, after every echo, and none of them matches an error. The converged states at ss also lie below ngspice's default abstol of 1 pA, and they moved by up to 20 % with the solver.
+A leakage point takes one operating point with the inputs at their levels. Until the commit that adds ku_inv_4 and ku_tiehl, every three-state output floated there. With OE low, PAD was then held by nothing but the leakage of the two off output devices and gmin, and at ss_n40C_1v60 ngspice's operating point failed. ku_txoe_8 with A = 1 and OE = 0 printed that dynamic gmin stepping, true gmin stepping and source stepping failed, fell back to its transient operating point and read 864 nA, so lib/kumo__ss_n40C_1v60.lib gave 1382.54 nW for ``A&!OE`` against 0.000412 nW for ``!A&!OE``. ku_txoe_4 gave 787 nW and 1206 nW in its two states with OE low. The session did not see it, because ngspice prints these warnings on its error stream, after every echo, and none of them matched an error. The converged states at ss also lay below ngspice's default abstol of 1 pA, and they moved by up to 20 % with the solver.
 
-The sleep rows of the specification are not affected. kumo/spec.py holds PAD at 0 or VPWR by a source, with gmin at 1e-15 S and abstol at 1e-16 A, and its figures are sound (txoe8_sleep_ss 2.280 pA).
+Now a leakage point runs with abstol at 1e-16 A, and a state that turns a three-state output off holds that output at 0 and then at VPWR through its switch. Each level gives the power that all sources deliver, divided by VPWR, as the sleep bench of the specification counts it, and Liberty takes the larger. A session whose log says that source stepping failed is refused. The states with OE low of a driver therefore give the sleep figure of the specification in that state: tests/test_char.py holds the worse of them for ku_txoe_8 at ss_n40C_1v60 to the sleep bench within 1 %. In a run of the leakage points alone, ku_txoe_8 gave 764.494 pA at ff_100C_1v95 and 12.409 pA at tt_025C_1v80 in its worst state with OE low, against the sleep rows' 764.492 pA and 12.408 pA. With OE high the output is driven and PAD floats as before.

@@ -187,8 +187,8 @@ Findings of the review of the specification and the sizing loop
      - serious
      - rxen1_vil has a minimum of 0.35. VIL is 0.443 at tt, 0.416 at ss and 0.459 at ff. A datasheet that quotes the largest prints 0.459 where the worst is 0.416, and nothing fails.
      - The worst is chosen by the row's bound, in one function that the loop and the datasheets share. The fault leakage_minimum is planted there.
-     - Unit tests on a row with a maximum and a row with a minimum, with unequal values in both orders, and the fault leakage_minimum. The issue that builds the datasheets builds them.
-     - kumo-review:R20
+     - tests/test_limits.py holds ``kumo.limits.worst``, the one function that takes the worst, to the largest value of a row with a maximum and the least of a row with a minimum, in every order of three unequal values, R20's VIL case among them (0.443, 0.416 and 0.459 give 0.416 at ss). tests/test_datasheet.py (``test_a_min_row_quotes_its_least_value``) holds a datasheet to quote that least value. The fault leakage_minimum is built with the sizing loop.
+     - kumo-fault:leakage_minimum
    * - R21
      - A loop whose every evaluation fails still passes CI.
      - serious
@@ -214,4 +214,6 @@ At the commit that adds the characterisation, ``make library`` characterised ku_
 
 At the commit that adds the routed block, ``make block`` placed and routed kumo_bank, and ``signoff run signoff/kumo.toml --only routed`` passed it. The block fills every gap with ku_fill (R11), and the router reaches A and OE of ku_txoe_8 without a wrong-way met1 stub (R12). The exact failing case of R11, a one-site gap between two slices, depends on where the placer puts the cells and was not forced. The failing case of R13 is the reduction's own test, with currents of both signs and with either gate tied to PAD. The failing case of R5, a disable arc without a resistor, was not run as such. Its stand-in was a driver that never lets go of PAD, which must fail. At the merge that repairs the three-state arcs (7bd3884), the release into PAD held at VPWR/2 replaced the resistor. Its stand-ins are the drivers of R5's row, and R19's test runs on the extracted ku_txoe_8. R19's own case at ss (169 and 153 ps) was not run again, and our release at ss and 0.05 ns is 249 and 210 ps. The benchmark measured its own transient and loading times, and it did not run the review's cases of R10 (seven loads in one transient, a fixed 10 ps step) again. At commit 6a320aa, which adds the benches of the specification's rows, ``signoff run signoff/kumo.toml`` held ku_txoe_8 and ku_rxen_1 to their locked rows and ended SIGNOFF OPEN with only spec open, on the ff sleep rows and the rows of the cells not drawn yet. Its delay rows ran at ss_n40C_1v60 at both temperatures (R2). The driver's rising edge took 6.332 ns at -40 C and 4.777 ns at 100 C, and its falling edge 2.511 ns and 2.673 ns (doc/characterisation.rst, section Seed figures), so neither temperature alone gives the slow corner of both edges. tests/test_spec_benches.py runs R1's unit case and R18's comparison. R18's failing case was run on the seed at ff_100C_1v95: the bare output pfet alone gives 566.1 pA against 691.8 pA for the state with A and PAD at 0 (18 % low), and the state with PAD at VPWR gives 764.5 pA. R18's second case, with every device at 0.18 um but the predriver, was not run. The driver's generator could not draw it at that commit, and it can since ku_txoe_4, ku_txoe_16 and ku_rxen_2 were added. R1's own case, a 16 um pull-up whose signed sum reads 13 times low, was not run as such. Its stand-in is the unit case with 700 pA that leave VPWR and return into the pad's source.
 
-None of the failing cases of R3, R4, R6, R9, R15 to R17, R20 and R21 has been run by the project, and none of these findings is verified.
+R20's failing case was run as a unit case at the commit that adds the datasheets: tests/test_limits.py gives ``worst`` the three VIL values of rxen1_vil in every order, and the datasheet test puts them through a page. With ``worst`` patched in a working copy to take the minimum for every row (the patch was not kept), 12 of the 106 tests of tests/test_limits.py and tests/test_datasheet.py failed.
+
+None of the failing cases of R3, R4, R6, R9, R15 to R17 and R21 has been run by the project, and none of these findings is verified.

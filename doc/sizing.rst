@@ -451,3 +451,62 @@ and the seed's figures by:
        capacitance = spice.run('benches/clamp_capacitance.sp', f'build/seed/clamp_capacitance/{name}', corner,
                                netlist=netlist, figures=['pad_capacitance_fF'])['pad_capacitance_ff']
        print(name, *leakage, f'pad_capacitance_fF = {capacitance}')"
+
+ku_inv_4
+--------
+
+ku_inv_4 inverts the enable of a pad driver, so it drives one OE pin and its wire, some 5 to 15 fF, and no row of the specification holds it. Its four fingers are the issue's, and we take the w of the driver's enable inverter for the nfet and the pfet width of an output finger for the pull-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 10 10 10
+
+   * - device
+     - kind
+     - w
+     - nf
+     - l
+   * - nfet
+     - nfet_01v8
+     - 0.65
+     - 4
+     - 0.15
+   * - pfet
+     - pfet_01v8_hvt
+     - 1.6
+     - 4
+     - 0.15
+
+The pull-up is 2.5 times as wide as the pull-down, and the rising edge of Y is still the slow one. The Liberty files that ``make lib`` wrote at the commit that adds the cell give, at 0.4 ns on A and 10 fF on Y:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - figure
+     - tt_025C_1v80
+     - ss_n40C_1v60
+     - ff_100C_1v95
+   * - A to Y, Y rising (ns)
+     - 0.1523
+     - 0.2754
+     - 0.0938
+   * - A to Y, Y falling (ns)
+     - 0.0759
+     - 0.1449
+     - 0.0459
+   * - capacitance of A (pF)
+     - 0.01256
+     - 0.01156
+     - 0.01344
+   * - leakage, mean of both states (nW)
+     - 0.005273
+     - 0.000813
+     - 0.4292
+
+Both edges are far below the driver's enable arcs, which take about 1 ns, so we leave the balance as it is. The slice is 8 grid steps wide (19.88 um\ :sup:`2`), because Y stands on its own grid line past the stage, as in the receivers.
+
+ku_tiehl
+--------
+
+ku_tiehl holds OE and A of a spare driver low and the EN of a spare receiver high, so each output drives only gates and never a current. Both devices take the widths of the driver's enable inverter, 0.65 um for the nfet and 1.0 um for the pfet, with one finger at L = 0.15 um, the only L that the generator draws (doc/slice_template.rst, section ku_tiehl). In the steady state both devices are on with no voltage across their channels, so the cell leaks only through its junctions, 1.8 to 4.4 fW over the three corners in the same Liberty files. The slice is 4 grid steps wide (9.94 um\ :sup:`2`).

@@ -561,6 +561,54 @@ The seed sizes of sizes.toml give the slice below, as the command in section Pin
      - 3170
      - a met1 bar from 2420 to 2680 over the drain stripes at 1210 and 2770 (off the grid), across grid lines 2 to 7
 
+ku_inv_4
+--------
+
+ku_inv_4 is the inverter of the enable paths (``build_inverter`` in ``kumo/cells/logic.py``). It is one stage of shared fingers, an nfet_01v8 and a pfet_01v8_hvt of four fingers each, with its column 0 on grid line 1, and it is wired as the output inverter of the receivers:
+
+- The gate fingers meet one poly pad on the middle rail, whose li1 runs left to column 0. A is a met1 stripe on grid line 1 across the three rails, with an mcon on the middle rail.
+- The even columns are the sources, strapped in li1 to the tap strips.
+- The odd columns are Y. Each carries an mcon on both devices and a met1 stripe between the contact tracks, and a via1 at the nfet contact track joins it to a met2 wire at y = 1590. The wire runs on to Y's own stripe on the first grid line at least 400 nm (``PIN_CLEAR``) past the last column, which reaches from 1590 up to the upper rail.
+
+The slice is wide enough that Y's via1 landing and the end of its met2 keep half of m1.2 and m2.2 from the right edge. The generator takes any nf, any w that the bands take and any L on the 5 nm grid up to 0.25 um (``INVERTER_L_MAX``), and refuses a pull-up that is not pfet_01v8_hvt. tests/test_logic_cells.py builds it with L = 0.18 and 0.25 um, one to five fingers, unequal nf on the two sides and the widest w of both bands, and tests/test_access.py with each device and both at 0.15 to 0.25 um. The seed is 8 grid steps (3.44 um) wide.
+
+ku_tiehl
+--------
+
+ku_tiehl holds HI at 1 and LO at 0 (``build_tie`` in ``kumo/cells/logic.py``). The nfet pulls LO down to VGND with its gate on HI, and the pfet pulls HI up to VPWR with its gate on LO. Each output is therefore driven through a channel, no gate is tied to a rail, and each gate hangs on the node that the other device holds. From power-up with both outputs low, the pfet is on and raises HI, which turns the nfet on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 12 12 14 26
+
+   * - device
+     - kind
+     - drain
+     - gate
+     - source
+     - column 0
+   * - MN
+     - nfet_01v8
+     - LO
+     - HI
+     - VGND
+     - grid line 1 (430)
+   * - MP
+     - pfet_01v8_hvt
+     - HI
+     - LO
+     - VPWR
+     - grid line 2 (860)
+
+The pfet stands one grid line right of the nfet, so that the two drains lie on grid lines of their own (860 and 1290) and the two outputs can cross the route band side by side:
+
+- The gates are split as in the clamp. The nfet's finger runs up to the lower rail and the pfet's down to the upper rail, each to a poly pad on its rail.
+- LO is the nfet's drain stripe at 860, from its mcons up to the upper rail, where an mcon meets the li1 of the pfet's gate pad.
+- HI is the pfet's drain stripe at 1290, from its mcons down to the lower rail, where an mcon meets the li1 of the nfet's gate pad, drawn on to the right from the gate.
+- Both sources are strapped in li1 to their tap strips.
+
+The drains sit on grid lines only at L = 0.15 um, so the generator draws both devices at that L and with one finger, and refuses any other. It takes any w that the bands take. The seed is 4 grid steps (1.72 um) wide.
+
 Routing tracks and access points
 --------------------------------
 
@@ -585,7 +633,7 @@ The LEF gives each signal pin its own mcon and via1 cuts as well as its metal, b
 
 Each input stripe of a driver has its own via1 to met2 on the middle rail at y = 2585, 35 nm off the track at 2550. A via1 at 2550 overlaps it, and a via1 at 2890 comes closer to it than via.2. At 2210 the via's landing leaves a notch narrower than m1.2 beside the landing of the own via. The input stripes therefore reach down to the nfet contact track, and the tracks at y = 1530 and 1870 give each of them two access points away from their own via.
 
-The access points of the seed cells are listed below in nm, as ``make gds`` and the command above print them at the commit that adds ku_txoe_4, ku_txoe_16 and ku_rxen_2.
+The access points of the seed cells are listed below in nm, as ``make gds`` and the command above print them at the commit that adds ku_txoe_4, ku_txoe_16 and ku_rxen_2, and for ku_inv_4 and ku_tiehl at the commit that adds them.
 
 .. list-table::
    :header-rows: 1
@@ -667,5 +715,25 @@ The access points of the seed cells are listed below in nm, as ``make gds`` and 
      - PAD
      - 1720, 2150, 2580, 3010, 3440
      - 2550
+   * - ku_inv_4
+     - A
+     - 430
+     - 2210, 2550, 2890
+   * - ku_inv_4
+     - Y
+     - 860, 1720
+     - 2210, 2550, 2890, 3230, 3570
+   * - ku_inv_4
+     - Y
+     - 2580
+     - 2210, 2550, 2890
+   * - ku_tiehl
+     - LO
+     - 860
+     - 1190, 1530, 1870, 2210, 2550, 2890
+   * - ku_tiehl
+     - HI
+     - 1290
+     - 2210, 2550, 2890, 3230, 3570, 3910
 
 The points of Y at 3440 (ku_rxen_1) and 4300 (ku_rxen_2) lie on the output inverter's first drain stripe, which runs on a grid line while the output stage keeps L = 0.15 um. With L = 0.25 um on its output devices, no drain stripe of a driver or of ku_clamp_gg holds a cut on a grid line, so the access points of PAD all lie on its bar at y = 2550, and Y of a receiver keeps only the points of its own stripe. OE and A of the drivers and PAD, EN and Y of the receivers keep their points at every L, although a longer L in the predriver or in the NAND moves A, EN and Y to later grid lines.

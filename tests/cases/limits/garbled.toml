@@ -1,0 +1,3 @@
+[[spec]]
+name = "txoe8_delay
+figure = "txoe8_delay.delay_ns"

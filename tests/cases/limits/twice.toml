@@ -1,0 +1,13 @@
+[[spec]]
+name = "txoe8_delay"
+figure = "txoe8_delay.delay_ns"
+max = 6.45
+unit = "ns"
+cell = "ku_txoe_8"
+
+[[spec]]
+name = "txoe8_delay"
+figure = "txoe8_delay.delay_ns"
+max = 6.5
+unit = "ns"
+cell = "ku_txoe_8"

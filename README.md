@@ -2,7 +2,7 @@
 
 kumo generates I/O slices for SKY130 at 1.8 V: tri-state pad drivers, receivers with enable, a secondary clamp, and the tap, fill and tie slices that complete a row. Every slice is drawn from laygo2 templates (`fet`, `tap` and two vias) placed and routed on laygo2 grids, on one slice template with fixed bands, so a change of size is a change of sizes.toml and never a redraw. The topology of each cell is written once more as a CDL template by hand, apart from the layout code, so LVS compares two independent descriptions.
 
-Today the library holds the four central cells, the pad driver ku_txoe_8, the receiver ku_rxen_1, the secondary clamp ku_clamp_gg and the tap slice ku_tap, with the filler ku_fill and the drive variants ku_txoe_4, ku_txoe_16 and ku_rxen_2. As a study of the templates it also holds the three inverters of the SKY130 inverter (Argon guide), inv(1000, 1600, nf) for nf = 1, 4 and 5. The cells, views and studies still to come are listed in signoff/pending.
+Today the library holds its ten cells: the four central cells, the pad driver ku_txoe_8, the receiver ku_rxen_1, the secondary clamp ku_clamp_gg and the tap slice ku_tap, with the filler ku_fill, the drive variants ku_txoe_4, ku_txoe_16 and ku_rxen_2, the enable-path inverter ku_inv_4 and the tie cell ku_tiehl. Each has a one-page datasheet in doc/datasheets/ (doc/datasheets.rst). As a study of the templates it also holds the three inverters of the SKY130 inverter (Argon guide), inv(1000, 1600, nf) for nf = 1, 4 and 5. The cells, views and studies still to come are listed in signoff/pending.
 
 ## Set-up and use
 
@@ -10,10 +10,10 @@ On a fresh clone, with the tools below on PATH:
 
 ```
 make library    # every view of every cell under build/ (GDS, CDL, LEF, netlists, Liberty, Verilog) and the routed block
-make check      # pytest, then signoff run once for each configuration
+make check      # pytest, then signoff run once for each configuration, then the datasheets
 ```
 
-`make library` first makes the virtual environment .venv from pyproject.toml with `python3` (3.11 or newer; `make PYTHON3=...` names another). It characterises the cells with one ngspice session for each cell and corner, one session a core at once (`KUMO_JOBS=N` sets the count). `make views` copies the built CDL, LEF, Liberty and Verilog into the committed folders cdl/, lef/, lib/ and verilog/. It is the only step that writes outside build/, and signoff's [[rebuilt]] check fails when a committed view differs from the one just built. .ci/run installs the system packages that it needs and then runs the two commands above as written. It prints the time of each step of the plan's budget table against its budget on two cores (make writes the end of each step into the file that `KUMO_STEPS` names).
+`make library` first makes the virtual environment .venv from pyproject.toml with `python3` (3.11 or newer; `make PYTHON3=...` names another). It characterises the cells with one ngspice session for each cell and corner, one session a core at once (`KUMO_JOBS=N` sets the count). `make views` copies the built CDL, LEF, Liberty and Verilog into the committed folders cdl/, lef/, lib/ and verilog/, and the datasheets of the last `make check` into doc/datasheets/. It is the only step that writes outside build/, and signoff's [[rebuilt]] check fails when a committed view differs from the one just built. .ci/run installs the system packages that it needs and then runs the two commands above as written. It prints the time of each step of the plan's budget table against its budget on two cores (make writes the end of each step into the file that `KUMO_STEPS` names).
 
 ## Tools
 
