@@ -391,6 +391,8 @@ Leakage with the driver off
 
 A leakage point takes one operating point with the inputs at their levels. Until the commit that adds ku_inv_4 and ku_tiehl, every three-state output floated there. With OE low, PAD was then held by nothing but the leakage of the two off output devices and gmin, and at ss_n40C_1v60 ngspice's operating point failed. ku_txoe_8 with A = 1 and OE = 0 printed that dynamic gmin stepping, true gmin stepping and source stepping failed, fell back to its transient operating point and read 864 nA, so lib/kumo__ss_n40C_1v60.lib gave 1382.54 nW for ``A&!OE`` against 0.000412 nW for ``!A&!OE``. ku_txoe_4 gave 787 nW and 1206 nW in its two states with OE low. The session did not see it, because ngspice prints these warnings on its error stream, after every echo, and none of them matched an error. The converged states at ss also lay below ngspice's default abstol of 1 pA, and they moved by up to 20 % with the solver.
 
-Now a leakage point runs with abstol at 1e-16 A, and a state that turns a three-state output off holds that output at 0 and then at VPWR through its switch. Each level gives the power that all sources deliver, divided by VPWR, as the sleep bench of the specification counts it, and Liberty takes the larger. A session whose log says that source stepping failed is refused. The states with OE low of a driver therefore give the sleep figure of the specification in that state: tests/test_char.py holds the worse of them for ku_txoe_8 at ss_n40C_1v60 to the sleep bench within 1 %. In a run of the leakage points alone, ku_txoe_8 gave 764.494 pA at ff_100C_1v95 and 12.409 pA at tt_025C_1v80 in its worst state with OE low, against the sleep rows' 764.492 pA and 12.408 pA. With OE high the output is driven and PAD floats as before.
+Now a state that turns a three-state output off holds that output at 0 and then at VPWR through its switch. Each level gives the power that all sources deliver, divided by VPWR, as the sleep bench of the specification counts it, and Liberty takes the larger. A session whose log says that source stepping failed is refused. The states with OE low of a driver therefore give the sleep figure of the specification in that state: tests/test_char.py holds the worse of them for ku_txoe_8 at ss_n40C_1v60 to the sleep bench within 1 %. In a run of the leakage points alone, ku_txoe_8 gave 764.494 pA at ff_100C_1v95 and 12.409 pA at tt_025C_1v80 in its worst state with OE low, against the sleep rows' 764.492 pA and 12.408 pA. With OE high the output is driven and PAD floats as before.
+
+The leakage points keep ngspice's default abstol of 1 pA, so a state that leaks less than that at ss_n40C_1v60 carries its imprecision, up to the 20 % seen with the solver. With abstol at 1e-16 A, as the sleep bench runs, the arcs check of ``signoff run`` failed on ku_inv_4 at ss_n40C_1v60 with A low: Liberty gave 0.005684 pW, where the check's own ngspice run gave 0.01097 pW at gmin 1e-15, outside its factor of 1.35. The check simulates leakage at the default abstol, and our figures follow it. The sleep rows of the specification come from the sleep bench, which keeps abstol at 1e-16 A.
 
 doc/liberty-compare-leakage.txt is the report of ``python -m kumo.char.compare`` on lib/ at commit ca532d0 (copied to a folder outside the repository) against lib/ at commit 2116c8f, which holds the change. Of the values that both hold, 31 leakage figures lie outside the tolerance: every leakage_power of the drivers with OE low and every cell_leakage_power of the drivers at the three corners, three states with OE high at ss_n40C_1v60, where abstol moved them, and one of ku_rxen_2 at ss. One energy lies outside too, the rise_power of ku_txoe_4 at ss_n40C_1v60, 0.05 ns and 20 pF, 1.05 % lower, whose session now starts its transients after other operating points; section The cut shows that ku_txoe_4's energies into 20 pF move by this much with the history of the session. Every other value lies inside, and the 1254 values of ku_inv_4 and ku_tiehl stand in the new files only.

@@ -24,9 +24,6 @@ CAPACITANCE_SETTLE_NS = 2.0  # least time after each ramp, for a pin with no out
 STEPS_PER_TRANSIENT = 1000  # the largest step is this fraction of the end time
 LEAKAGE_GMIN = 1e-15
 TRANSIENT_GMIN = 1e-12
-# The leakage points run with abstol far below ngspice's 1 pA, since at ss, -40 C a state leaks under 1 pA.
-LEAKAGE_ABSTOL = 1e-16
-TRANSIENT_ABSTOL = 1e-12
 # Internal energy is the small difference of the supply's charge and the load's, and at the default reltol of
 # 1e-3 it came out 20 % low into 5 pF and unevenly over the loads. 1e-4 costs about 13 % more time.
 RELTOL = 1e-4
@@ -305,14 +302,13 @@ class Deck:
     # WHOLE DECK
     def text(self, netlist, points):
         lines = self.circuit(netlist)
-        lines += [".control", "set noaskquit", self.saved(),
-                  f"option gmin={LEAKAGE_GMIN:g} abstol={LEAKAGE_ABSTOL:g} reltol={self.reltol:g}"]
-        tolerances, solver_set = (LEAKAGE_GMIN, LEAKAGE_ABSTOL), False
+        lines += [".control", "set noaskquit", self.saved(), f"option gmin={LEAKAGE_GMIN:g} reltol={self.reltol:g}"]
+        gmin, solver_set = LEAKAGE_GMIN, False
         for number, point in enumerate(points):
-            wanted = (LEAKAGE_GMIN, LEAKAGE_ABSTOL) if point.kind == "leakage" else (TRANSIENT_GMIN, TRANSIENT_ABSTOL)
-            if wanted != tolerances:
-                lines.append(f"option gmin={wanted[0]:g} abstol={wanted[1]:g}")
-                tolerances = wanted
+            wanted = LEAKAGE_GMIN if point.kind == "leakage" else TRANSIENT_GMIN
+            if wanted != gmin:
+                lines.append(f"option gmin={wanted:g}")
+                gmin = wanted
             if self.klu and point.kind != "leakage" and not solver_set:
                 lines.append("option klu")
                 solver_set = True
