@@ -395,4 +395,4 @@ Now a state that turns a three-state output off holds that output at 0 and then 
 
 The leakage points keep ngspice's default abstol of 1 pA, so a state that leaks less than that at ss_n40C_1v60 carries its imprecision, up to the 20 % seen with the solver. With abstol at 1e-16 A, as the sleep bench runs, the arcs check of ``signoff run`` failed on ku_inv_4 at ss_n40C_1v60 with A low: Liberty gave 0.005684 pW, where the check's own ngspice run gave 0.01097 pW at gmin 1e-15, outside its factor of 1.35. The check simulates leakage at the default abstol, and our figures follow it. The sleep rows of the specification come from the sleep bench, which keeps abstol at 1e-16 A.
 
-doc/liberty-compare-leakage.txt is the report of ``python -m kumo.char.compare`` on lib/ at commit ca532d0 (copied to a folder outside the repository) against lib/ at commit 2116c8f, which holds the change. Of the values that both hold, 31 leakage figures lie outside the tolerance: every leakage_power of the drivers with OE low and every cell_leakage_power of the drivers at the three corners, three states with OE high at ss_n40C_1v60, where abstol moved them, and one of ku_rxen_2 at ss. One energy lies outside too, the rise_power of ku_txoe_4 at ss_n40C_1v60, 0.05 ns and 20 pF, 1.05 % lower, whose session now starts its transients after other operating points; section The cut shows that ku_txoe_4's energies into 20 pF move by this much with the history of the session. Every other value lies inside, and the 1254 values of ku_inv_4 and ku_tiehl stand in the new files only.
+doc/liberty-compare-leakage.txt is the report of ``python -m kumo.char.compare`` on lib/ at commit ca532d0 (copied to a folder outside the repository) against lib/ at commit d6270f3, which holds the change. Of the values that both hold, 30 leakage figures lie outside the tolerance: every leakage_power of the drivers with OE low and every cell_leakage_power of the drivers at the three corners, and three states with OE high at ss_n40C_1v60, which lie below ngspice's abstol and moved with the operating points that now come before them. One energy lies outside too, the rise_power of ku_txoe_4 at ss_n40C_1v60, 0.05 ns and 20 pF, 1.05 % lower; section The cut shows that ku_txoe_4's energies into 20 pF move by this much with the history of the session. Every other value lies inside, and the 1254 values of ku_inv_4 and ku_tiehl stand in the new files only.
