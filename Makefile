@@ -11,7 +11,7 @@ SOURCES = $(wildcard kumo/cells/*.py kumo/tech/*.py kumo/views/*.py) kumo/__init
 
 .PHONY: library gds cdl lef extract lib verilog block block-plot views layout-views model-views datasheets \
 	datasheet-views check test \
-	signoff bench-char profile-char seed-table study-ebufn clean
+	signoff bench-char profile-char lib-compare seed-table study-ebufn clean
 .DELETE_ON_ERROR:
 
 library: step-block
@@ -135,6 +135,16 @@ profile-char: extract
 # The seed figures of doc/characterisation.rst, from build/lib and one more session at ss, 1.6 V, 100 C.
 seed-table: lib
 	$(KUMO) seed-table --work build/seed
+
+# The committed Liberty of two commits compared value by value, e.g. make lib-compare BEFORE=d4efc15 AFTER=ca532d0
+# REPORT=doc/liberty-compare.txt; never part of CI's gate.
+lib-compare: | $(VENV_READY)
+	rm -rf build/compare
+	for rev in $(BEFORE) $(AFTER); do \
+		mkdir -p build/compare/$$rev; \
+		for file in $$(git ls-tree --name-only $$rev lib/); do git show $$rev:$$file > build/compare/$$rev/$${file#lib/}; done; \
+	done
+	$(PYTHON) -m kumo.char.compare build/compare/$(BEFORE) build/compare/$(AFTER) $(if $(REPORT),--report $(REPORT))
 
 # Every driver against the kit's sky130_fd_sc_hd__ebufn_8 (doc/studies/ebufn.rst), at c beside the rc of
 # make extract; never part of CI's gate.
