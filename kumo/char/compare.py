@@ -132,7 +132,7 @@ def compare(before_folder, after_folder):
         before, after = load(before_files[name]), load(after_files[name])
         result.only_before += [f"{name}:{path}" for path in before if path not in after]
         result.only_after += [f"{name}:{path}" for path in after if path not in before]
-        for path in before.keys() & after.keys():
+        for path in sorted(before.keys() & after.keys()):
             old, new = before[path], after[path]
             if isinstance(old, float) and isinstance(new, float):
                 result.numbers += 1
