@@ -379,7 +379,7 @@ Every table point is kept. The transients of a netlist with at least 500 resisto
 - KLU for every point of every cell moved one energy of ku_txoe_4 (rise_power at ff_100C_1v95, 0.05 ns, 20 pF) from 0.059196 to 0.057948 pJ, 2.1 %, and 17 leakage values at ss_n40C_1v60 and tt_025C_1v80 by 1.3 % to more than 99 %. The leakage figures at ss lay below ngspice's default abstol of 1 pA, and three of them were not converged operating points (section Leakage with the driver off), so they moved with any change of the solver.
 - KLU for the transients of ku_txoe_8 and ku_txoe_16 only, with every leakage point on Sparse, left every value within the tolerance. ku_txoe_4 keeps Sparse, where KLU saved a third of its session, and the receivers, where it saved a fifth or nothing.
 
-``python -m kumo.char.compare`` compares two Liberty sets value by value and passes a value within 1 % of the value before, or within 2 ps for a delay or transition where that is larger. A missing table or file on either side, a changed text attribute or a garbled file fails it. doc/liberty-compare.txt is its report of the Liberty of the cut against lib/ at commit d4efc15.
+``python -m kumo.char.compare`` compares two Liberty sets value by value and passes a value within 1 % of the value before, or within 2 ps for a delay or transition where that is larger. A missing table or file on either side, a changed text attribute or a garbled file fails it. doc/liberty-compare.txt is its report of the Liberty of the cut, committed at ca532d0, against lib/ at commit d4efc15, as ``make lib-compare BEFORE=d4efc15 AFTER=ca532d0 REPORT=doc/liberty-compare.txt`` writes it from the committed files.
 
 The cut in CI
 ~~~~~~~~~~~~~
@@ -395,4 +395,4 @@ Now a state that turns a three-state output off holds that output at 0 and then 
 
 The leakage points keep ngspice's default abstol of 1 pA, so a state that leaks less than that at ss_n40C_1v60 carries its imprecision, up to the 20 % seen with the solver. With abstol at 1e-16 A, as the sleep bench runs, the arcs check of ``signoff run`` failed on ku_inv_4 at ss_n40C_1v60 with A low: Liberty gave 0.005684 pW, where the check's own ngspice run gave 0.01097 pW at gmin 1e-15, outside its factor of 1.35. The check simulates leakage at the default abstol, and our figures follow it. The sleep rows of the specification come from the sleep bench, which keeps abstol at 1e-16 A.
 
-doc/liberty-compare-leakage.txt is the report of ``python -m kumo.char.compare`` on lib/ at commit ca532d0 (copied to a folder outside the repository) against lib/ at commit d6270f3, which holds the change. Of the values that both hold, 30 leakage figures lie outside the tolerance: every leakage_power of the drivers with OE low and every cell_leakage_power of the drivers at the three corners, and three states with OE high at ss_n40C_1v60, which lie below ngspice's abstol and moved with the operating points that now come before them. One energy lies outside too, the rise_power of ku_txoe_4 at ss_n40C_1v60, 0.05 ns and 20 pF, 1.05 % lower; section The cut shows that ku_txoe_4's energies into 20 pF move by this much with the history of the session. Every other value lies inside, and the 1254 values of ku_inv_4 and ku_tiehl stand in the new files only.
+doc/liberty-compare-leakage.txt is the report of ``python -m kumo.char.compare`` on lib/ at commit ca532d0 against lib/ at commit d6270f3, which holds the change (``make lib-compare BEFORE=ca532d0 AFTER=d6270f3 REPORT=doc/liberty-compare-leakage.txt``). Of the values that both hold, 30 leakage figures lie outside the tolerance: every leakage_power of the drivers with OE low and every cell_leakage_power of the drivers at the three corners, and three states with OE high at ss_n40C_1v60, which lie below ngspice's abstol and moved with the operating points that now come before them. One energy lies outside too, the rise_power of ku_txoe_4 at ss_n40C_1v60, 0.05 ns and 20 pF, 1.05 % lower; section The cut shows that ku_txoe_4's energies into 20 pF move by this much with the history of the session. Every other value lies inside, and the 1254 values of ku_inv_4 and ku_tiehl stand in the new files only.
