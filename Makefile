@@ -5,13 +5,14 @@ VENV = .venv
 VENV_READY = $(VENV)/.installed
 PYTHON = $(VENV)/bin/python
 KUMO = $(PYTHON) -m kumo
+KUMO_SIZING = $(PYTHON) -m kumo.sizing
 # What the layouts and schematics are made from; the characterisation, the spec benches and the studies are not.
 SOURCES = $(wildcard kumo/cells/*.py kumo/tech/*.py kumo/views/*.py) kumo/__init__.py kumo/__main__.py \
 	kumo/errors.py kumo/sizes.py sizes.toml
 
 .PHONY: library gds cdl lef extract lib verilog block block-plot views layout-views model-views datasheets \
 	datasheet-views check test \
-	signoff bench-char profile-char lib-compare seed-table study-ebufn clean
+	signoff bench-char profile-char lib-compare sizing seed-table study-ebufn clean
 .DELETE_ON_ERROR:
 
 library: step-block
@@ -135,6 +136,11 @@ profile-char: extract
 # The seed figures of doc/characterisation.rst, from build/lib and one more session at ss, 1.6 V, 100 C.
 seed-table: lib
 	$(KUMO) seed-table --work build/seed
+
+# The sizing loop of doc/sizing.rst: trials under build/sizing, the chosen sizes written into sizes.toml beside
+# each target's seed, and the report in build/sizing/report.rst; never part of CI's gate.
+sizing: | $(VENV_READY)
+	$(KUMO_SIZING) --write
 
 # The committed Liberty of two commits compared value by value, e.g. make lib-compare BEFORE=d4efc15 AFTER=ca532d0
 # REPORT=doc/liberty-compare.txt; never part of CI's gate.

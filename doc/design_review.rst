@@ -38,15 +38,15 @@ Findings
      - serious
      - With a seed of 1.6 ns and a bound of 2.0 ns, the root finder shrinks the width until the delay is 2.0 ns, so every result is slower than its seed and counts as a miss. With the bound equal to the seed, a root within tolerance lands on the slow side about half the time.
      - The bound is the seed's measured delay. The loop's limit is the lesser of the bound and the seed's delay, and the width is rounded to the feasible side and measured again.
-     - A unit test in kumo/sizing of the acceptance count with a point just slower than the seed, and the loop's result rows. kumo/sizing is not built.
-     - kumo-review:R3
+     - tests/test_sizing.py: ``test_a_point_just_slower_than_the_seed_is_no_acceptance`` (a point 0.1 ps slower than the seed with a fifth of its leakage is no acceptance) and ``test_three_of_four``; kumo.sizing.search.edge_limit takes the lesser of the bound and the seed's delay, and each L ends on a rounded trial measured again.
+     - none
    * - R4
      - The nested search overruns 40 evaluations and can stop with no result.
      - serious
      - brentq on the width inside a bounded minimiser on L needs 106 evaluations for L from 0.15 to 0.5 um. A first probe at L near 7.8 um has no width inside the area bound that meets the delay, and brentq raises.
      - L steps over 0.15, 0.18, 0.20 and 0.25 um. The width comes from delay inversely proportional to width with a secant correction, about three evaluations per L. A missing bracket or a failed run is an infeasible row, never an exception or a zero.
-     - Unit tests in kumo/sizing with a target that has no feasible width and with a failed simulation, and the count of evaluations in the loop's report. kumo/sizing is not built.
-     - kumo-review:R4
+     - tests/test_sizing.py: ``test_l_steps_in_order_with_the_seed_first``, ``test_the_secant_solves_each_edge_to_the_limit`` (a delay twice as steep in L as the estimate), ``test_no_width_inside_the_area_bound_gives_infeasible_rows``, ``test_every_failed_evaluation_is_a_row_with_its_reason`` and ``test_the_budget_of_evaluations_is_kept``; the report of ``make sizing`` counts the evaluations of each target.
+     - none
    * - R5
      - Disable arcs cannot be measured by a 50 % crossing, and no check simulates them.
      - serious
@@ -59,8 +59,8 @@ Findings
      - serious
      - ``signoff extract`` first matches the layout against the configuration's CDL. A trial with nf = 7 instead of 8 differs by 12.5 % and is refused. Rewriting the library's own views instead makes CI sign off a trial layout.
      - Trials are written under build/sizing/TARGET/N/ and extracted through signoff/sizing.toml with [vars], with the netlist written to the trial's folder by ``--to``. Only ``make sizing`` writes sizes.toml.
-     - The CI smoke run of the loop (one target, one L, at most three evaluations), which must leave the library's build folders unchanged. kumo/sizing, signoff/sizing.toml and ``make sizing`` are not built.
-     - kumo-review:R6
+     - tests/test_sizing.py: ``test_the_smoke_run_reproduces_the_seed_and_writes_only_its_work_folder`` runs the loop on ku_rxen_1 at L = 0.18 um with three evaluations through signoff/sizing.toml, and holds the modification times of build/gds, build/cdl, build/lef, build/extracted and build/lib unchanged.
+     - none
    * - R7
      - Views rebuilt in place make [[rebuilt]] compare a file with itself.
      - serious
@@ -80,8 +80,8 @@ Findings
      - serious
      - A netlist like ku_rxen_1 at ff_100C_1v95 with EN low draws 280 pA, through the output inverter's off pull-up. L of the PAD-gated pair from 0.15 to 0.5 um gives only 278 pA, while L = 0.18 um on the output pull-up alone gives 41 pA.
      - The receiver's variables are w and L of the devices that are off in sleep, the output inverter's pull-up and the EN-gated series nfet. Its delay is from PAD to Y into a stated core load.
-     - The loop's rows for ku_rxen_1. kumo/sizing is not built. The receiver's generator draws every device at any nf and any L from 0.15 to 0.25 um (Slice template, section Receivers, ku_rxen_N), so the loop can reach both devices.
-     - kumo-review:R9
+     - The rows of ku_rxen_1 and ku_rxen_2 in doc/sizing.rst, section Sizing loop; kumo.sizing.search.VARIABLES steps the output pull-up and the EN-gated nfet, the devices that hold VPWR across them in sleep.
+     - none
    * - R10
      - Several loads in one transient cost more than separate runs.
      - minor
@@ -137,15 +137,15 @@ Findings of the first landing
      - minor
      - Four sessions of 10.6 s model loading on 2 cores are 21 s before extraction and transients.
      - The plan states 30 s an evaluation and a CI smoke run of about 90 s.
-     - The loop's report of evaluations and time. kumo/sizing is not built.
-     - kumo-review:R15
+     - The report of ``make sizing`` gives each evaluation's time, and doc/sizing.rst, section Sizing loop, the count and time of each target's evaluations.
+     - none
    * - R16
      - The predriver leaks in every sleep state.
      - serious
      - With OE low the enable inverter's nfet, the NAND's OE-gated nfet and the NOR's OEB-gated pfet are off at L = 0.15 um whatever A and PAD are, so the worst state cannot fall below their sum by sizing the output stage alone.
      - The loop's variables include the predriver's devices that are off in sleep.
-     - The loop's rows for each driver. kumo/sizing is not built. The driver's generator draws every predriver device at any nf and any L from 0.15 to 0.25 um (Slice template, section Drivers, ku_txoe_N), so the loop can reach those three devices.
-     - kumo-review:R16
+     - kumo.sizing.search.VARIABLES steps the enable inverter's nfet, the NAND's nfets and the NOR's pfets of the drivers with the output devices; ``test_each_l_applies_to_every_device_off_in_sleep``.
+     - none
 
 Findings of the review of the specification and the sizing loop
 ---------------------------------------------------------------
@@ -166,8 +166,8 @@ Findings of the review of the specification and the sizing loop
      - serious
      - ku_txoe_8 with only the output nfet at 0.25 um moves its worst state to PAD at 0, at 683 pA, where the pull-up at L = 0.15 um alone leaks 566 pA, 3.4 times the 200 pA row and only 11 % below the seed. The receiver's worst edge (Y falling, 0.464 ns) is driven by pad_p and out_n, which were no variables.
      - Each L step applies at once to every device that is off in sleep, and each edge's width is solved against that edge's own delay at its worse temperature, with the devices that drive it (kumo architecture, section Sizing loop).
-     - The loop's rows for each target, and a unit test in which the binding edge changes between L steps. The issue that builds the sizing loop builds both.
-     - kumo-review:R17
+     - tests/test_sizing.py: ``test_each_l_applies_to_every_device_off_in_sleep`` and ``test_the_binding_edge_changes_between_l_steps`` (the rise binds at 0.15 um and the fall from 0.18 um on); each edge is solved with its own devices.
+     - none
    * - R18
      - The second method of the sleep figure leaves out the predriver.
      - serious
@@ -194,8 +194,8 @@ Findings of the review of the specification and the sizing loop
      - serious
      - If ``signoff extract`` refused every trial (an LVS mismatch at odd nf, or Magic failing under an empty HOME), the smoke run would write three infeasible rows and pass, and ``make sizing`` would end on the seeds with four printed misses and exit 0.
      - Every target's first evaluation is its seed, which must reproduce the committed Liberty delay within 2 % and the seed's sleep figures within 5 %. ``make sizing`` exits non-zero when the seed's evaluation fails or when no evaluation succeeds.
-     - The CI smoke run of the loop, and a unit test with an extraction that always fails. The issue that builds the sizing loop builds both.
-     - kumo-review:R21
+     - tests/test_sizing.py: ``test_seed_check_passes_its_own_figures_and_fails_past_each_share`` (a delay 2.1 % off and a sleep figure 5.1 % off), ``test_every_extraction_failing_makes_the_loop_fail`` (exit 1), and the smoke run, whose first evaluation is the seed held to the committed Liberty.
+     - none
 
 What has been run
 -----------------

@@ -510,3 +510,37 @@ ku_tiehl
 --------
 
 ku_tiehl holds OE and A of a spare driver low and the EN of a spare receiver high, so each output drives only gates and never a current. Both devices take the widths of the driver's enable inverter, 0.65 um for the nfet and 1.0 um for the pfet, with one finger at L = 0.15 um, the only L that the generator draws (doc/slice_template.rst, section ku_tiehl). In the steady state both devices are on with no voltage across their channels, so the cell leaks only through its junctions, 1.8 to 4.4 fW over the three corners in the same Liberty files. The slice is 4 grid steps wide (9.94 um\ :sup:`2`).
+
+Sizing loop
+-----------
+
+``make sizing`` (``python -m kumo.sizing --write``) sizes ku_txoe_4, ku_txoe_8, ku_txoe_16 and ku_rxen_1, and runs and reports ku_rxen_2 too (kumo architecture, section Sizing loop). It starts each target from its seed, which sizes.toml keeps as the table [CELL.seed] once the loop has written a sized entry, and it writes the chosen sizes into [CELL], which the library builds.
+
+Variables
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - family
+     - L, stepped together over 0.15, 0.18, 0.20 and 0.25 um
+     - widths, each edge's devices scaled together
+   * - ku_txoe_N
+     - out_n, out_p, inv_n (the enable inverter's nfet), nand_n (the NAND's nfets, the OE-gated one among them) and nor_p (the NOR's pfets, the OEB-gated one among them)
+     - PAD rising: out_p. PAD falling: out_n.
+   * - ku_rxen_N
+     - out_p (the output inverter's pull-up) and en_n (the EN-gated series nfet), the two devices that hold VPWR across their channels with EN low at every PAD level
+     - Y rising: pad_n, en_n and out_p. Y falling: pad_p and out_n.
+
+A width is the total width of a device over the seed's. It is drawn with the fewest fingers that the band takes and w rounded up to the 5 nm grid, so a trial is never narrower than the scale asks. nf and L of the devices that are not variables stay at the seed's.
+
+Search
+~~~~~~
+
+- Every target's first evaluation is its seed. Its delay at ss_n40C_1v60 and -40 C must lie within 2 % of the committed Liberty at the bench's point, and its sleep figure at each corner within 5 % of the worst state of the committed Liberty with the enable off, which holds PAD at 0 and at VPWR as the sleep bench does. Otherwise the target fails and ``make sizing`` exits 1 (design review R21).
+- The delay limit is the lesser of the target's locked delay row and the seed's measured delay (R3). The area bound is its locked area row.
+- For each L, each edge's scale is first estimated from delay inversely proportional to width, from the last accepted point, and then solved alone against the limit with ``scipy.optimize.newton`` without a derivative (the secant method), at most three steps, within 1 % of the limit. The solved scales are widened by 1 %, rounded up on the grid and measured again. Where the binding edge then misses, its scale grows by 3 %, at most twice. An L whose rounded trial misses the limit, or exceeds the area bound, ends as an infeasible row, and the next L starts from the last accepted point.
+- A trial is measured by one evaluation: its GDS and CDL under build/sizing/TARGET/N/, ``signoff extract signoff/sizing.toml`` with parasitics rc, and the decks of the spec benches, the delay at ss_n40C_1v60 at -40 C and 100 C and the sleep leakage at the three Liberty corners, five ngspice sessions at once through a process pool of KUMO_JOBS workers. A trial whose extraction or simulation fails is a row with its reason.
+- Two scales that round to the same fingers and widths are one trial, measured once. A target takes at most 40 evaluations, counted.
+- The objective is the worst sleep leakage over corners, chosen by ``kumo.limits.worst``. The chosen point is the one of least objective among the trials that meet the delay limit and the area bound. A trial that also meets every sleep row is feasible. The acceptance of a target is a lower worst sleep leakage than the seed's at no worse delay, and the loop must reach it on at least 3 of the 4 targets.

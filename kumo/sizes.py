@@ -19,7 +19,7 @@ FAMILIES = {
 FET_KEYS = ("kind", "w", "nf", "l")
 
 
-def load(path="sizes.toml"):
+def _read(path):
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
@@ -29,7 +29,48 @@ def load(path="sizes.toml"):
         raise SizesFileError(f"{path}: not valid TOML ({error})") from None
     if not data:
         raise SizesFileError(f"{path}: holds no cell")
-    return {name: _cell(path, name, table) for name, table in data.items()}
+    return data
+
+
+def load(path="sizes.toml"):
+    """{cell: sizes} of every cell; a seed table is read and checked by seeds() and left out here."""
+    data = _read(path)
+    for name, table in data.items():
+        if isinstance(table, dict) and "seed" in table:
+            _seed(path, name, table)
+    return {name: _cell(path, name, {k: v for k, v in table.items() if k != "seed"} if isinstance(table, dict)
+                        else table) for name, table in data.items()}
+
+
+def seeds(path="sizes.toml"):
+    """{cell: its seed sizes} of every cell whose table holds a seed table, [CELL.seed], which keeps the hand
+    sizing that the sizing loop started from beside the sizes that the library builds."""
+    data = _read(path)
+    return {name: _seed(path, name, table) for name, table in data.items() if isinstance(table, dict) and "seed" in table}
+
+
+def _seed(path, name, table):
+    if not isinstance(table["seed"], dict):
+        raise SizesFileError(f"{path} [{name}.seed]: is not a table")
+    seed = {key: value for key, value in table["seed"].items() if key != "figures"}
+    return _cell(path, f"{name}.seed", {"family": table.get("family"), **seed})
+
+
+def seed_figures(path="sizes.toml"):
+    """{cell: {figure: number}} of the seeds whose table records what the loop measured on them, as
+    figures = { rise_ns = ..., fall_ns = ..., sleep_CORNER_pA = ... }."""
+    result = {}
+    for name, table in _read(path).items():
+        if not isinstance(table, dict) or "seed" not in table or not isinstance(table["seed"], dict):
+            continue
+        figures = table["seed"].get("figures")
+        if figures is None:
+            continue
+        if not isinstance(figures, dict) or not figures or not all(
+                isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in figures.values()):
+            raise SizesFileError(f"{path} [{name}.seed]: figures is not a table of numbers")
+        result[name] = {key: float(value) for key, value in figures.items()}
+    return result
 
 
 def cell(name, path="sizes.toml"):

@@ -1,0 +1,5 @@
+import sys
+
+from kumo.sizing import main
+
+sys.exit(main())
