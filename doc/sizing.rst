@@ -544,3 +544,80 @@ Search
 - A trial is measured by one evaluation: its GDS and CDL under build/sizing/TARGET/N/, ``signoff extract signoff/sizing.toml`` with parasitics rc, and the decks of the spec benches, the delay at ss_n40C_1v60 at -40 C and 100 C and the sleep leakage at the three Liberty corners, five ngspice sessions at once through a process pool of KUMO_JOBS workers. A trial whose extraction or simulation fails is a row with its reason.
 - Two scales that round to the same fingers and widths are one trial, measured once. A target takes at most 40 evaluations, counted.
 - The objective is the worst sleep leakage over corners, chosen by ``kumo.limits.worst``. The chosen point is the one of least objective among the trials that meet the delay limit and the area bound. A trial that also meets every sleep row is feasible. The acceptance of a target is a lower worst sleep leakage than the seed's at no worse delay, and the loop must reach it on at least 3 of the 4 targets.
+
+Results
+~~~~~~~
+
+``make sizing`` (``python -m kumo.sizing --write``) ran from the seeds at commit d8e410e with eight workers on an 8-core machine, and wrote the chosen sizes into sizes.toml. doc/sizing-loop.rst holds its report: every evaluation of every target, with the non-dominated points and the chosen point marked. The figures below are that run's. The worst sleep leakage over corners is the ff_100C_1v95 figure of every point.
+
+.. list-table:: Seed and sized figures (``make sizing`` started at commit d8e410e)
+   :header-rows: 1
+   :widths: 13 13 13 9 12 12 8 8 6 6
+
+   * - target
+     - worst sleep, seed (pA)
+     - worst sleep, sized (pA)
+     - seed / sized
+     - delay, seed (ns)
+     - delay, sized (ns)
+     - L (um)
+     - area (um2)
+     - evaluations
+     - time (s)
+   * - ku_txoe_4
+     - 443.8
+     - 35.48
+     - 12.5
+     - 12.10
+     - 11.98
+     - 0.25
+     - 59.65
+     - 23
+     - 186
+   * - ku_txoe_8
+     - 764.5
+     - 63.34
+     - 12.1
+     - 6.333
+     - 6.306
+     - 0.20
+     - 69.59
+     - 27
+     - 245
+   * - ku_txoe_16
+     - 1406
+     - 171.1
+     - 8.2
+     - 3.482
+     - 3.465
+     - 0.18
+     - 89.47
+     - 37
+     - 480
+   * - ku_rxen_1
+     - 121.9
+     - 15.63
+     - 7.8
+     - 0.4677
+     - 0.4673
+     - 0.20
+     - 29.82
+     - 30
+     - 239
+   * - ku_rxen_2 (reported)
+     - 235.1
+     - 36.01
+     - 6.5
+     - 0.4404
+     - 0.4360
+     - 0.18
+     - 34.80
+     - 28
+     - 229
+
+Every target lowers its worst sleep leakage at no worse delay, so the acceptance holds on 4 of the 4 targets, and ku_rxen_2 does too. Every chosen point also meets the sleep rows of all three corners, the ff rows among them (100, 200, 400, 30 and 60 pA in the order of the table), inside the area bound. The aim of a tenth of the seed's leakage is reached by ku_txoe_4 and ku_txoe_8 and missed by ku_txoe_16 (8.2 times lower) and ku_rxen_1 (7.8 times lower):
+
+- ku_txoe_16 is held by its area bound. At L = 0.20 um its trials met the delay with 101 pA at ff but took 99.42 um2 against 95 um2, and at 0.25 um 159 um2. Its chosen point keeps L = 0.18 um.
+- ku_rxen_1 is held by its area bound too. At L = 0.25 um it reached 12.13 pA at 0.4818 ns in 34.80 um2, above both the delay limit and the 30 um2 bound.
+
+The seeds keep their place in sizes.toml as [CELL.seed] with the committed figures that their first evaluation reproduced, and the CI run of pytest starts the loop from the seed of ku_rxen_1 against those figures. The 145 evaluations took 1379 s in all, 9.5 s on average, against the 30 s of the plan's estimate (design review R15), because model loading takes under 1 s here and the five sessions of an evaluation run at once. 108 of the 145 rows are infeasible: 74 above the delay limit, 32 above the area bound and 2 where no width inside the bounds met the limit after the bumps.
