@@ -66,8 +66,10 @@ def cdl_devices(cell, names):
 
 
 def sizes_tables():
+    """The tables of sizes.toml as the library builds them, without the seed tables of the sizing loop."""
     with open(ROOT / "sizes.toml", "rb") as handle:
-        return tomllib.load(handle)
+        return {name: {key: value for key, value in table.items() if key != "seed"}
+                for name, table in tomllib.load(handle).items()}
 
 
 @pytest.fixture(scope="session")

@@ -219,7 +219,7 @@ def sizes_text(name, devices, l):
     table = sizes_tables()[name]
     lines = [f"[{name}]", f'family = "{table["family"]}"']
     for key, value in table.items():
-        if isinstance(value, dict):
+        if isinstance(value, dict) and key != "seed":
             fet = dict(value, l=l / 1000) if key in devices else value
             lines.append(f'{key} = {{ kind = "{fet["kind"]}", w = {fet["w"]}, nf = {fet["nf"]}, l = {fet["l"]} }}')
     return "\n".join(lines) + "\n"
@@ -259,7 +259,7 @@ def shapes(path, name):
     return {key: sorted(value) for key, value in found.items()}, labels
 
 
-@pytest.mark.parametrize("name, devices", [("ku_txoe_16", ("out_p",)), ("ku_rxen_2", ("en_n",)),
+@pytest.mark.parametrize("name, devices", [("ku_txoe_16", ("inv_p",)), ("ku_rxen_2", ("pad_n",)),
                                            ("ku_inv_4", ("nfet", "pfet"))])
 def test_a_case_with_the_seeds_sizes_draws_the_seed(built, tmp_path, name, devices):
     assert sizes_text(name, devices, 150) == sizes_text(name, (), None)
@@ -270,7 +270,7 @@ def test_a_case_with_the_seeds_sizes_draws_the_seed(built, tmp_path, name, devic
 
 
 def test_the_shape_comparison_sees_a_changed_cell(built, tmp_path):
-    (tmp_path / "sizes.toml").write_text(sizes_text("ku_rxen_2", ("en_n",), 180))
+    (tmp_path / "sizes.toml").write_text(sizes_text("ku_rxen_2", ("en_n",), 200))
     done = kumo("gds", "ku_rxen_2", "--sizes", tmp_path / "sizes.toml", "--out", tmp_path / "ku_rxen_2.gds")
     assert done.returncode == 0, done.stderr
     assert shapes(tmp_path / "ku_rxen_2.gds", "ku_rxen_2") != shapes(built / "ku_rxen_2.gds", "ku_rxen_2")

@@ -59,7 +59,8 @@ def test_trial_sizes_file_reads_back(tmp_path):
     assert trial["out_n"]["nf"] == trial["out_p"]["nf"] == 16
     assert {key: value for key, value in trial.items() if key not in ("out_n", "out_p")} == \
         {key: value for key, value in driver.items() if key not in ("out_n", "out_p")}
-    assert driver["out_n"]["nf"] == 8
+    # trial_sizes works on a copy, so the library's driver keeps its own fingers
+    assert driver == sizes.cell("ku_txoe_8", ROOT / "sizes.toml") and driver["out_n"]["nf"] != 16
 
 
 def test_one_pad_point():

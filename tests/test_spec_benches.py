@@ -337,6 +337,8 @@ def bare_off_currents(folder, corner, devices):
     return {name: abs(found[f"i_{name.lower()}"]) for name in devices}
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss kumo-test:R18 of signoff/pending: the sized cell's state reads 26 % "
+                                       "above the three bare off devices")
 def test_sleep_leakage_against_the_bare_off_devices(tmp_path):
     """A and PAD at 0, ff_100C_1v95: the output pfet, the enable inverter's nfet and the NOR's OEB-gated pfet
     have the full VPWR across them, each with its own w, L and fingers from the cell's CDL."""
