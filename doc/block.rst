@@ -44,7 +44,7 @@ signoff/kumo.toml names final.odb and final.gds in [routed]. The check routed of
 Figures
 -------
 
-The figures below come from ``make block`` at commit d6270f3 on a machine with 8 cores, and from ``signoff run signoff/kumo.toml`` on its result at commit 3d2ccc7, which changes no view.
+The figures below come from ``make block`` on the sized cells of commit 25c6b81 on a machine with 8 cores, and from ``signoff run signoff/kumo.toml`` on its result at commit acab3f6, which changes no view.
 
 .. list-table::
    :header-rows: 1
@@ -56,21 +56,21 @@ The figures below come from ``make block`` at commit d6270f3 on a machine with 8
    * - core
      - 30.10 um by 40.46 um (seven rows of 35 sites), 1217.8 um\ :sup:`2`
    * - cells
-     - 23 channel cells (765.5 um\ :sup:`2`, ku_inv_4 and ku_tiehl among them), 14 ku_tap and 77 ku_fill
+     - 23 channel cells (904.7 um\ :sup:`2`, ku_inv_4 and ku_tiehl among them), 14 ku_tap and 49 ku_fill
    * - utilisation
-     - 62.9 % by the channel cells and the taps, as OpenROAD counts it
+     - 74.3 % by the channel cells and the taps, as OpenROAD counts it
    * - wire length after detailed routing
-     - 927 um
+     - 981 um
    * - vias
-     - 127
+     - 119
    * - violations after each pass of the detailed router
-     - 25, 12, 7, 2, 2, 0
+     - 15, 11, 8, 0
    * - routed check
      - passed
 
-The six-channel block of commit cdc318e (six rows, 18 channel cells) routed with 785 um of wire, 100 vias and 11, 13, 5 and 0 violations after the passes of the detailed router. The four-channel block of commit cf0459f (five rows, 12 channel cells) routed with 534 um of wire, 68 vias and 2, 3, 3 and 0 violations after the passes of the detailed router, in 9.5 s.
+With the seeds of commit d6270f3 the same block took 765.5 um\ :sup:`2` of channel cells (62.9 %), 927 um of wire and 127 vias, with 25, 12, 7, 2, 2 and 0 violations after the passes. The six-channel block of commit cdc318e (six rows, 18 channel cells) routed with 785 um of wire, 100 vias and 11, 13, 5 and 0 violations after the passes of the detailed router. The four-channel block of commit cf0459f (five rows, 12 channel cells) routed with 534 um of wire, 68 vias and 2, 3, 3 and 0 violations after the passes of the detailed router, in 9.5 s.
 
-In the six-channel block the violations of the first pass were 5 met1 shorts and 6 spacing errors on met1, met2 and met3 (the router's own report in build/block/flow.log), and the router cleared them all itself, as it did the 25 of the seven-channel block. In the four-channel block they were met1 shorts and met2 spacing errors of signal wires against the VGND strap at a row edge.
+In the six-channel block the violations of the first pass were 5 met1 shorts and 6 spacing errors on met1, met2 and met3 (the router's own report in build/block/flow.log), and the router cleared them all itself, as it did the 25 and the 15 of the seven-channel block with the seeds and with the sized cells. In the four-channel block they were met1 shorts and met2 spacing errors of signal wires against the VGND strap at a row edge.
 
 How the router reached the pins
 -------------------------------

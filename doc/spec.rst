@@ -341,13 +341,41 @@ Measured figures
 
 Both edges of the driver and the receiver equal the Liberty entries of lib/ at the same point within 0.001 % at every corner, as the functions of tests/test_spec_benches.py printed them at commit 6a320aa, because both decks simulate the same netlist with the same step.
 
-Open rows
----------
+Rows after sizing
+-----------------
 
-signoff/pending lists every row that is not met, with its figure, and no release is cut while one stands there.
+The seeds missed the five ff sleep rows, with every device at L = 0.15 um, by 3.5 to 4.4 times. ``make sizing`` (doc/sizing.rst, section Sizing loop) chose sizes that meet them at no worse delay, and sizes.toml holds those sizes with the seeds beside them. ``signoff run signoff/kumo.toml`` at commit acab3f6, on the sized cells, met all 31 rows and ended SIGNOFF PASS. The worst value of each row stands on the datasheet of its cell (doc/datasheets/), and the sized figures of the sleep and delay rows are these:
 
-- txoe8_sleep_ff and rxen1_sleep_ff are missed by the hand-sized seeds, which have every device at L = 0.15 um. The seeds leak 3.8 and 4.1 times their ff budget. No size is changed until the sizing loop runs, and its result will be committed to sizes.toml.
-- txoe4_sleep_ff, txoe16_sleep_ff and rxen2_sleep_ff are missed by the seeds of the drive variants for the same reason. They leak 4.4, 3.5 and 3.9 times their ff budget.
+.. list-table:: Sized figures (``signoff run signoff/kumo.toml`` at commit acab3f6)
+   :header-rows: 1
+   :widths: 20 24 28 28
+
+   * - cell
+     - delay (ns), limit
+     - sleep at ff, tt, ss (pA)
+     - limits (pA)
+   * - ku_txoe_4
+     - 11.98, at most 12.35
+     - 35.48, 0.9132, 0.1716
+     - 100, 8, 1.6
+   * - ku_txoe_8
+     - 6.306, at most 6.45
+     - 63.34, 4.691, 0.7210
+     - 200, 16, 3.2
+   * - ku_txoe_16
+     - 3.465, at most 3.55
+     - 171.1, 13.91, 2.235
+     - 400, 32, 6.4
+   * - ku_rxen_1
+     - 0.4673, at most 0.475
+     - 15.63, 0.4094, 0.07001
+     - 30, 2, 0.5
+   * - ku_rxen_2
+     - 0.4360, at most 0.449
+     - 36.01, 1.184, 0.1702
+     - 60, 4, 1.0
+
+signoff/pending lists every row that is not met, with its figure, and no release is cut while one stands there. No row of the specification stands there now.
 
 Secondary clamp
 ---------------
