@@ -216,6 +216,6 @@ At the commit that adds the routed block, ``make block`` placed and routed kumo_
 
 R20's failing case was run as a unit case at the commit that adds the datasheets: tests/test_limits.py gives ``worst`` the three VIL values of rxen1_vil in every order, and the datasheet test puts them through a page. With ``worst`` patched in a working copy to take the minimum for every row (the patch was not kept), 12 of the 106 tests of tests/test_limits.py and tests/test_datasheet.py failed.
 
-At commit d8e410e, which adds the sizing loop, ``make sizing`` ran on the five drivers and receivers (doc/sizing.rst, section Results), and ``signoff run signoff/kumo.toml`` at commit acab3f6 held the sized cells to every row and ended SIGNOFF PASS, with the fault leakage_minimum caught by tests/test_sizing.py (R20). The loop's limit was the seed's delay wherever it lay below the bound, and every chosen point is at or below its seed's delay (R3). It took 23 to 37 evaluations a target, each L in at most nine, and 108 of its 145 trials stand as infeasible rows with their reason (R4). Its trials were written and extracted under build/sizing through signoff/sizing.toml (R6). The receivers' sleep figures fell 7.8 and 6.5 times with the pull-up and the EN-gated nfet at 0.20 and 0.18 um (R9), and the drivers' 8.2 to 12.5 times with the predriver's devices that are off in sleep stepped together with the output stage (R16, R17). Each evaluation took 6 to 15 s, printed with its row (R15). Every seed reproduced its committed figures before its target went on (R21).
+At commit d8e410e, which adds the sizing loop, ``make sizing`` ran on the five drivers and receivers (doc/sizing.rst, section Results), and ``signoff run signoff/kumo.toml`` at commit acab3f6 held the sized cells to every row and ended SIGNOFF PASS, with the fault leakage_minimum caught by tests/test_sizing.py (R20). The loop's limit was the seed's delay wherever it lay below the bound, and every chosen point is at or below its seed's delay (R3). It took 23 to 37 evaluations a target, 5 to 12 for each L with the seed counted at 0.15 um, and 108 of its 145 trials stand as infeasible rows with their reason (R4). Its trials were written and extracted under build/sizing through signoff/sizing.toml (R6). The receivers' sleep figures fell 7.8 and 6.5 times with the pull-up and the EN-gated nfet at 0.20 and 0.18 um (R9), and the drivers' 8.2 to 12.5 times with the predriver's devices that are off in sleep stepped together with the output stage (R16, R17). Each evaluation took 6 to 19 s, printed with its row (R15). Every seed reproduced its committed figures before its target went on (R21).
 
 The review's own failing cases of R3, R4, R9, R15 to R17 and R21 were not run as such; their stand-ins are the unit cases of tests/test_sizing.py named in the table and the loop's run above. R6's failing case, a trial refused against the library's committed schematic, was not run; the smoke run extracts through signoff/sizing.toml instead.
