@@ -697,25 +697,35 @@ def test_a_held_state_takes_the_larger_of_its_two_levels(low, high):
     assert data.leakage == [({"A": 1, "OE": 0}, 3e-12)]
 
 
-@pytest.mark.parametrize("corner", [SS, FF], ids=lambda corner: corner.name)
-def test_the_disabled_driver_converges_and_matches_its_sleep_bench(tmp_path, corner):
-    # The old failing case: with PAD floating, ku_txoe_8 at A = 1, OE = 0 fell back at ss to ngspice's
-    # transient operating point and read 864 nA. Held at 0 and VPWR, the two OE-low states converge, and at ff
-    # their worse must give the sleep bench's worst figure, as both count every source's power over VPWR. At ss
-    # the figures lie below ngspice's default abstol of 1 pA, which the leakage points keep and the sleep bench
-    # does not, so they are held to converge only.
+def disabled_driver_states(folder, corner):
+    """The worse of the held PAD levels in each OE-low leakage state of ku_txoe_8 at corner, in A."""
     setup = cell_setup("ku_txoe_8", library_sizes()["ku_txoe_8"])
     points = tuple(p for p in decks.points(setup) if p.kind == "leakage")
     job = session.Job("ku_txoe_8", library_sizes()["ku_txoe_8"], corner, extracted("ku_txoe_8"),
-                      str(tmp_path / "char"), points)
+                      str(folder / "char"), points)
     outcome = session.run(job)
-    held = [max(values["leak_pad_low"], values["leak_pad_high"]) for point, values in zip(points, outcome.values)
+    assert "stepping failed" not in (folder / "char" / "ngspice.log").read_text()
+    return [max(values["leak_pad_low"], values["leak_pad_high"]) for point, values in zip(points, outcome.values)
             if point.state["OE"] == 0]
+
+
+@pytest.mark.parametrize("corner", [
+    FF,
+    pytest.param(SS, marks=pytest.mark.xfail(strict=True, reason="listed miss kumo-char:leakage_ss of signoff/pending: "
+                                                                 "0.073 pA against the bench's 0.721 pA")),
+], ids=lambda corner: corner.name)
+def test_the_disabled_driver_matches_its_sleep_bench(tmp_path, corner):
+    # The old failing case: with PAD floating, ku_txoe_8 at A = 1, OE = 0 fell back at ss to ngspice's
+    # transient operating point and read 864 nA. Held at 0 and VPWR, the worse of the two OE-low states must
+    # give the sleep bench's worst figure, as both count every source's power over VPWR.
+    held = disabled_driver_states(tmp_path, corner)
+    bench = measure("sleep", "ku_txoe_8", corner, tmp_path / "bench")["sleep_leakage_pA"]
+    assert len(held) == 2 and max(held) * 1e12 == pytest.approx(bench, rel=0.01)
+
+
+def test_the_disabled_driver_at_ss_converges(tmp_path):
+    held = disabled_driver_states(tmp_path, SS)
     assert len(held) == 2 and all(0 < value < 1e-9 for value in held)
-    assert "stepping failed" not in (tmp_path / "char" / "ngspice.log").read_text()
-    if corner is FF:
-        bench = measure("sleep", "ku_txoe_8", FF, tmp_path / "bench")["sleep_leakage_pA"]
-        assert max(held) * 1e12 == pytest.approx(bench, rel=0.01)
 
 
 def test_an_operating_point_found_only_by_the_transient_fallback_is_refused():

@@ -262,3 +262,17 @@ def test_a_sized_target_holds_its_seed_to_the_recorded_figures(tmp_path):
     assert sizing.committed_figures("ku_rxen_1", "rxen", recorded) == (edges, sleep)
     with pytest.raises(KumoError, match="lack 'sleep_ff_100C_1v95_pA'"):
         sizing.committed_figures("ku_rxen_1", "rxen", {k: v for k, v in recorded.items() if "ff" not in k})
+
+
+def test_a_target_with_no_point_inside_the_limit_and_the_bound_fails(tmp_path, monkeypatch, capsys):
+    _, _, rows = rows_of("ku_rxen_1")
+    seed = Result({}, edges={"rise": 0.4, "fall": 0.47}, delays={("rise", -40): 0.4, ("fall", -40): 0.47},
+                  sleep={corner: 1.0 for corner in CORNERS}, area=31.0, reason="area 31.00 um2 above the bound of 30 um2")
+
+    def fake(target, seed_sizes, executor, steps, budget, root, log, recorded=None):
+        return [seed], 0.47, [], rows, ({}, {})
+
+    monkeypatch.setattr(sizing, "run_target", fake)
+    status = sizing.main(["--targets", "ku_rxen_1", "--evaluations", "1", "--work", str(tmp_path / "sizing")])
+    assert status == 1
+    assert "no evaluation meets the delay limit and the area bound" in capsys.readouterr().out

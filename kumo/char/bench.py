@@ -103,7 +103,8 @@ def sizes_text(name, cell_sizes):
     return "\n".join(lines) + "\n"
 
 
-def _command(words, what):
+def command(words, what):
+    """Runs words; a non-zero exit raises, with the last lines that the command printed."""
     done = subprocess.run([str(word) for word in words], capture_output=True, text=True)
     if done.returncode:
         said = (done.stderr.strip() or done.stdout.strip()).splitlines()
@@ -121,11 +122,11 @@ def build_trial(driver, folder):
     sizes_path = folder / "sizes.toml"
     sizes_path.write_text(sizes_text(TRIAL, trial_sizes(driver, TRIAL_FINGERS)))
     for view in ("gds", "cdl"):
-        _command([sys.executable, "-m", "kumo", view, TRIAL, "--sizes", sizes_path, "--out",
+        command([sys.executable, "-m", "kumo", view, TRIAL, "--sizes", sizes_path, "--out",
                   folder / f"{TRIAL}.{view}"], f"the {view} of {TRIAL}")
 
     began = time.monotonic()
-    _command(["signoff", "extract", SIZING, "-D", f"trial={TRIAL}", "-D", f"folder={folder}",
+    command(["signoff", "extract", SIZING, "-D", f"trial={TRIAL}", "-D", f"folder={folder}",
               "--to", folder / "extracted", "--out", folder / "signoff"], f"signoff extract of {TRIAL}")
     seconds = time.monotonic() - began
     netlist = folder / "extracted" / f"{TRIAL}.spice"

@@ -226,6 +226,11 @@ def main(argv=None):
                     status = 1
                     print(f"{target}: MISS, the seed's evaluation failed: {seed_result.reason}")
                     continue
+                if chosen is None:
+                    # the seed's own area or a failed rounding can leave no point inside the limit and the bound
+                    status = 1
+                    print(f"{target}: MISS, no evaluation meets the delay limit and the area bound")
+                    continue
                 verdict = search.accepted(seed_result, chosen, rows)
                 if target in TARGETS:
                     verdicts[target] = verdict

@@ -1,13 +1,12 @@
 """One evaluation of a trial: its views under build/sizing, its extraction and the decks of the spec benches."""
 
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from kumo import spec, spice
-from kumo.char.bench import sizes_text
+from kumo.char.bench import command, sizes_text
 from kumo.errors import KumoError
 from kumo.sizing.search import Result
 from kumo.tech import slice as st
@@ -18,23 +17,15 @@ SLOW = "ss_n40C_1v60"
 DELAY_TEMPS = (-40, 100)
 
 
-def _command(words, what):
-    done = subprocess.run([str(word) for word in words], capture_output=True, text=True)
-    if done.returncode:
-        said = (done.stderr.strip() or done.stdout.strip()).splitlines()
-        raise KumoError(f"{what} failed: {' '.join(said[-4:]) if said else f'exit {done.returncode}'}")
-    return done
-
-
 def views(target, sizes, folder):
     """GDS and CDL of the trial through the command line, from its own sizes file; returns its width in grid
     steps, as the command prints it."""
     folder.mkdir(parents=True, exist_ok=True)
     sizes_path = folder / "sizes.toml"
     sizes_path.write_text(sizes_text(target, sizes))
-    done = _command([sys.executable, "-m", "kumo", "gds", target, "--sizes", sizes_path, "--out",
+    done = command([sys.executable, "-m", "kumo", "gds", target, "--sizes", sizes_path, "--out",
                      folder / f"{target}.gds"], f"the GDS of {target}")
-    _command([sys.executable, "-m", "kumo", "cdl", target, "--sizes", sizes_path, "--out", folder / f"{target}.cdl"],
+    command([sys.executable, "-m", "kumo", "cdl", target, "--sizes", sizes_path, "--out", folder / f"{target}.cdl"],
              f"the CDL of {target}")
     words = done.stdout.split()
     if len(words) < 3 or words[2] != "grid":
@@ -43,7 +34,7 @@ def views(target, sizes, folder):
 
 
 def extract(target, folder):
-    _command(["signoff", "extract", SIZING, "-D", f"trial={target}", "-D", f"folder={folder}",
+    command(["signoff", "extract", SIZING, "-D", f"trial={target}", "-D", f"folder={folder}",
               "--to", folder / "extracted", "--out", folder / "signoff"], f"signoff extract of {target}")
     netlist = folder / "extracted" / f"{target}.spice"
     if not netlist.is_file():
