@@ -173,7 +173,7 @@ Findings of the review of the specification and the sizing loop
      - serious
      - On the seed at ff, A = 0 and PAD = 0, the state reads 682.7 pA against 566.1 pA for the bare output pfet alone (17 % low). With every device at 0.18 um but the predriver at 0.15 um it is 182 against 66 pA. No tolerance then catches both a factor of 2 and the swapped PAD state (765 against 683 pA).
      - The hand figure is the sum of the bare off currents of every device with the full VPWR across it in that state (the output pfet, the enable inverter's nfet and the NOR's OEB-gated pfet), held within 5 %.
-     - tests/test_spec_benches.py simulates the three devices of the committed CDL alone at ff_100C_1v95 (566.1, 38.5 and 70.8 pA, 675.4 pA in all) and holds the extracted ku_txoe_8 in that state (691.8 pA) within 5 % of their sum. The same test requires that the output pfet alone and the state with PAD at VPWR (764.5 pA) both lie outside the 5 %, so a missing predriver or a swapped PAD level fails.
+     - tests/test_spec_benches.py simulates the three devices of the committed CDL alone at ff_100C_1v95 (566.1, 38.5 and 70.8 pA, 675.4 pA in all) and holds the extracted ku_txoe_8 in that state (691.8 pA) within 5 % of their sum. The same test requires that the output pfet alone and the state with PAD at VPWR (764.5 pA) both lie outside the 5 %, so a missing predriver or a swapped PAD level fails. On the sized cell (off devices at L = 0.2 um) the three channels give 47.91 pA against 60.50 pA, 21 % low: the reverse-biased drain junctions, which were 2 % of the seed's figure, are a fifth of the sized cell's. The hand figure now gives each device the drain area and perimeter of the extraction and adds the NAND's PG junction (59.09 pA, 2.3 % low), and ``test_sleep_leakage_without_the_junctions_misses_the_cell`` requires that the channels alone lie outside the 5 %.
      - none
    * - R19
      - The disable arc's second method passes a swapped edge.

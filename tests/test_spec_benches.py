@@ -20,8 +20,8 @@ TT, SS, FF = (CORNERS[name] for name in ("tt_025C_1v80", "ss_n40C_1v60", "ff_100
 
 # The bench and the Liberty sessions time the same point on the same netlist with different decks.
 LIBERTY_TOLERANCE = 0.02
-# The bare devices lack the drain junctions and the stacked predriver paths of the extracted cell, which
-# are about 2 % of the state's figure on the seed. 5 % still catches a factor of 2 or the other PAD state.
+# The bare devices carry the drain junctions that the extraction gives the cell, and lack only its stacked
+# predriver paths, about 2 % of the state's figure. 5 % still catches a factor of 2 or the other PAD state.
 SLEEP_TOLERANCE = 0.05
 BISECTIONS = 16  # PAD resolution of VPWR / 2^16
 
@@ -319,30 +319,70 @@ def test_energies_against_the_committed_liberty(tmp_path):
             assert bench[f"energy_{edge}_pJ"] == pytest.approx(entry, rel=LIBERTY_TOLERANCE), f"{cell} {edge}"
 
 
+def reverse_biased_diffusion(cell, model, gate, net):
+    """(area um2, perimeter um) of the source and drain diffusions on `net` of the extracted devices of `model`
+    whose gate is on `gate`, summed over fingers. Nets are compared by their name before Magic's node suffix."""
+    def base(node):
+        return node.split("__")[0].lower()
+    area = perimeter = 0.0
+    fingers = 0
+    for line in extracted(cell).read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or len(words) < 6 or words[5] != model:
+            continue
+        drain, gate_node, source = words[1], words[2], words[3]
+        if base(gate_node) != gate.lower():
+            continue
+        values = dict(word.split("=") for word in words[6:])
+        for node, a, p in ((drain, "ad", "pd"), (source, "as", "ps")):
+            if base(node) == net.lower():
+                area, perimeter, fingers = area + float(values[a]), perimeter + float(values[p]), fingers + 1
+    assert fingers, f"the extracted {cell} has no {model} gated by {gate} with a diffusion on {net}"
+    return area, perimeter
+
+
 def bare_off_currents(folder, corner, devices):
-    """Each device alone with the full supply across its channel and its gate off: {name: amps}."""
+    """Each device alone with the full supply from its drain to its body and its gate off: {name: amps}.
+    devices: {name: (model, w, l, m, drain area um2, drain perimeter um, part)}, the area and perimeter
+    summed over the m fingers. part "drain" gives the drain current, channel and junction; part
+    "junction" gives the body current, the drain junction alone, for a device whose channel is not
+    across the supply in the state."""
     deck = Path(folder) / "bare.sp"
     lines = ["bare off devices", ".option gmin=1e-15 abstol=1e-16", "vvpwr vpwr 0 {vdd}"]
-    for name, (model, w, l, m) in devices.items():
+    for name, (model, w, l, m, area, perimeter, part) in devices.items():
+        junction = f"ad={area / m:.6g} pd={perimeter / m:.6g} as=0 ps=0"
         if "pfet" in model:  # drain at 0 through its own source; gate, source and body at VPWR
-            lines += [f"v_{name} d_{name} 0 0", f"x_{name} d_{name} vpwr vpwr vpwr {model} w={w} l={l} m={m}"]
+            lines += [f"v_{name} d_{name} 0 0", f"vb_{name} vpwr b_{name} 0",
+                      f"x_{name} d_{name} vpwr vpwr b_{name} {model} w={w} l={l} m={m} {junction}"]
         else:  # drain at VPWR through its own source; gate, source and body at 0
-            lines += [f"v_{name} d_{name} vpwr 0", f"x_{name} d_{name} 0 0 0 {model} w={w} l={l} m={m}"]
+            lines += [f"v_{name} d_{name} vpwr 0", f"vb_{name} b_{name} 0 0",
+                      f"x_{name} d_{name} 0 0 b_{name} {model} w={w} l={l} m={m} {junction}"]
     lines += [".control", "op"]
-    for name in devices:
-        lines += [f"let i_{name.lower()} = i(v_{name})", f"echo i_{name.lower()} = $&i_{name.lower()}"]
+    for name, entry in devices.items():
+        source = "v" if entry[-1] == "drain" else "vb"
+        lines += [f"let i_{name.lower()} = i({source}_{name})", f"echo i_{name.lower()} = $&i_{name.lower()}"]
     lines += [".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
     found = spice.run(deck, Path(folder) / "run", corner, figures=[f"i_{name.lower()}" for name in devices])
     return {name: abs(found[f"i_{name.lower()}"]) for name in devices}
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss kumo-test:R18 of signoff/pending: the sized cell's state reads 26 % "
-                                       "above the three bare off devices")
+# With A, OE and PAD at 0, these nets sit a full VPWR from the well or substrate under their diffusions:
+# (CDL device, its gate net, its reverse-biased drain net, part of its current in the state)
+SLEEP_A0_PAD0 = (("XMOUTP", "PG", "PAD", "drain"),     # output pfet: channel and PAD's p+ in the n-well
+                 ("XMINVN", "OE", "OEB", "drain"),     # enable inverter's nfet: channel and OEB's n+
+                 ("XMNORP1", "OEB", "NG", "drain"),    # NOR's OEB-gated pfet: channel and NG's p+
+                 ("XMNANDN1", "A", "PG", "junction"))  # NAND's A-gated nfet: PG's n+; its channel is in
+                                                       # a stack of two off nfets
+
+
 def test_sleep_leakage_against_the_bare_off_devices(tmp_path):
     """A and PAD at 0, ff_100C_1v95: the output pfet, the enable inverter's nfet and the NOR's OEB-gated pfet
-    have the full VPWR across them, each with its own w, L and fingers from the cell's CDL."""
-    devices = cdl_devices("ku_txoe_8", ("XMOUTP", "XMINVN", "XMNORP1"))
+    have the full VPWR across them, each with its own w, L and fingers from the cell's CDL and the drain
+    area and perimeter that the extraction gives it; the NAND's PG diffusion adds its junction."""
+    cdl = cdl_devices("ku_txoe_8", tuple(name for name, *_ in SLEEP_A0_PAD0))
+    devices = {name: (*cdl[name], *reverse_biased_diffusion("ku_txoe_8", cdl[name][0], gate, net), part)
+               for name, gate, net, part in SLEEP_A0_PAD0}
     bare = bare_off_currents(tmp_path, FF, devices)
     figures = measure("sleep", "ku_txoe_8", FF, tmp_path / "cell")
     hand = sum(bare.values()) * 1e12
@@ -351,6 +391,24 @@ def test_sleep_leakage_against_the_bare_off_devices(tmp_path):
         "the output pfet alone would pass too, so the comparison could not tell the predriver's part"
     assert abs(figures["state_a0_padvpwr_pA"] - hand) > SLEEP_TOLERANCE * hand, \
         "the other PAD state would pass too, so a swapped PAD level could not be caught"
+
+
+def test_sleep_leakage_without_the_junctions_misses_the_cell(tmp_path):
+    """The same devices with no drain area: the channels alone fall short of the sized cell's state by more
+    than the tolerance, so the junctions are part of the comparison and not inside its slack."""
+    cdl = cdl_devices("ku_txoe_8", ("XMOUTP", "XMINVN", "XMNORP1"))
+    devices = {name: (*entry, 0.0, 0.0, "drain") for name, entry in cdl.items()}
+    channels = sum(bare_off_currents(tmp_path, FF, devices).values()) * 1e12
+    figures = measure("sleep", "ku_txoe_8", FF, tmp_path / "cell")
+    assert channels < (1 - SLEEP_TOLERANCE) * figures["state_a0_pad0_pA"]
+
+
+def test_a_diffusion_that_the_extraction_lacks_fails():
+    """The output pfet has no diffusion on OE, and no pfet is gated by a net NOPE."""
+    with pytest.raises(AssertionError, match="gated by PG with a diffusion on OE"):
+        reverse_biased_diffusion("ku_txoe_8", "sky130_fd_pr__pfet_01v8_hvt", "PG", "OE")
+    with pytest.raises(AssertionError, match="gated by NOPE"):
+        reverse_biased_diffusion("ku_txoe_8", "sky130_fd_pr__pfet_01v8_hvt", "NOPE", "PAD")
 
 
 def switching_point(folder, corner, netlist):
