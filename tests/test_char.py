@@ -709,18 +709,78 @@ def disabled_driver_states(folder, corner):
             if point.state["OE"] == 0]
 
 
-@pytest.mark.parametrize("corner", [
-    FF,
-    pytest.param(SS, marks=pytest.mark.xfail(strict=True, reason="listed miss kumo-char:leakage_ss of signoff/pending: "
-                                                                 "0.073 pA against the bench's 0.721 pA")),
-], ids=lambda corner: corner.name)
+@pytest.mark.parametrize("corner", [FF, SS], ids=lambda corner: corner.name)
 def test_the_disabled_driver_matches_its_sleep_bench(tmp_path, corner):
-    # The old failing case: with PAD floating, ku_txoe_8 at A = 1, OE = 0 fell back at ss to ngspice's
-    # transient operating point and read 864 nA. Held at 0 and VPWR, the worse of the two OE-low states must
+    # The old failing cases: with PAD floating, ku_txoe_8 at A = 1, OE = 0 fell back at ss to ngspice's
+    # transient operating point and read 864 nA; held through the switch at the default abstol, it read
+    # 0.0732 pA against the bench's 0.721 pA. Held at 0 and VPWR, the worse of the two OE-low states must
     # give the sleep bench's worst figure, as both count every source's power over VPWR.
     held = disabled_driver_states(tmp_path, corner)
     bench = measure("sleep", "ku_txoe_8", corner, tmp_path / "bench")["sleep_leakage_pA"]
     assert len(held) == 2 and max(held) * 1e12 == pytest.approx(bench, rel=0.01)
+
+
+# An operating point resolves the supply current of the extracted ku_txoe_4 only in whole steps of 2^-46 A
+# (0.0142 pA) at tt_025C_1v80: with A and OE low its session gives 0.8953 pA and the sleep bench 0.9096 pA,
+# 63 and 64 steps. The floor is two steps; the old figures below it missed by 0.12 pA and more.
+DISABLED_FLOOR_PA = 0.03
+DISABLED_TOLERANCE = 0.01
+DISABLED_STATES = {"!A&!OE": ("state_a0_pad0_pA", "state_a0_padvpwr_pA"),
+                   "A&!OE": ("state_avpwr_pad0_pA", "state_avpwr_padvpwr_pA")}
+
+
+def liberty_leakage_pa(lib, cell, vdd):
+    """{when: pA} of a cell's leakage_power groups in a Liberty file, whose power is in nW."""
+    library = read.parse(Path(lib).read_text())
+    unit = library.attributes.get("leakage_power_unit", "").strip('"')
+    assert unit == "1nW", f"{lib}: leakage_power_unit {unit!r}"
+    return {group.attributes["when"].strip('"'): float(group.attributes["value"]) * 1e-9 / vdd * 1e12
+            for group in library.one("cell", cell).find("leakage_power")}
+
+
+def disabled_states_against_the_bench(lib, cell, corner, folder):
+    """[(when, Liberty pA, bench pA)] of the OE-low states, the bench's figure the worse of its two PAD levels."""
+    found = liberty_leakage_pa(lib, cell, corner.vdd)
+    bench = measure("sleep", cell, corner, folder)
+    return [(when, found[when], max(bench[name] for name in names)) for when, names in DISABLED_STATES.items()]
+
+
+def within_the_bench(liberty_pa, bench_pa):
+    return abs(liberty_pa - bench_pa) <= max(DISABLED_TOLERANCE * bench_pa, DISABLED_FLOOR_PA)
+
+
+@pytest.mark.parametrize("corner", [TT, SS, FF], ids=lambda corner: corner.name)
+@pytest.mark.parametrize("cell", ["ku_txoe_4", "ku_txoe_8", "ku_txoe_16"])
+def test_the_committed_liberty_holds_each_disabled_state_to_the_sleep_bench(tmp_path, cell, corner):
+    # On lib/ at commit 7dd93e1, held through the switch at the default abstol, this failed for ku_txoe_8 at
+    # ss_n40C_1v60 (0.0699 and 0.0732 pA against 0.721 and 0.719) and for ku_txoe_4 at ss and tt.
+    for when, liberty_pa, bench_pa in disabled_states_against_the_bench(
+            ROOT / "lib" / f"kumo__{corner.name}.lib", cell, corner, tmp_path):
+        assert within_the_bench(liberty_pa, bench_pa), f"{cell} {when}: {liberty_pa:.4g} pA, bench {bench_pa:.4g} pA"
+
+
+@pytest.mark.parametrize("liberty_pa, bench_pa, inside", [
+    (10.09, 10.0, True), (10.11, 10.0, False), (9.91, 10.0, True), (9.89, 10.0, False),
+    (0.1299, 0.1, True), (0.1301, 0.1, False), (0.0701, 0.1, True), (0.0699, 0.1, False),
+], ids=["1 % above", "past 1 % above", "1 % below", "past 1 % below",
+        "floor above", "past the floor above", "floor below", "past the floor below"])
+def test_the_disabled_state_tolerance_at_its_edges(liberty_pa, bench_pa, inside):
+    assert within_the_bench(liberty_pa, bench_pa) == inside
+
+
+def test_a_liberty_in_other_power_units_is_refused(tmp_path):
+    lib = tmp_path / "other.lib"
+    lib.write_text((ROOT / "lib" / "kumo__tt_025C_1v80.lib").read_text().replace('leakage_power_unit : "1nW"',
+                                                                                 'leakage_power_unit : "1pW"'))
+    with pytest.raises(AssertionError, match="1pW"):
+        liberty_leakage_pa(lib, "ku_txoe_8", TT.vdd)
+
+
+def test_a_liberty_without_a_disabled_state_fails(tmp_path):
+    lib = tmp_path / "short.lib"
+    lib.write_text((ROOT / "lib" / "kumo__tt_025C_1v80.lib").read_text().replace('when : "A&!OE"', 'when : "A&OE&A"'))
+    with pytest.raises(KeyError, match="A&!OE"):
+        disabled_states_against_the_bench(lib, "ku_txoe_8", TT, tmp_path)
 
 
 def test_the_disabled_driver_at_ss_converges(tmp_path):

@@ -63,3 +63,34 @@ def test_resistor_count_just_below_and_at_the_threshold(tmp_path, count, klu):
     cards = [f"{'R' if n % 2 else 'r'}{n} a{n} a{n + 1} 1" for n in range(count)]  # either case is a resistor
     path.write_text(".subckt cell a b\n" + "\n".join(cards) + "\nC1 a b 1f\n.ends\n")
     assert (netlist.resistors(path) >= decks.KLU_RESISTORS) == klu
+
+
+# ABSTOL OF THE HELD STATES
+def abstol_at_each_analysis(lines):
+    """[(analysis line, abstol in force)] through the deck, from ngspice's default."""
+    abstol, found = decks.DEFAULT_ABSTOL, []
+    for line in lines:
+        for word in line.split():
+            if word.startswith("abstol="):
+                abstol = float(word.split("=")[1])
+        if line == "op" or line.startswith("tran "):
+            found.append((line, abstol))
+    return found
+
+
+def test_only_the_held_operating_points_run_at_the_tight_abstol():
+    lines = deck_lines(False)
+    analyses = abstol_at_each_analysis(lines)
+    held = [abstol for line, abstol in analyses if abstol == decks.HELD_ABSTOL]
+    assert all(line == "op" for line, abstol in analyses if abstol == decks.HELD_ABSTOL)
+    # ku_txoe_8 has two states with OE low, each held at 0 and at VPWR
+    assert len(held) == 4
+    assert all(abstol == decks.DEFAULT_ABSTOL for line, abstol in analyses if line.startswith("tran "))
+    assert analyses[-1][1] == decks.DEFAULT_ABSTOL
+
+
+def test_a_cell_without_a_three_state_output_keeps_the_default_abstol():
+    cell = "ku_inv_4"
+    setup = cell_setup(cell, sizes.load(ROOT / "sizes.toml")[cell])
+    lines = decks.Deck(cell, setup, TT, False).text("/nowhere.spice", decks.points(setup)).splitlines()
+    assert {abstol for _, abstol in abstol_at_each_analysis(lines)} == {decks.DEFAULT_ABSTOL}

@@ -32,6 +32,12 @@ RELTOL = 1e-4
 # energy of ku_txoe_4 by 2.1 %, and the leakage points keep Sparse, because at ss their figures lie below
 # ngspice's abstol and shifted by up to 20 % with the solver (doc/characterisation.rst, section Run time).
 KLU_RESISTORS = 500
+# An output held through its closed switch (1 ohm) hides the off devices' current from the node's voltage, and at
+# ngspice's default abstol of 1 pA the operating point stops with that current unsolved: ku_txoe_8 at
+# ss_n40C_1v60 with A = 1 and OE = 0 read 0.0732 pA where PAD held by a source gives 0.719 pA. The held states
+# are solved at HELD_ABSTOL, as the sleep bench runs, and the other points keep the default.
+HELD_ABSTOL = 1e-16
+DEFAULT_ABSTOL = 1e-12
 SWITCH = ".model kumo_switch sw vt=0.5 vh=0.1 ron=1 roff=1e18"
 
 
@@ -149,18 +155,20 @@ class Deck:
     def _leakage(self, point):
         """The current that VPWR delivers. A three-state output that the state turns off would float on the
         leakage of its off devices alone, where the operating point does not converge, so it is held at 0 and
-        then at VPWR, and each echoes the power that all sources deliver over VPWR, as the sleep bench counts
-        it; Liberty takes the larger."""
+        then at VPWR, at HELD_ABSTOL, and each echoes the power that all sources deliver over VPWR, as the sleep
+        bench counts it; Liberty takes the larger."""
         lines = self._quiet(point.state)
         if not self.setup.released(point.state):
             lines += ["op", "let leak_a = -i(vvpwr)"]
             return lines, ["leak_a"]
+        lines.append(f"option abstol={HELD_ABSTOL:g}")
         for tag, share in (("low", 0), ("high", 1)):
             volts = share * self.vdd
             delivered = " + ".join([f"{self.vdd:g} * i(vvpwr)"] +
                                    [f"{volts:g} * i(v_pre_{pin})" for pin in self.setup.three_state])
             lines += self._hold(volts)
             lines += ["op", f"let leak = -({delivered}) / {self.vdd:g}", f'set held_{tag} = "$&leak"']
+        lines.append(f"option abstol={DEFAULT_ABSTOL:g}")
         # each operating point's vectors stay in its own plot, so both figures are made again in the last one
         lines += ["let leak_pad_low = $held_low", "let leak_pad_high = $held_high"]
         return lines, ["leak_pad_low", "leak_pad_high"]
