@@ -393,6 +393,10 @@ A leakage point takes one operating point with the inputs at their levels. Until
 
 Now a state that turns a three-state output off holds that output at 0 and then at VPWR through its switch. Each level gives the power that all sources deliver, divided by VPWR, as the sleep bench of the specification counts it, and Liberty takes the larger. A session whose log says that source stepping failed is refused. The states with OE low of a driver therefore give the sleep figure of the specification in that state: tests/test_char.py holds the worse of them for ku_txoe_8 at ss_n40C_1v60 to the sleep bench within 1 %. In a run of the leakage points alone, ku_txoe_8 gave 764.494 pA at ff_100C_1v95 and 12.409 pA at tt_025C_1v80 in its worst state with OE low, against the sleep rows' 764.492 pA and 12.408 pA. With OE high the output is driven and PAD floats as before.
 
-The leakage points keep ngspice's default abstol of 1 pA, so a state that leaks less than that at ss_n40C_1v60 carries its imprecision, up to the 20 % seen with the solver. With abstol at 1e-16 A, as the sleep bench runs, the arcs check of ``signoff run`` failed on ku_inv_4 at ss_n40C_1v60 with A low: Liberty gave 0.005684 pW, where the check's own ngspice run gave 0.01097 pW at gmin 1e-15, outside its factor of 1.35. The check simulates leakage at the default abstol, and our figures follow it. The sleep rows of the specification come from the sleep bench, which keeps abstol at 1e-16 A.
+Until commit 3f69eba the leakage points kept ngspice's default abstol of 1 pA, and a held state gave a figure far below the sleep bench's. The closed switch holds PAD through 1 ohm, so the current of the off devices moves PAD's voltage by less than a picovolt, far inside ngspice's voltage tolerance, and the operating point stopped while a current below abstol was still unsolved. ku_txoe_8 with A = 1 and OE = 0 at ss_n40C_1v60 gave 0.0732 pA with PAD held low, where the sleep bench, which drives PAD from a source, gives 0.719 pA; the tests named its miss kumo-char:leakage_ss. A deck of that state with PAD on its own source gave 0.717 to 0.719 pA at abstol 1e-9, 1e-12 and 1e-16 A, and the same deck with PAD behind the switch gave 0.0719 pA at 1e-12 A and 0.719 pA from 1e-14 A down (ngspice run by hand on the extracted netlist at ss_n40C_1v60, without the kit's init, at commit 7dd93e1).
+
+Since commit 3f69eba the operating points of a held state run at abstol 1e-16 A, as the sleep bench does, and every other point keeps the default (kumo/char/deck.py, HELD_ABSTOL). A state in which no output is held has no switch in its path, and it keeps the default because at 1e-16 A an earlier trial moved ku_inv_4's state with A low at ss_n40C_1v60 from 0.01137 to 0.005684 pW, against the 0.01097 pW of the arcs check of ``signoff run``, outside its factor of 1.35. Both figures of ku_inv_4 lie at the resolution of the operating point: the extracted netlists carry wires below 1 ohm, and a supply's current comes out in whole binary steps. ku_inv_4's current in that state is one step of 2^-47 A (7.1 fA) at the default abstol and one step of 2^-48 A at 1e-16 A, and ku_txoe_4's held states at tt_025C_1v80 are 63 and 64 steps of 2^-46 A (0.0142 pA). A Liberty leakage figure below about 0.03 pA is therefore that resolution and not a measurement.
+
+doc/liberty-compare-held.txt is the report of ``make lib-compare BEFORE=7dd93e1 AFTER=3f69eba REPORT=doc/liberty-compare-held.txt``. Nine values lie outside the tolerance, all leakage of a driver with OE low and the cell figures that average them: ku_txoe_8 at ss_n40C_1v60 (each OE-low state 0.00011 nW before and 0.00114 nW after) and ku_txoe_4 at ss_n40C_1v60 and tt_025C_1v80 (at tt 0.00058 and 0.00062 nW before, 0.00161 and 0.00164 nW after). ku_txoe_16 leaks above 1 pA in these states at every corner and did not move outside the tolerance; ff_100C_1v95 did not change. Every other value is the same. tests/test_char.py holds each OE-low state of the committed Liberty of the three drivers at each corner to the worse PAD level of the sleep bench, within 1 % or 0.03 pA, whichever is larger (two of ku_txoe_4's steps); on lib/ at commit 7dd93e1 it fails for ku_txoe_8 at ss_n40C_1v60 and for ku_txoe_4 at ss_n40C_1v60 and tt_025C_1v80, and on lib/ at commit 3f69eba it passes at every corner (pytest at 3f69eba).
 
 doc/liberty-compare-leakage.txt is the report of ``python -m kumo.char.compare`` on lib/ at commit ca532d0 against lib/ at commit d6270f3, which holds the change (``make lib-compare BEFORE=ca532d0 AFTER=d6270f3 REPORT=doc/liberty-compare-leakage.txt``). Of the values that both hold, 30 leakage figures lie outside the tolerance: every leakage_power of the drivers with OE low and every cell_leakage_power of the drivers at the three corners, and three states with OE high at ss_n40C_1v60, which lie below ngspice's abstol and moved with the operating points that now come before them. One energy lies outside too, the rise_power of ku_txoe_4 at ss_n40C_1v60, 0.05 ns and 20 pF, 1.05 % lower; section The cut shows that ku_txoe_4's energies into 20 pF move by this much with the history of the session. Every other value lies inside, and the 1254 values of ku_inv_4 and ku_tiehl stand in the new files only.
