@@ -620,4 +620,6 @@ Every target lowers its worst sleep leakage at no worse delay, so the acceptance
 - ku_txoe_16 is held by its area bound. At L = 0.20 um its trials met the delay with 101 pA at ff but took 99.42 um2 against 95 um2, and at 0.25 um 159 um2. Its chosen point keeps L = 0.18 um.
 - ku_rxen_1 is held by its area bound too. At L = 0.25 um it reached 12.13 pA at 0.4818 ns in 34.80 um2, above both the delay limit and the 30 um2 bound.
 
+The loop's L steps lower the channels' leakage and leave the drain junctions. On the sized ku_txoe_8 at ff_100C_1v95, with A and PAD at 0, the reverse-biased drain junctions give 11.7 of the state's 60.50 pA: the same extracted netlist with every drain and source area and perimeter removed reads 48.76 pA (doc/spec.rst, section Second methods, on the library of commit bfb46c8). Each output finger that the width solver adds brings its drain junction too, so a later loop that steps L further meets this part as a floor.
+
 The seeds keep their place in sizes.toml as [CELL.seed] with the committed figures that their first evaluation reproduced, and the CI run of pytest starts the loop from the seed of ku_rxen_1 against those figures. The 145 evaluations took 1379 s in all, 9.5 s on average, against the 30 s of the plan's estimate (design review R15), because model loading takes under 1 s here and the five sessions of an evaluation run at once. 108 of the 145 rows are infeasible: 74 above the delay limit, 32 above the area bound and 2 where no width inside the bounds met the limit after the bumps.
