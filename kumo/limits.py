@@ -2,11 +2,10 @@
 
 import math
 import numbers
-import tomllib
 from collections.abc import Mapping
 from dataclasses import dataclass, field
 
-from kumo.errors import KumoError
+from kumo.errors import KumoError, read_toml
 
 LIMITS = "signoff/kumo.limits.toml"
 KEYS = {"name", "figure", "cell", "unit", "max", "min", "corners", "at", "reason", "about"}
@@ -123,13 +122,7 @@ def _row(path, number, table):
 
 def rows(path=LIMITS):
     """Every [[spec]] row of the limits file, in its order."""
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise KumoError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise KumoError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path)
     tables = data.get("spec", [])
     if not isinstance(tables, list) or not tables:
         raise KumoError(f"{path}: holds no [[spec]] row")

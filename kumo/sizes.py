@@ -1,9 +1,8 @@
 """sizes.toml: the device sizes that every generator and CDL template reads."""
 
 import math
-import tomllib
 
-from kumo.errors import SizesFileError
+from kumo.errors import SizesFileError, read_toml
 from kumo.tech.rules import GRID
 
 FAMILIES = {
@@ -20,13 +19,7 @@ FET_KEYS = ("kind", "w", "nf", "l")
 
 
 def _read(path):
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SizesFileError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizesFileError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, SizesFileError)
     if not data:
         raise SizesFileError(f"{path}: holds no cell")
     return data

@@ -2,10 +2,9 @@ import math
 import os
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
-from kumo.errors import KumoError
+from kumo.errors import KumoError, read_toml
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 PROCESSES = ("tt", "ss", "ff")
@@ -27,13 +26,7 @@ class Corner:
 
 def corners(path=LIMITS):
     """The [[corner]] tables of the limits file, by name."""
-    try:
-        with open(path, "rb") as handle:
-            tables = tomllib.load(handle).get("corner", [])
-    except FileNotFoundError:
-        raise KumoError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise KumoError(f"{path}: not valid TOML ({error})") from None
+    tables = read_toml(path).get("corner", [])
     try:
         result = {t["name"]: Corner(t["name"], t["process"], t["vdd"], t["temp"]) for t in tables}
     except KeyError as missing:
