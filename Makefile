@@ -11,7 +11,7 @@ SOURCES = $(wildcard kumo/cells/*.py kumo/tech/*.py kumo/views/*.py) kumo/__init
 	kumo/errors.py kumo/sizes.py sizes.toml
 
 .PHONY: library gds cdl lef extract lib verilog block block-plot views layout-views model-views datasheets \
-	datasheet-views check test \
+	datasheet-views datasheet-rows check test \
 	signoff bench-char profile-char lib-compare sizing seed-table study-ebufn clean
 .DELETE_ON_ERROR:
 
@@ -172,6 +172,11 @@ build/datasheets/.done: build/lib/.done $(LEF) $(DATASHEET_INPUTS) kumo/datashee
 		--values build/signoff/kumo/spec/values.csv --commit-file build/signoff/kumo.commit
 	touch $@
 
+# The committed pages' locked rows against the pages just built from this sign-off run (the Liberty figures are
+# held by tests/test_datasheet.py): a page made before the cells changed fails here.
+datasheet-rows: datasheets
+	$(PYTHON) -m kumo.datasheet --hold doc/datasheets --built build/datasheets
+
 $(DATASHEET_INPUTS):
 	@echo "kumo: $@ is missing; make signoff runs signoff/kumo.toml and writes it" >&2; exit 1
 
@@ -208,7 +213,7 @@ signoff: | $(VENV_READY)
 	$(call stamp,signoff-inverter); \
 	exit $$status
 
-check: test signoff datasheets
+check: test signoff datasheets datasheet-rows
 
 clean:
 	rm -rf build

@@ -24,6 +24,10 @@ VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("layout", "schematic")
 DIGITS = 4
 NONE = "none"
+SPEC_HEADER = ("row", "condition", "limit", "worst", "at", "status")
+# A committed page's row against the same row of the page just built from the last sign-off run: the worst may
+# differ by this share, and every other cell of the row must be the same.
+ROW_TOLERANCE = 0.01
 EDGES = ("rise", "fall")
 TIMING_TABLES = {"combinational": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
                  "three_state_enable": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
@@ -529,7 +533,7 @@ def _specification(cell, family_facts, loaded):
             "worst is the largest value for a row with a maximum and the least for a row with a minimum.")
     return (_section("Specification") + [text, ""]
             + _list_table(f"Locked rows of {cell} at sign-off commit {loaded.commit}",
-                          ["row", "condition", "limit", "worst", "at", "status"], lines, [12, 40, 12, 10, 16, 10]))
+                          list(SPEC_HEADER), lines, [12, 40, 12, 10, 16, 10]))
 
 
 def _figures(cell, family, loaded):
@@ -767,9 +771,78 @@ def check_file(path, lib_folder="lib", sizes_path="sizes.toml", limits_path=limi
         raise KumoError(f"{path}: {error}") from None
 
 
+def spec_rows(text, where):
+    """{row: {header: cell}} of a page's table of locked rows; {} for a page without one."""
+    tables = [rows for table_title, rows in list_tables(text) if table_title.startswith("Locked rows of ")]
+    if not tables:
+        return {}
+    if len(tables) > 1:
+        raise KumoError(f"{where}: has {len(tables)} tables of locked rows")
+    header, found = tables[0][0] if tables[0] else [], {}
+    if tuple(header) != SPEC_HEADER:
+        raise KumoError(f"{where}: the table of locked rows has the columns {', '.join(header) or 'none'}, "
+                        f"not {', '.join(SPEC_HEADER)}")
+    for row in tables[0][1:]:
+        if len(row) != len(header):
+            raise KumoError(f"{where}: row {row[0]!r} has {len(row)} cells, not {len(header)}")
+        if row[0] in found:
+            raise KumoError(f"{where}: row {row[0]} stands twice")
+        found[row[0]] = dict(zip(header, row))
+    return found
+
+
+def _worst(text, where, row):
+    """(number, unit) of a worst cell such as '63.34 pA'."""
+    words = text.split()
+    try:
+        return float(words[0]), " ".join(words[1:])
+    except (IndexError, ValueError):
+        raise KumoError(f"{where}: the worst of row {row} is {text!r}, not a number and its unit") from None
+
+
+def hold_rows(committed_text, built_text, where):
+    """Holds the locked rows of a committed page to those of the page just built from the last sign-off run:
+    the same rows, each with the same condition, limit, place and status and a worst within ROW_TOLERANCE.
+    Returns the number of rows held; raises naming every row that differs."""
+    committed = spec_rows(committed_text, where)
+    built = spec_rows(built_text, f"the page just built for {where}")
+    problems = [f"row {name} is missing" for name in built if name not in committed]
+    problems += [f"row {name} is no row of the page just built" for name in committed if name not in built]
+    for name in [name for name in built if name in committed]:
+        ours, fresh = committed[name], built[name]
+        for key in SPEC_HEADER:
+            if key != "worst" and ours[key] != fresh[key]:
+                problems.append(f"row {name}: its {key} is {ours[key]!r}, and {fresh[key]!r} in the last run")
+        (shown, unit), (measured, fresh_unit) = _worst(ours["worst"], where, name), _worst(fresh["worst"], where, name)
+        if unit != fresh_unit or abs(shown - measured) > ROW_TOLERANCE * abs(measured):
+            problems.append(f"row {name}: its worst is {ours['worst']}, and {fresh['worst']} in the last run")
+    if problems:
+        raise KumoError(f"{where}: " + "; ".join(problems))
+    return len(built)
+
+
+def hold_folder(committed, built):
+    """hold_rows() of every committed CELL.rst against build's CELL.rst; returns the number of rows held."""
+    committed, built = Path(committed), Path(built)
+    pages = sorted(committed.glob("*.rst"))
+    if not pages:
+        raise KumoError(f"{committed}: holds no datasheet")
+    held = 0
+    for page in pages:
+        fresh = built / page.name
+        if not fresh.is_file():
+            raise KumoError(f"{fresh}: no such file; make datasheets writes it after signoff run")
+        held += hold_rows(page.read_text(), fresh.read_text(), str(page))
+    return held
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("--out", required=True, help="folder of CELL.rst and CELL.png")
+    parser.add_argument("--out", help="folder of CELL.rst and CELL.png")
+    parser.add_argument("--hold", metavar="COMMITTED",
+                        help="build nothing: hold the locked rows of each CELL.rst of COMMITTED to the page of "
+                             "the same cell in --built")
+    parser.add_argument("--built", help="with --hold: the folder that make datasheets wrote")
     parser.add_argument("--lib", default=Inputs.lib, help="folder of kumo__CORNER.lib")
     parser.add_argument("--lef", default=Inputs.lef, help="folder of CELL.lef")
     parser.add_argument("--values", default=Inputs.values, help="spec/values.csv of the last signoff run")
@@ -777,6 +850,18 @@ def main(argv=None):
     parser.add_argument("--sizes", default="sizes.toml")
     parser.add_argument("--limits", default=Inputs.limits)
     args = parser.parse_args(argv)
+    if args.hold:
+        if not args.built or args.out:
+            parser.error("--hold takes --built and no --out")
+        try:
+            held = hold_folder(args.hold, args.built)
+        except KumoError as error:
+            print(f"kumo: {error}", file=sys.stderr)
+            return 1
+        print(f"kumo: the locked rows of {args.hold} hold to {args.built}: {held} rows")
+        return 0
+    if not args.out or args.built:
+        parser.error("--out is needed to build, and --built goes with --hold")
     try:
         files = build(library_cells(args.sizes), Inputs(args.lib, args.lef, args.values, args.commit_file,
                                                         args.limits))

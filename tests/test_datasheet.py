@@ -321,3 +321,105 @@ def test_committed_datasheets_hold_to_the_committed_liberty():
     assert sorted(path.stem for path in folder.glob("*.rst")) == library
     for path in sorted(folder.glob("*.rst")):
         datasheet.check_file(path, ROOT / "lib", ROOT / "sizes.toml", LIMITS)
+
+
+# LOCKED ROWS OF THE COMMITTED PAGES AGAINST THE LAST SIGN-OFF RUN
+PAGE = (ROOT / "doc" / "datasheets" / "ku_txoe_8.rst").read_text()
+
+
+def with_row_cell(text, row, column, new):
+    """text with one cell of a locked row changed; column by its header name."""
+    lines = text.splitlines(keepends=True)
+    start = lines.index(f"   * - {row}\n")
+    index = start + datasheet.SPEC_HEADER.index(column)
+    assert lines[index].startswith("   * - " if column == "row" else "     - ")
+    lines[index] = ("   * - " if column == "row" else "     - ") + new + "\n"
+    return "".join(lines)
+
+
+def without_row(text, row):
+    lines = text.splitlines(keepends=True)
+    start = lines.index(f"   * - {row}\n")
+    return "".join(lines[:start] + lines[start + len(datasheet.SPEC_HEADER):])
+
+
+def test_a_committed_page_holds_to_itself():
+    assert datasheet.hold_rows(PAGE, PAGE, "ku_txoe_8.rst") == 5
+
+
+@pytest.mark.parametrize("shown, held", [("63.97 pA", True), ("64.00 pA", False), ("62.71 pA", True),
+                                         ("62.69 pA", False)],
+                         ids=["just inside above", "just past above", "just inside below", "just past below"])
+def test_a_worst_within_the_tolerance_of_the_last_run(shown, held):
+    page = with_row_cell(PAGE, "txoe8_sleep_ff", "worst", shown)
+    if held:
+        assert datasheet.hold_rows(page, PAGE, "ku_txoe_8.rst") == 5
+    else:
+        with pytest.raises(KumoError, match=f"row txoe8_sleep_ff: its worst is {shown}, and 63.34 pA in the last run"):
+            datasheet.hold_rows(page, PAGE, "ku_txoe_8.rst")
+
+
+def test_the_last_run_may_be_the_higher_or_the_lower():
+    """Unequal worsts in both orders: the page above the run and the run above the page."""
+    low, high = with_row_cell(PAGE, "txoe8_delay", "worst", "6.000 ns"), with_row_cell(PAGE, "txoe8_delay", "worst",
+                                                                                         "6.306 ns")
+    for committed, built in ((low, high), (high, low)):
+        with pytest.raises(KumoError, match="row txoe8_delay: its worst is"):
+            datasheet.hold_rows(committed, built, "ku_txoe_8.rst")
+
+
+@pytest.mark.parametrize("column, new", [("status", "missed"), ("limit", "at most 250 pA"), ("at", "tt_025C_1v80"),
+                                         ("condition", "OE low")])
+def test_a_row_whose_other_cells_differ_fails(column, new):
+    page = with_row_cell(PAGE, "txoe8_sleep_ff", column, new)
+    with pytest.raises(KumoError, match=f"row txoe8_sleep_ff: its {column} is {new!r}"):
+        datasheet.hold_rows(page, PAGE, "ku_txoe_8.rst")
+
+
+def test_a_row_missing_on_either_side_fails():
+    short = without_row(PAGE, "txoe8_area")
+    with pytest.raises(KumoError, match="row txoe8_area is missing"):
+        datasheet.hold_rows(short, PAGE, "ku_txoe_8.rst")
+    with pytest.raises(KumoError, match="row txoe8_area is no row of the page just built"):
+        datasheet.hold_rows(PAGE, short, "ku_txoe_8.rst")
+
+
+@pytest.mark.parametrize("change, named", [
+    (lambda text: with_row_cell(text, "txoe8_delay", "worst", "about 6 ns"), "the worst of row txoe8_delay is"),
+    (lambda text: with_row_cell(text, "txoe8_delay", "worst", ""), "the worst of row txoe8_delay is"),
+    (lambda text: text.replace("     - status\n", "     - verdict\n"), "not row, condition, limit, worst, at, status"),
+    (lambda text: with_row_cell(text, "txoe8_delay", "row", "txoe8_area"), "row txoe8_area stands twice"),
+], ids=["worst not a number", "worst blank", "other columns", "row twice"])
+def test_a_garbled_table_of_locked_rows_fails(change, named):
+    with pytest.raises(KumoError, match=re.escape(named)):
+        datasheet.hold_rows(change(PAGE), PAGE, "ku_txoe_8.rst")
+
+
+def test_pages_without_rows_hold_none():
+    page = (ROOT / "doc" / "datasheets" / "ku_inv_4.rst").read_text()
+    assert datasheet.hold_rows(page, page, "ku_inv_4.rst") == 0
+
+
+def test_a_missing_built_page_or_an_empty_folder_fails(tmp_path):
+    committed, built = tmp_path / "committed", tmp_path / "built"
+    committed.mkdir()
+    built.mkdir()
+    with pytest.raises(KumoError, match="holds no datasheet"):
+        datasheet.hold_folder(committed, built)
+    (committed / "ku_txoe_8.rst").write_text(PAGE)
+    with pytest.raises(KumoError, match="ku_txoe_8.rst: no such file"):
+        datasheet.hold_folder(committed, built)
+    (built / "ku_txoe_8.rst").write_text(PAGE)
+    assert datasheet.hold_folder(committed, built) == 5
+
+
+def test_the_command_fails_on_a_page_whose_row_differs(tmp_path, capsys):
+    committed, built = tmp_path / "committed", tmp_path / "built"
+    committed.mkdir()
+    built.mkdir()
+    (built / "ku_txoe_8.rst").write_text(PAGE)
+    (committed / "ku_txoe_8.rst").write_text(with_row_cell(PAGE, "txoe8_sleep_ff", "worst", "6.334 pA"))
+    assert datasheet.main(["--hold", str(committed), "--built", str(built)]) == 1
+    assert "its worst is 6.334 pA, and 63.34 pA in the last run" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        datasheet.main(["--hold", str(committed), "--built", str(built), "--out", str(tmp_path / "out")])

@@ -10,7 +10,7 @@ On a fresh clone, with the tools below on PATH:
 
 ```
 make library    # every view of every cell under build/ (GDS, CDL, LEF, netlists, Liberty, Verilog) and the routed block
-make check      # pytest, then signoff run once for each configuration, then the datasheets
+make check      # pytest, signoff run once for each configuration, the datasheets, and the committed pages' rows against them
 ```
 
 `make library` first makes the virtual environment .venv from pyproject.toml with `python3` (3.11 or newer; `make PYTHON3=...` names another). It characterises the cells with one ngspice session for each cell and corner, one session a core at once (`KUMO_JOBS=N` sets the count). `make views` copies the built CDL, LEF, Liberty and Verilog into the committed folders cdl/, lef/, lib/ and verilog/, and the datasheets of the last `make check` into doc/datasheets/. It is the only step that writes outside build/, and signoff's [[rebuilt]] check fails when a committed view differs from the one just built. .ci/run installs the system packages that it needs and then runs the two commands above as written. It prints the time of each step of the plan's budget table against its budget on two cores (make writes the end of each step into the file that `KUMO_STEPS` names).
