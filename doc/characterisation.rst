@@ -393,7 +393,7 @@ A leakage point takes one operating point with the inputs at their levels. Until
 
 Now a state that turns a three-state output off holds that output at 0 and then at VPWR through its switch. Each level gives the power that all sources deliver, divided by VPWR, as the sleep bench of the specification counts it, and Liberty takes the larger. A session whose log says that source stepping failed is refused. The states with OE low of a driver therefore give the sleep figure of the specification in that state: tests/test_char.py holds the worse of them for ku_txoe_8 at ss_n40C_1v60 to the sleep bench within 1 %. In a run of the leakage points alone, ku_txoe_8 gave 764.494 pA at ff_100C_1v95 and 12.409 pA at tt_025C_1v80 in its worst state with OE low, against the sleep rows' 764.492 pA and 12.408 pA. With OE high the output is driven and PAD floats as before.
 
-Until commit 3f69eba the leakage points kept ngspice's default abstol of 1 pA, and a held state gave a figure far below the sleep bench's. The closed switch holds PAD through 1 ohm, so the current of the off devices moves PAD's voltage by less than a picovolt, far inside ngspice's voltage tolerance, and the operating point stopped while a current below abstol was still unsolved. ku_txoe_8 with A = 1 and OE = 0 at ss_n40C_1v60 gave 0.0732 pA with PAD held low, where the sleep bench, which drives PAD from a source, gives 0.719 pA; the tests named its miss kumo-char:leakage_ss. A deck of that state with PAD on its own source gave 0.717 to 0.719 pA at abstol 1e-9, 1e-12 and 1e-16 A, and the same deck with PAD behind the switch gave 0.0719 pA at 1e-12 A and 0.719 pA from 1e-14 A down (ngspice run by hand on the extracted netlist at ss_n40C_1v60, without the kit's init, at commit 7dd93e1).
+Until commit 3f69eba the leakage points kept ngspice's default abstol of 1 pA, and a held state gave a figure far below the sleep bench's. The closed switch holds PAD through 1 ohm, so the current of the off devices moves PAD's voltage by less than a picovolt, far inside ngspice's voltage tolerance, and the operating point stopped while a current below abstol was still unsolved. ku_txoe_8 with A = 1 and OE = 0 at ss_n40C_1v60 gave 0.0732 pA with PAD held low, where the sleep bench, which drives PAD from a source, gives 0.719 pA; the tests named its miss kumo-char:leakage_ss. A deck of that state with PAD on its own source gave 0.717 to 0.719 pA at abstol 1e-9, 1e-12 and 1e-16 A, and the same deck with PAD behind the switch gave 0.0719 pA at 1e-12 A and 0.719 pA from 1e-14 A down (decks written for this probe and run with ngspice outside the characterisation, on the extracted netlist at ss_n40C_1v60, without the kit's init, at commit 7dd93e1).
 
 Since commit 3f69eba the operating points of a held state run at abstol 1e-16 A, as the sleep bench does, and every other point keeps the default (kumo/char/deck.py, HELD_ABSTOL). A state in which no output is held has no switch in its path, and it keeps the default because at 1e-16 A an earlier trial moved ku_inv_4's state with A low at ss_n40C_1v60 from 0.01137 to 0.005684 pW, against the 0.01097 pW of the arcs check of ``signoff run``, outside its factor of 1.35. Both figures of ku_inv_4 lie at the resolution of the operating point: the extracted netlists carry wires below 1 ohm, and a supply's current comes out in whole binary steps. ku_inv_4's current in that state is one step of 2^-47 A (7.1 fA) at the default abstol and one step of 2^-48 A at 1e-16 A, and ku_txoe_4's held states at tt_025C_1v80 are 63 and 64 steps of 2^-46 A (0.0142 pA). A Liberty leakage figure below about 0.03 pA is therefore that resolution and not a measurement.
 

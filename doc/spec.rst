@@ -433,7 +433,7 @@ tests/test_spec_benches.py compares each kind of figure once with a second metho
 - Delay. Each edge of ku_txoe_8 and ku_rxen_1 at each corner must equal the entry of the committed Liberty file at the same slew and load within 2 %. The arcs check of ``signoff`` simulates those entries again with its own decks.
 - Sleep leakage. With A and PAD at 0 at ff_100C_1v95, three devices of ku_txoe_8 have the full VPWR across their channels: the output pfet, the enable inverter's nfet and the NOR's OEB-gated pfet. Each is simulated alone with the w, L and fingers of the cell's CDL and the drain area and perimeter that the extraction gives its diffusions on the net that sits a full VPWR from its well (PAD, OEB and NG), and the NAND's A-gated nfet adds the junction current of its diffusion on PG, read from its body. The state's figure must lie within 5 % of the sum (design review R18). The test also requires that the output pfet alone and the state with PAD at VPWR lie outside the 5 %, so a figure without the predriver or with the PAD levels swapped fails, and that the channels without their junctions lie outside it too.
 
-  On the seed the junctions were about 2 % of the state's figure. On the sized cell, whose off devices are at L = 0.2 um, the channels leak about twelve times less and the junctions stay, so they are a fifth of it: at ff_100C_1v95 the state reads 60.50 pA, the four devices with their junctions 59.09 pA (36.28, 15.79, 5.12 and 1.90 pA), and the three channels alone 47.91 pA, 21 % low. The same cell with every drain and source area and perimeter removed from its extracted netlist reads 48.76 pA. These figures are from tests/test_spec_benches.py and a copy of it that prints them, on the library of commit bfb46c8.
+  On the seed the junctions were about 2 % of the state's figure. On the sized cell, whose off devices are at L = 0.2 um, the channels leak about twelve times less and the junctions stay, so they are a fifth of it: at ff_100C_1v95 the state reads 60.50 pA, the four devices with their junctions 59.09 pA (36.28, 15.79, 5.12 and 1.90 pA), and the three channels alone 47.91 pA, 21 % low. The same cell with every drain and source area and perimeter removed from its extracted netlist reads 48.76 pA. These figures are from tests/test_spec_benches.py and from a script that calls its functions and prints their results, on the library of commit bfb46c8.
 - Input levels. The switching point of ku_rxen_1 at ss_n40C_1v60, found by bisecting operating points to VPWR/65536, must lie between VIL and VIH.
 
 .. list-table:: Second methods (tests/test_spec_benches.py at commit 6a320aa)
