@@ -51,7 +51,7 @@ def bench(kind, target, sizes, corner_name, temp, netlist, folder):
     return spec.measure(kind, spec.dut(target, sizes), header, netlist, folder)
 
 
-def sessions(target, sizes, netlist, folder):
+def sessions(folder):
     """(kind, corner, temp, folder) of every session: the delay at ss at both temperatures, and the sleep
     leakage at the three corners."""
     runs = [("delay", SLOW, temp, folder / f"delay_{temp}") for temp in DELAY_TEMPS]
@@ -77,7 +77,7 @@ class Evaluator:
             netlist = extract(self.target, folder)
             futures = [(kind, corner, temp, self.executor.submit(bench, kind, self.target, sizes, corner, temp,
                                                                  netlist, run_folder))
-                       for kind, corner, temp, run_folder in sessions(self.target, sizes, netlist, folder)]
+                       for kind, corner, temp, run_folder in sessions(folder)]
             found = [(kind, corner, temp, future.result()) for kind, corner, temp, future in futures]
         except KumoError as error:
             result.reason = f"failed: {error}"
