@@ -375,7 +375,7 @@ The seeds missed the five ff sleep rows, with every device at L = 0.15 um, by 3.
      - 36.01, 1.184, 0.1702
      - 60, 4, 1.0
 
-signoff/pending lists every row that is not met, with its figure, and no release is cut while one stands there. No row of the specification stands there now.
+signoff/pending lists every row that is not met, with its figure, and no release is cut while one stands there. At commit acab3f6 no row of the 1.8 V library stood there. The next release's rows stand there as not built yet (section Next release).
 
 Secondary clamp
 ---------------
@@ -424,6 +424,252 @@ Both clamp benches are plain ngspice decks that instantiate ku_clamp_gg by name 
 
 - benches/clamp_leakage.sp sweeps the pad's DC source over the three points and writes the three source currents of each point into clamp_leakage.dat in the run's folder. It runs with gmin at 1e-15 S, because the default of 1e-12 S across every junction would add about 2 pA to each at 1.95 V. benches/clamp_leakage.py, the bench's post script, reads that file and prints pad_leakage_pA. It exits with an error, and prints no figure, when the file is missing, empty or garbled or when a point is missing.
 - benches/clamp_capacitance.sp ramps PAD from 0 to VPWR in 10 ns and integrates the pad source's current over the ramp. ngspice gives the current into the source, so the integral is negative for charge delivered into PAD, and the deck changes its sign. The run ends 1 ns after the ramp, so every measure window lies inside it.
+
+Next release
+------------
+
+The next release adds two parts to the 1.8 V library, the Schmitt receiver ku_rxschmitt_1 and the rail clamp ku_clamp_rail, and a third part, the 3.3 V slice set of ku33_txoe_8, ku33_lsbuf_1 and ku33_rxen_1. Their rows were locked before any of these cells was drawn. The schematic probes of kumo architecture, section Next release, set each limit with room for the drawn cell, and every simulated figure quoted beside a limit here is the probes' or the design review's, never a drawn cell's. The rows of the two 1.8 V parts stand at the end of signoff/kumo.limits.toml and use the corners above. The 3.3 V set has its own locked file, signoff/kumo33.limits.toml, with its own three corners. None of the three parts makes an ESD robustness claim.
+
+No cell of the next release is built, and none of these rows has been run. Every row below stands on signoff/pending as "not built yet" until its cell and its bench are built. The rows of signoff/kumo.limits.toml stand there under ``kumo:spec:ROW``. The rows of the 3.3 V set stand under ``kumo33-spec:ROW`` and its cells under ``kumo33-cell:CELL``, and the set's configuration, signoff/kumo33.toml, comes with the set's own work. Every bound here was set before its cell was drawn, so it is tightened to the specification's rules once the drawn seed is measured, and it is never eased.
+
+Schmitt receiver
+~~~~~~~~~~~~~~~~
+
+ku_rxschmitt_1 gives Y = PAD & EN with hysteresis. A six-transistor Schmitt stage drives the internal node X, and an inverter drives Y from X. With EN low the path to VGND is cut, so a pad at mid-rail draws no crowbar current. The delay, sleep-leakage and area figures are defined as for ku_rxen_N.
+
+The thresholds have a bench of their own, with EN high. It forces X with a source and sweeps it, while PAD is set so that the cell draws no current from X. VT+ is the largest PAD on this DC curve between its two stable branches and VT- the least, both as fractions of VPWR. The hysteresis is VT+ minus VT-, and a curve with no fold has zero hysteresis.
+
+.. list-table:: Rows of ku_rxschmitt_1
+   :header-rows: 1
+   :widths: 18 24 14 20 24
+
+   * - row
+     - figure
+     - limit
+     - corners
+     - reason
+   * - rxschmitt1_vtp
+     - rxschmitt1_levels.vtp_frac
+     - at most 0.65
+     - every corner at -40, 25 and 100 C
+     - JEDEC JESD8-7
+   * - rxschmitt1_vtm
+     - rxschmitt1_levels.vtm_frac
+     - at least 0.35
+     - every corner at -40, 25 and 100 C
+     - JEDEC JESD8-7
+   * - rxschmitt1_hyst
+     - rxschmitt1_levels.hyst_frac
+     - at least 0.18
+     - every corner at -40, 25 and 100 C
+     - 0.033 under the probe's worst, 0.213 at ff and 100 C
+   * - rxschmitt1_delay
+     - rxschmitt1_delay.delay_ns
+     - at most 0.79 ns
+     - ss_n40C_1v60 at -40 and 100 C
+     - the probe with room for the drawn cell
+   * - rxschmitt1_sleep_ff, _tt
+     - rxschmitt1_sleep.sleep_leakage_pA
+     - at most 30 and 2 pA
+     - ff_100C_1v95, tt_025C_1v80
+     - 30 N and 2 N pA
+   * - rxschmitt1_sleep_ss
+     - rxschmitt1_sleep.sleep_leakage_pA
+     - at most 0.7 pA
+     - ss_n40C_1v60
+     - the junctions' floor
+   * - rxschmitt1_area
+     - ku_rxschmitt_1.area_um2
+     - at most 45 um2
+     - every corner
+     - 18 grid steps
+
+VT+ and VT- must lie inside the JESD8-7 window that also holds VIL and VIH of ku_rxen_N, so that every level that the standard calls low or high is read so, whichever state the cell holds. The three threshold rows run at every corner at -40, 25 and 100 C, because VT+ peaks at ss and 100 C, away from that corner's own temperature.
+
+The ss sleep row lies above the receiver rule of 0.5 N pA. At ss and -40 C the figure is the leakage of the junctions, which no L lowers, and the probe estimates it at 0.49 pA for the drawn cell. The area bound leaves about a quarter more than the probe's seed of about 14 grid steps.
+
+Rail clamp
+~~~~~~~~~~
+
+ku_clamp_rail is an RC-triggered clamp between VPWR and VGND. A fast rising edge of VPWR lifts the trigger node RC, and two inverters then turn on the clamp nfet (nfet_01v8, about 224 fingers of 1.0 um at L = 0.15 um) for about the RC time. At DC and during an ordinary power-up RC stays near VGND and the clamp stays off. Its figures are these:
+
+- Leakage (``railclamp_leakage.leakage_pA``). The static power from VPWR at the corner's supply, divided by VPWR.
+- Peak (``railclamp_pulse.peak_v``). The peak of VPWR while 100 mA is driven into it with a 10 ns rise and held for 150 ns, from 0 V, with only the clamp and 100 pF on the rail.
+- On time (``railclamp_on.on_time_ns``). The time that the clamp carries more than 1 mA after VPWR is stepped from 0 to the supply in 10 ns.
+- Power-up current (``railclamp_powerup.peak_uA``). The peak current from VPWR over ramps from 0 to the supply in 1 us and in 10 us through 1 ohm.
+
+ngspice drops the temperature coefficients of the xhigh_po resistor bodies, so the on-time and power-up benches scale each body by the kit's tc1 and tc2 at the corner's temperature.
+
+.. list-table:: Rows of ku_clamp_rail
+   :header-rows: 1
+   :widths: 18 24 14 20 24
+
+   * - row
+     - figure
+     - limit
+     - corners
+     - reason
+   * - railclamp_leakage_ff, _tt, _ss
+     - railclamp_leakage.leakage_pA
+     - at most 20000, 60 and 2.5 pA
+     - ff_100C_1v95, tt_025C_1v80, ss_n40C_1v60
+     - the clamp nfet's off current at L = 0.15 um
+   * - railclamp_peak
+     - railclamp_pulse.peak_v
+     - at most 2.7 V
+     - tt_025C_1v80, ff_100C_1v95
+     - 1.5 times the nominal supply
+   * - railclamp_peak_ss
+     - railclamp_pulse.peak_v
+     - at most 2.7 V
+     - ss_n40C_1v60 at -40 and 100 C
+     - 1.5 times the nominal supply
+   * - railclamp_on_time
+     - railclamp_on.on_time_ns
+     - from 150 to 280 ns
+     - tt_025C_1v80, ff_100C_1v95
+     - the pulse's length, and an RC short enough for a 1 us power-up
+   * - railclamp_on_time_ss
+     - railclamp_on.on_time_ns
+     - from 150 to 280 ns
+     - ss_n40C_1v60 at -40 and 100 C
+     - the pulse's length, and an RC short enough for a 1 us power-up
+   * - railclamp_powerup
+     - railclamp_powerup.peak_uA
+     - at most 10 uA
+     - every corner
+     - a firing clamp draws 1 mA or more
+   * - railclamp_area
+     - ku_clamp_rail.area_um2
+     - at most 716 um2
+     - every corner
+     - 288 grid steps
+
+The probe's schematic peaks at 1.98 V at worst (ss, 100 C), and the straps and finger access of a drawn clamp 99 um long add up to 0.57 V there (design review R24). The peak bound covers their sum, and it will be tightened on the drawn seed. The ss row runs at both temperatures because the slow clamp nfet is weakest hot.
+
+The on time's lower bound is the pulse's length, so the clamp holds through the whole pulse, and its upper bound keeps RC short enough for a power-up in 1 us. The ss row runs at both temperatures because the trigger resistance is largest cold and least hot. The power-up bound lies far below the current of a firing clamp, so a clamp that fires on power-up fails it. The area bound leaves about a quarter more than the probe's slice of about 230 grid steps.
+
+The two on-time rows are the library's first rows with both a min and a max. Their worst over corners is the value nearest to either bound, or furthest beyond it. kumo.limits.worst makes this choice, as it takes the largest value for a row with a max and the least for a row with a min, and the datasheets and the sizing loop share it.
+
+3.3 V slice set
+~~~~~~~~~~~~~~~
+
+The 3.3 V slices run from VDDIO (3.3 V, the pad side), VCCD (1.8 V, the core side) and VGND, on the thick-oxide devices sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5. Thin-oxide 1.8 V devices appear only inside a 1.8 V region. ku33_lsbuf_1 shifts A from VCCD to Y on VDDIO. ku33_txoe_8 is the tri-state driver, with level shifters on A and OE inside the slice. ku33_rxen_1 is the receiver, with Y = PAD & EN at 1.8 V. A slice is 5.78 um tall, as in the 1.8 V library, and its grid step is 0.78 um, the finger pitch at L = 0.5 um.
+
+In signoff/kumo33.limits.toml ``vdd`` is VDDIO and the parameter ``vccd`` is VCCD.
+
+.. list-table:: Corners of the 3.3 V slice set
+   :header-rows: 1
+   :widths: 30 14 18 18 20
+
+   * - corner
+     - process
+     - VDDIO (vdd)
+     - VCCD (vccd)
+     - temperature
+   * - tt_025C_1v80_3v30
+     - tt
+     - 3.30 V
+     - 1.80 V
+     - 25 C
+   * - ss_n40C_1v60_3v00
+     - ss
+     - 3.00 V
+     - 1.60 V
+     - -40 C
+   * - ff_100C_1v95_3v60
+     - ff
+     - 3.60 V
+     - 1.95 V
+     - 100 C
+
+The figures are those of the 1.8 V library, with these differences:
+
+- A delay is taken from 50 % to 50 % of each side's own supply, the worse edge. The driver's runs from A (1.8 V, 0.4 ns slew) to PAD into 5 pF, the level shifter's from A (1.8 V, 0.4 ns slew) to Y into 15 fF, and the receiver's from PAD (3.3 V swing, 0.5 ns slew) to Y (1.8 V) into 10 fF.
+- Sleep and static leakage are the static power that all sources deliver, divided by VDDIO, in the worst state. The driver's states have OE low with A at 0 or VCCD and PAD at 0 or VDDIO, the level shifter's have A at 0 or VCCD, and the receiver's have EN low with PAD at 0, VDDIO/2 or VDDIO.
+- The receiver's VIL and VIH are the PAD levels of slope 1 next below and next above its switching point, with EN high, in volts.
+- vmax_frac is the stress figure. Over every device of the cell, it is the largest voltage between two terminals of the device in the cell's DC states and transients, divided by that device's limit. The limit is the corner's VCCD for a 1.8 V device, and 5.0 V from gate to channel and 10.5 V from drain to source for a g5v0d10v5 device.
+
+.. list-table:: Rows of the 3.3 V slice set
+   :header-rows: 1
+   :widths: 18 24 14 20 24
+
+   * - row
+     - figure
+     - limit
+     - corners
+     - reason
+   * - tx33_delay
+     - tx33_delay.delay_ns
+     - at most 6.55 ns
+     - ss_n40C_1v60_3v00 at -40 and 100 C
+     - the probe's 6.40 ns with room for the drawn cell
+   * - tx33_sleep_ff, _tt, _ss
+     - tx33_sleep.sleep_leakage_pA
+     - at most 1000, 10 and 0.5 pA
+     - ff_100C_1v95_3v60, tt_025C_1v80_3v30, ss_n40C_1v60_3v00
+     - one limit for each corner, the ff limit the standby budget
+   * - tx33_area
+     - ku33_txoe_8.area_um2
+     - at most 442 um2
+     - every corner
+     - 98 grid steps
+   * - tx33_vmax
+     - tx33_stress.vmax_frac
+     - at most 1.05
+     - every corner
+     - every device within its limit
+   * - ls33_delay
+     - ls33_delay.delay_ns
+     - at most 1.33 ns
+     - ss_n40C_1v60_3v00 at -40 and 100 C
+     - the probe's 1.30 ns with room for the drawn cell
+   * - ls33_static_ff, _tt, _ss
+     - ls33_static.leakage_pA
+     - at most 300, 3 and 0.3 pA
+     - ff_100C_1v95_3v60, tt_025C_1v80_3v30, ss_n40C_1v60_3v00
+     - one limit for each corner
+   * - ls33_area
+     - ku33_lsbuf_1.area_um2
+     - at most 163 um2
+     - every corner
+     - 36 grid steps
+   * - ls33_vmax
+     - ls33_stress.vmax_frac
+     - at most 1.05
+     - every corner
+     - every device within its limit
+   * - rx33_delay
+     - rx33_delay.delay_ns
+     - at most 0.75 ns
+     - ss_n40C_1v60_3v00 at -40 and 100 C
+     - the probe with room for the drawn cell
+   * - rx33_sleep_ff, _tt, _ss
+     - rx33_sleep.sleep_leakage_pA
+     - at most 200, 2 and 0.1 pA
+     - ff_100C_1v95_3v60, tt_025C_1v80_3v30, ss_n40C_1v60_3v00
+     - one limit for each corner, the ff limit the standby budget
+   * - rx33_vil, rx33_vih
+     - rx33_vtc.vil_v, rx33_vtc.vih_v
+     - at least 0.8 V, at most 2.0 V
+     - every corner
+     - JEDEC JESD8C, LVCMOS 3.3 V
+   * - rx33_area
+     - ku33_rxen_1.area_um2
+     - at most 226 um2
+     - every corner
+     - 50 grid steps
+   * - rx33_vmax
+     - rx33_stress.vmax_frac
+     - at most 1.05
+     - every corner
+     - every device within its limit
+
+The delay rows run at ss_n40C_1v60_3v00 at both -40 C and 100 C, because the thick-oxide driver is slowest hot. The level shifter's load lies above the 14 fF of the driver's predriver. In the probe the thick-oxide nfet leaks 468 pA/um at ff and 100 C at L = 0.5 um, so the driver's nfets that are off in sleep take a longer L. With them at L = 1 um the probe's driver read 782 pA at ff, at the delay quoted above.
+
+The receiver's levels are held to the LVCMOS 3.3 V window of JEDEC JESD8C in volts, as the standard gives it, so that every level that the standard calls low or high is read so. Its first stage is a thick-oxide inverter of PAD on VDDIO, whose output X swings from 0 to VDDIO, and the probe reads VIL and VIH between 1.27 and 1.53 V. A first stage on VCCD would switch at 0.70 to 0.82 V, below the window at three corners (design review R23).
+
+The stress rows stand in for a check that ``signoff`` does not make, since it checks no voltage across a device. A thin device across VDDIO reads 1.8 or more, while a switching node may overshoot VCCD by a few per cent (1.961 V at ff in the probe), which the bound allows. A cell with no 1.8 V device still reports the figure of its thick devices.
 
 Second methods
 --------------

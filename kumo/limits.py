@@ -26,7 +26,10 @@ class Row:
 
     @property
     def limit(self):
-        """'at most 6.45 ns' or 'at least 0.35'."""
+        """'at most 6.45 ns', 'at least 0.35' or 'from 150 to 280 ns'."""
+        found = dict(bounds(self))
+        if len(found) == 2:
+            return f"from {found['min']:g} to {found['max']:g} {self.unit}".rstrip()
         word, value = bound(self)
         return f"at {'most' if word == 'max' else 'least'} {value:g} {self.unit}".rstrip()
 
@@ -35,16 +38,32 @@ def _finite(number):
     return isinstance(number, numbers.Real) and not isinstance(number, bool) and math.isfinite(number)
 
 
-def bound(row):
-    """('max', limit) or ('min', limit); a row must have exactly one of them."""
+def bounds(row):
+    """[('max', limit)], [('min', limit)] or both, for a window; a row must have at least one finite bound, and a
+    window's min must lie below its max."""
     given = [(word, value) for word, value in (("max", row.max), ("min", row.min)) if value is not None]
-    if len(given) != 1:
-        held = " and ".join(word for word, _ in given) or "neither max nor min"
-        raise KumoError(f"row {row.name}: has {held}, and the worst over corners needs exactly one bound")
-    word, value = given[0]
-    if not _finite(value):
-        raise KumoError(f"row {row.name}: {word} = {value!r} is not a finite number")
-    return word, float(value)
+    if not given:
+        raise KumoError(f"row {row.name}: has neither max nor min, and the worst over corners needs a bound")
+    for word, value in given:
+        if not _finite(value):
+            raise KumoError(f"row {row.name}: {word} = {value!r} is not a finite number")
+    found = [(word, float(value)) for word, value in given]
+    if len(found) == 2 and not found[1][1] < found[0][1]:
+        raise KumoError(f"row {row.name}: its min of {found[1][1]:g} does not lie below its max of {found[0][1]:g}")
+    return found
+
+
+def bound(row):
+    """('max', limit) or ('min', limit) of a row with one bound; a window row has two and is refused here."""
+    found = bounds(row)
+    if len(found) != 1:
+        raise KumoError(f"row {row.name}: has max and min, a window, where one bound is needed")
+    return found[0]
+
+
+def margin(row, value):
+    """How far value lies inside the row's nearer bound, in the row's unit; below zero outside it."""
+    return min(limit - value if word == "max" else value - limit for word, limit in bounds(row))
 
 
 def _number(row, where, value):
@@ -62,9 +81,11 @@ def _number(row, where, value):
 
 def worst(row, values):
     """The worst of a row's measured values over its corners and points, as (where, value): the largest for
-    a row with a max and the least for a row with a min. values holds (where, value) pairs, or maps where
-    to value, with numbers or the number texts of spec/values.csv. Of equal values the first is kept."""
-    word, _ = bound(row)
+    a row with a max, the least for a row with a min, and for a window the one nearest to or furthest beyond
+    either bound. values holds (where, value) pairs, or maps where to value, with numbers or the number texts of
+    spec/values.csv. Of equal values, or equal margins, the first is kept."""
+    window = len(bounds(row)) == 2
+    word = None if window else bound(row)[0]
     try:
         pairs = list(values.items()) if isinstance(values, Mapping) else list(values)
     except TypeError:
@@ -77,15 +98,15 @@ def worst(row, values):
             raise KumoError(f"row {row.name}: {pair!r} is not a pair of where and value")
         where, value = pair
         found.append((str(where), _number(row, where, value)))
+    if window:
+        return min(found, key=lambda item: margin(row, item[1]))
     choose = max if word == "max" else min
     return choose(found, key=lambda item: item[1])
 
 
 def met(row, value):
-    """Whether value lies within the row's bound; the bound itself is met."""
-    word, limit = bound(row)
-    number = _number(row, "the judged point", value)
-    return number <= limit if word == "max" else number >= limit
+    """Whether value lies within the row's bounds; a bound itself is met."""
+    return margin(row, _number(row, "the judged point", value)) >= 0
 
 
 def _row(path, number, table):
@@ -114,7 +135,7 @@ def _row(path, number, table):
               max=table.get("max"), min=table.get("min"), corners=tuple(corners), at=table.get("at", {}),
               reason=table.get("reason", ""), about=table.get("about", ""))
     try:
-        bound(row)
+        bounds(row)
     except KumoError as error:
         raise KumoError(f"{path}: {error}") from None
     return row

@@ -66,17 +66,48 @@ def test_garbled_pairs_are_refused(values):
         limits.worst(DELAY, values)
 
 
-@pytest.mark.parametrize("bounds, named", [({}, "neither max nor min"), ({"max": 0.65, "min": 0.35}, "max and min"),
-                                           ({"max": float("nan")}, "not a finite number")])
-def test_a_row_without_exactly_one_finite_bound_is_refused(bounds, named):
+@pytest.mark.parametrize("bounds, named", [({}, "neither max nor min"), ({"max": float("nan")}, "not a finite number"),
+                                           ({"max": 0.35, "min": 0.65}, "does not lie below"),
+                                           ({"max": 0.35, "min": 0.35}, "does not lie below")])
+def test_a_row_without_a_finite_bound_or_with_an_empty_window_is_refused(bounds, named):
     row = limits.Row(name="vil", figure="vtc.vil_frac", cell="ku_rxen_1", **bounds)
     with pytest.raises(KumoError, match=named):
         limits.worst(row, VIL_BY_CORNER)
 
 
+# A WINDOW ROW
+# The rail clamp's on time at tt, at ss at both temperatures and at ff, in ns
+ON_TIME = limits.Row(name="railclamp_on_time", figure="railclamp_on.on_time_ns", cell="ku_clamp_rail", unit="ns",
+                     min=150, max=280)
+
+
+@orders([("tt_025C_1v80", 200.0), ("ss -40 C", 262.0), ("ss 100 C", 171.0)])
+def test_a_window_row_takes_the_value_nearest_either_bound_in_every_order(values):
+    # 262 ns lies 18 ns inside the max, 171 ns 21 ns inside the min
+    assert limits.worst(ON_TIME, list(values)) == ("ss -40 C", 262.0)
+
+
+@orders([("tt_025C_1v80", 200.0), ("ss -40 C", 262.0), ("ss 100 C", 160.0)])
+def test_a_window_row_takes_the_low_side_where_it_is_nearer_in_every_order(values):
+    assert limits.worst(ON_TIME, list(values)) == ("ss 100 C", 160.0)
+
+
+@orders([("tt_025C_1v80", 200.0), ("ss -40 C", 285.0), ("ss 100 C", 140.0)])
+def test_a_window_row_takes_the_value_furthest_outside_in_every_order(values):
+    # 140 ns lies 10 ns below the min, 285 ns 5 ns above the max
+    assert limits.worst(ON_TIME, list(values)) == ("ss 100 C", 140.0)
+
+
+def test_a_window_row_gives_its_limit_as_a_range():
+    assert ON_TIME.limit == "from 150 to 280 ns"
+    with pytest.raises(KumoError, match="a window"):
+        limits.bound(ON_TIME)
+
+
 # JUDGEMENT AT A POINT
 @pytest.mark.parametrize("row, value, within", [(DELAY, 6.45, True), (DELAY, 6.4501, False), (VIL, 0.35, True),
-                                                (VIL, 0.3499, False)])
+                                                (VIL, 0.3499, False), (ON_TIME, 150.0, True), (ON_TIME, 149.99, False),
+                                                (ON_TIME, 280.0, True), (ON_TIME, 280.01, False)])
 def test_a_value_just_past_each_limit_is_missed(row, value, within):
     assert limits.met(row, value) is within
 
@@ -84,8 +115,11 @@ def test_a_value_just_past_each_limit_is_missed(row, value, within):
 # THE LOCKED FILE
 def test_locked_rows():
     rows = limits.rows(LIMITS)
-    assert len(rows) == 31
-    assert [row.name for row in rows if row.min is not None] == ["rxen1_vil", "rxen2_vil"]
+    assert len(rows) == 48
+    assert [row.name for row in rows if row.min is not None] == [
+        "rxen1_vil", "rxen2_vil", "rxschmitt1_vtm", "rxschmitt1_hyst", "railclamp_on_time", "railclamp_on_time_ss"]
+    assert [row.name for row in rows if row.min is not None and row.max is not None] == [
+        "railclamp_on_time", "railclamp_on_time_ss"]
     by_name = {row.name: row for row in rows}
     assert by_name["rxen1_vil"].limit == "at least 0.35"
     assert by_name["txoe8_delay"].limit == "at most 6.45 ns"
@@ -94,10 +128,16 @@ def test_locked_rows():
 
 
 @pytest.mark.parametrize("case, named", [
-    ("neither.toml", "neither max nor min"), ("both.toml", "max and min"), ("nan_bound.toml", "not a finite number"),
+    ("neither.toml", "neither max nor min"), ("inverted.toml", "does not lie below"),
+    ("nan_bound.toml", "not a finite number"),
     ("text_bound.toml", "not a finite number"), ("statistic.toml", "samples, statistic are not read"),
     ("no_cell.toml", "lacks cell"), ("twice.toml", "more than once"), ("no_spec.toml", r"no \[\[spec\]\]"),
     ("garbled.toml", "not valid TOML"), ("missing.toml", "no such file")])
 def test_a_garbled_limits_file_is_refused(case, named):
     with pytest.raises(KumoError, match=named):
         limits.rows(CASES / "limits" / case)
+
+
+def test_a_row_with_both_bounds_is_a_window():
+    row, = limits.rows(CASES / "limits" / "both.toml")
+    assert row.limit == "from 0.35 to 0.65" and limits.met(row, 0.5) and not limits.met(row, 0.66)
