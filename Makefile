@@ -12,7 +12,7 @@ SOURCES = $(wildcard kumo/cells/*.py kumo/tech/*.py kumo/views/*.py) kumo/__init
 
 .PHONY: library gds cdl lef extract lib verilog block block-plot views layout-views model-views datasheets \
 	datasheet-views datasheet-rows check test \
-	signoff bench-char profile-char lib-compare sizing seed-table study-ebufn clean
+	signoff bench-char profile-char lib-compare lib-loads sizing seed-table study-ebufn clean
 .DELETE_ON_ERROR:
 
 library: step-block
@@ -151,6 +151,17 @@ lib-compare: | $(VENV_READY)
 		for file in $$(git ls-tree --name-only $$rev lib/); do git show $$rev:$$file > build/compare/$$rev/$${file#lib/}; done; \
 	done
 	$(PYTHON) -m kumo.char.compare build/compare/$(BEFORE) build/compare/$(AFTER) $(if $(REPORT),--report $(REPORT))
+
+# The worse edge of each sizing target's data arc at ss_n40C_1v60 and every load of its table, in the committed
+# Liberty of two commits, e.g. make lib-loads BEFORE=d4efc15 AFTER=HEAD; never part of CI's gate.
+lib-loads: | $(VENV_READY)
+	rm -rf build/compare
+	for rev in $(BEFORE) $(AFTER); do \
+		mkdir -p build/compare/$$rev; \
+		for file in $$(git ls-tree --name-only $$rev lib/); do git show $$rev:$$file > build/compare/$$rev/$${file#lib/}; done; \
+	done
+	$(PYTHON) -m kumo.char.loads build/compare/$(BEFORE) build/compare/$(AFTER) \
+		--commits $$(git rev-parse --short $(BEFORE)) $$(git rev-parse --short $(AFTER)) $(if $(REPORT),--report $(REPORT))
 
 # Every driver against the kit's sky130_fd_sc_hd__ebufn_8 (doc/studies/ebufn.rst), at c beside the rc of
 # make extract; never part of CI's gate.

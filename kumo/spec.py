@@ -41,6 +41,7 @@ class Dut:
     drive: int = 1
     window_ns: float = 0.0  # time for the output to settle after an edge
     ports: tuple = ()  # the subckt's own port names, where they differ from the deck's nets
+    load: float = 0.0  # pF, where the bench takes another load than the stated one
 
     @property
     def data(self):
@@ -55,8 +56,12 @@ class Dut:
         return DRIVER_SLEW_NS if self.role == "driver" else RECEIVER_SLEW_NS
 
     @property
-    def load_pf(self):
+    def stated_load_pf(self):
         return PAD_LOAD_PF if self.role == "driver" else RECEIVER_LOAD_PF * self.drive
+
+    @property
+    def load_pf(self):
+        return self.load or self.stated_load_pf
 
     def enable_level(self, on):
         """The enable's level as a fraction of VPWR."""
@@ -66,15 +71,31 @@ class Dut:
         return f"xdut {' '.join(self.nets)} {self.cell}"
 
 
-def dut(cell, sizes):
-    """The Dut of one of kumo's drivers or receivers."""
+def dut(cell, sizes, load_pf=0.0):
+    """The Dut of one of kumo's drivers or receivers, into its stated load or into load_pf."""
     match = CELL_NAME.match(cell)
     if not match or match.group(1) != sizes["family"]:
         raise KumoError(f"{cell}: the spec benches take ku_txoe_N and ku_rxen_N, named for their drive")
     setup = cell_setup(cell, sizes)
     role = "driver" if sizes["family"] == "txoe" else "receiver"
-    device = Dut(cell, role, setup.ports, "OE" if role == "driver" else "EN", drive=int(match.group(2)))
+    device = Dut(cell, role, setup.ports, "OE" if role == "driver" else "EN", drive=int(match.group(2)),
+                 load=load_pf)
     return replace(device, window_ns=setup.settle_ns(device.load_pf))
+
+
+def judged_loads(cell, sizes):
+    """(least, stated, largest) load in pF of the data arc's Liberty load index, at which the sizing loop judges
+    a trial's delay."""
+    device = dut(cell, sizes)
+    arc = next((arc for arc in cell_setup(cell, sizes).arcs
+                if arc.related == device.data and arc.kind == "combinational"), None)
+    if arc is None:
+        raise KumoError(f"{cell}: no arc from {device.data} to {device.output}")
+    loads = arc.loads.points
+    stated = device.stated_load_pf
+    if not any(math.isclose(load, stated, rel_tol=1e-9) for load in loads):
+        raise KumoError(f"{cell}: the stated load of {stated:g} pF is not a point of its load index")
+    return loads[0], stated, loads[-1]
 
 
 # DECKS
@@ -91,6 +112,51 @@ def delay(device):
     """Body of the delay deck: the data input rises and then falls, with the enable on. Echoes the 50 % delay of
     each output edge and the energy that VPWR delivers in its window, less the leakage of the state that the
     window ends in and, on the rising edge, less the charge that the load took from VPWR."""
+    return [*_delay_preamble(device), *_delay_transient(device), "echo kumo done", ".endc"]
+
+
+def delay_sweep(devices):
+    """Body of a delay deck that times one cell into several loads, one transient each, in one session: devices
+    are the same Dut into each load. Each transient's figures are echoed under the prefix l0_, l1_ and so on,
+    straight after its own measures, since the next transient's plot hides them."""
+    loads = [device.load_pf for device in devices]
+    if not devices or len(set(loads)) != len(loads):
+        raise KumoError(f"a delay sweep needs distinct loads, not {', '.join(f'{load:g}' for load in loads)} pF")
+    lines = _delay_preamble(devices[0])
+    for number, device in enumerate(devices):
+        lines += [f"alter c_load = {device.load_pf * 1e-12:g}",
+                  *_delay_transient(device, f"l{number}_")]
+    return lines + ["echo kumo done", ".endc"]
+
+
+def _delay_preamble(device):
+    """Circuit and sources of the delay deck, and the leakage of both held states, before any transient."""
+    ramp = device.slew_ns * RAMP_PER_SLEW
+    return [device.instance(), *SUPPLIES,
+            f"v_en {device.enable} 0 {_level(device.enable_level(True))}",
+            f"v_in {device.data} 0 dc 0 pwl(0 0 {_ns(START_NS)} 0 {_ns(START_NS + ramp)} {{vdd}} "
+            f"{_ns(START_NS + ramp + device.window_ns)} {{vdd}} {_ns(START_NS + 2 * ramp + device.window_ns)} 0)",
+            f"c_load {device.output} 0 {device.load_pf * 1e-12:g}",
+            f".option reltol={RELTOL:g}",
+            ".control",
+            "set noaskquit",
+            SUPPLY,
+            f"let half = vpwr_v * {DELAY_SHARE:g}",
+            # each operating point's vectors stay in its own plot, so the currents are kept as variables
+            "op",
+            "let leak = i(vvpwr)",
+            'set leak_fall = "$&leak"',
+            "alter v_in dc = $&vpwr_v",
+            "op",
+            "let leak = i(vvpwr)",
+            'set leak_rise = "$&leak"',
+            "alter v_in dc = 0",
+            "echo kumo vpwr $&vpwr_v"]
+
+
+def _delay_transient(device, prefix=""):
+    """One transient into the device's load, its measures and its echoes under prefix. The input's edges follow
+    the load's window, so the source is set again for each load."""
     ramp = device.slew_ns * RAMP_PER_SLEW
     window = device.window_ns
     rise_at = START_NS
@@ -99,42 +165,26 @@ def delay(device):
     step = end / STEPS_PER_TRANSIENT
     last = end - step  # a search at the very end of a transient finds no point
     data, out = device.data, device.output
-
-    def n(ns):
-        return f"{ns * 1e-9:.6g}"
-
-    lines = [device.instance(), *SUPPLIES,
-             f"v_en {device.enable} 0 {_level(device.enable_level(True))}",
-             f"v_in {data} 0 dc 0 pwl(0 0 {n(rise_at)} 0 {n(rise_at + ramp)} {{vdd}} {n(fall_at)} {{vdd}} "
-             f"{n(fall_at + ramp)} 0)",
-             f"c_load {out} 0 {device.load_pf * 1e-12:g}",
-             f".option reltol={RELTOL:g}",
-             ".control",
-             "set noaskquit",
-             SUPPLY,
-             f"let half = vpwr_v * {DELAY_SHARE:g}",
-             # each operating point's vectors stay in its own plot, so the currents are kept as variables
-             "op",
-             "let leak = i(vvpwr)",
-             'set leak_fall = "$&leak"',
-             "alter v_in dc = $&vpwr_v",
-             "op",
-             "let leak = i(vvpwr)",
-             'set leak_rise = "$&leak"',
-             "alter v_in dc = 0",
-             f"tran {n(step)} {n(end)} 0 {n(step)}",
-             f"meas tran v_start find v({out}) at={n(rise_at)}"]
+    lines = [f"alter @v_in[pwl] = [ 0 0 {_ns(rise_at)} 0 {_ns(rise_at + ramp)} $&vpwr_v {_ns(fall_at)} $&vpwr_v "
+             f"{_ns(fall_at + ramp)} 0 ]" if prefix else "",
+             f"tran {_ns(step)} {_ns(end)} 0 {_ns(step)}",
+             f"meas tran {prefix}v_start find v({out}) at={_ns(rise_at)}"]
     for tag, begin, finish in (("rise", rise_at, fall_at), ("fall", fall_at, last)):
-        lines += [f"meas tran delay_{tag} trig v({data}) val=$&half {tag}=1 targ v({out}) val=$&half {tag}=1",
-                  f"meas tran q_{tag} integ i(vvpwr) from={n(begin)} to={n(finish)}",
-                  f"meas tran v_{tag} find v({out}) at={n(finish)}",
-                  f"let e_{tag} = -vpwr_v * (q_{tag} - $leak_{tag} * {n(finish - begin)})"]
-    lines += [f"let e_rise = e_rise - {device.load_pf * 1e-12:g} * vpwr_v * (v_rise - v_start)",
-              "echo kumo vpwr $&vpwr_v"]
-    lines += [f"echo kumo {name}_{tag} $&{name}_{tag}" for tag in ("rise", "fall") for name in ("delay", "v", "e")]
-    lines += [f"echo kumo leak_{tag} $leak_{tag}" for tag in ("rise", "fall")]
-    lines += ["echo kumo done", ".endc"]
-    return lines
+        lines += [f"meas tran {prefix}delay_{tag} trig v({data}) val=$&half {tag}=1 targ v({out}) val=$&half {tag}=1",
+                  f"meas tran {prefix}q_{tag} integ i(vvpwr) from={_ns(begin)} to={_ns(finish)}",
+                  f"meas tran {prefix}v_{tag} find v({out}) at={_ns(finish)}",
+                  f"let {prefix}e_{tag} = -vpwr_v * ({prefix}q_{tag} - $leak_{tag} * {_ns(finish - begin)})"]
+    lines += [f"let {prefix}e_rise = {prefix}e_rise - {device.load_pf * 1e-12:g} * vpwr_v * "
+              f"({prefix}v_rise - {prefix}v_start)"]
+    lines += [f"echo kumo {prefix}{name}_{tag} $&{prefix}{name}_{tag}"
+              for tag in ("rise", "fall") for name in ("delay", "v", "e")]
+    if not prefix:
+        lines += [f"echo kumo leak_{tag} $leak_{tag}" for tag in ("rise", "fall")]
+    return [line for line in lines if line]
+
+
+def _ns(ns):
+    return f"{ns * 1e-9:.6g}"
 
 
 def sleep_states(device):
@@ -191,14 +241,15 @@ def vtc(device):
 BODIES = {"delay": delay, "sleep": sleep, "vtc": vtc}
 
 
-def text(kind, device, header, netlist):
-    """The whole deck: title, the corner's header, the cell's netlist, then the body."""
+def text(kind, device, header, netlist, body=None):
+    """The whole deck: title, the corner's header, the cell's netlist, then the body of kind, or body where
+    given."""
     if kind not in BODIES:
         raise KumoError(f"no spec bench {kind!r}; the benches are {', '.join(KINDS)}")
     if kind == "vtc" and device.role != "receiver":
         raise KumoError(f"{device.cell}: the vtc bench takes a receiver")
     return "\n".join([f"* kumo {kind} bench of {device.cell}", f".include {Path(header).resolve()}",
-                      f".include {Path(netlist).resolve()}", *BODIES[kind](device), ".end"]) + "\n"
+                      f".include {Path(netlist).resolve()}", *(body or BODIES[kind](device)), ".end"]) + "\n"
 
 
 def header(corner, temp=None):
@@ -235,7 +286,7 @@ def echoes(log, where):
     return values
 
 
-def simulate(kind, device, header_path, netlist, folder):
+def simulate(kind, device, header_path, netlist, folder, body=None):
     """Runs one bench deck in folder and returns what it echoed; any error, a missing echo or a netlist that is
     not the cell's stops it."""
     netlist = Path(netlist)
@@ -243,7 +294,8 @@ def simulate(kind, device, header_path, netlist, folder):
     if not Path(header_path).is_file():
         raise KumoError(f"{header_path}: no such header")
     folder = Path(folder)
-    done, log = spice.batch(folder, text(kind, device, header_path, netlist), f"{kind} of {device.cell}", TIMEOUT)
+    done, log = spice.batch(folder, text(kind, device, header_path, netlist, body), f"{kind} of {device.cell}",
+                            TIMEOUT)
     where = f"{kind} bench of {device.cell} (log {folder / 'ngspice.log'})"
     errors = [line.strip() for line in log.splitlines() if spice.ERROR.search(line) or "failed!" in line]
     if errors:
@@ -374,6 +426,21 @@ def measure(kind, device, header_path, netlist, folder):
         return vtc_figures(device, echoed, folder)
     except KeyError as missing:
         raise KumoError(f"{kind} bench of {device.cell}: ngspice echoed no {missing}") from None
+
+
+def measure_sweep(devices, header_path, netlist, folder):
+    """{load in pF: delay figures} of one cell into each device's load, in one ngspice session."""
+    echoed = simulate("delay", devices[0], header_path, netlist, folder, delay_sweep(devices))
+    result = {}
+    for number, device in enumerate(devices):
+        prefix = f"l{number}_"
+        own = {name[len(prefix):]: value for name, value in echoed.items() if name.startswith(prefix)}
+        try:
+            result[device.load_pf] = delay_figures(device, {**own, "vpwr": echoed["vpwr"]})
+        except KeyError as missing:
+            raise KumoError(f"delay bench of {device.cell} into {device.load_pf:g} pF: ngspice echoed no "
+                            f"{missing}") from None
+    return result
 
 
 def _tag(state):

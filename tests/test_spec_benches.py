@@ -299,6 +299,51 @@ def test_delays_against_the_committed_liberty(tmp_path, corner):
     assert driver["delay_ns"] == max(driver["rise_ns"], driver["fall_ns"])
 
 
+def test_the_sweep_times_each_load_as_the_liberty_does(tmp_path):
+    """The sizing loop's deck of several loads in one session against the single deck at each load, and both
+    against the committed Liberty at the least and the largest load of the index, at ss and -40 C."""
+    cell = "ku_rxen_1"
+    sizes = library_sizes()[cell]
+    loads = spec.judged_loads(cell, sizes)
+    assert loads == (0.001, 0.01, 0.2)
+    header = tmp_path / "header.spice"
+    header.write_text(spec.header(SS))
+    swept = spec.measure_sweep([spec.dut(cell, sizes, load) for load in loads], header, extracted(cell),
+                               tmp_path / "sweep")
+    library = read.parse((ROOT / "lib" / f"kumo__{SS.name}.lib").read_text())
+    group = read.timing(library, cell, "Y", "PAD", "combinational")
+    for load in loads:
+        alone = spec.measure("delay", spec.dut(cell, sizes, load), header, extracted(cell), tmp_path / f"{load:g}")
+        assert swept[load] == pytest.approx(alone, rel=1e-6)
+        for edge in ("rise", "fall"):
+            slews, index, rows = read.table(group.one(f"cell_{edge}"))
+            entry = rows[slews.index(spec.RECEIVER_SLEW_NS)][index.index(load)]
+            assert swept[load][f"{edge}_ns"] == pytest.approx(entry, rel=LIBERTY_TOLERANCE)
+
+
+def test_a_sweep_of_one_load_twice_is_refused():
+    sizes = library_sizes()["ku_rxen_1"]
+    with pytest.raises(KumoError, match="distinct loads"):
+        spec.delay_sweep([spec.dut("ku_rxen_1", sizes, 0.01), spec.dut("ku_rxen_1", sizes)])
+
+
+def test_a_sweep_whose_last_load_echoed_nothing_fails(tmp_path, monkeypatch):
+    sizes = library_sizes()["ku_rxen_1"]
+    devices = [spec.dut("ku_rxen_1", sizes, load) for load in (0.001, 0.2)]
+    echoed = {"vpwr": 1.6, **{f"l0_{name}_{tag}": value for tag in ("rise", "fall")
+                              for name, value in (("delay", 3e-10), ("v", 1.6 if tag == "rise" else 0.0),
+                                                  ("e", 1e-14))}}
+    monkeypatch.setattr(spec, "simulate", lambda *args, **kwargs: echoed)
+    with pytest.raises(KumoError, match="into 0.2 pF: ngspice echoed no"):
+        spec.measure_sweep(devices, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+
+
+def test_judged_loads_are_the_ends_of_the_index_and_the_stated_load():
+    sizes = library_sizes()
+    assert spec.judged_loads("ku_txoe_8", sizes["ku_txoe_8"]) == (0.5, 5.0, 20.0)
+    assert spec.judged_loads("ku_rxen_2", sizes["ku_rxen_2"]) == (0.001, 0.02, 0.2)
+
+
 def power_entry(corner, cell, pin, related, figure, slew, load):
     """One internal_power entry of the committed Liberty, at a grid point."""
     library = read.parse((ROOT / "lib" / f"kumo__{corner.name}.lib").read_text())

@@ -6,19 +6,18 @@ import sys
 import time
 from pathlib import Path
 
-from kumo import char, limits, sizes as sizes_file, spice
+from kumo import char, limits, sizes as sizes_file, spec, spice
 from kumo.char import read, tables
 from kumo.char.verilog import STATED_SLEW_NS
 from kumo.errors import KumoError
 from kumo.provenance import commit
-from kumo.sizing import search
+from kumo.sizing import report, search
 from kumo.sizing.evaluate import SLOW, Evaluator, pool
 
 TARGETS = ("ku_txoe_4", "ku_txoe_8", "ku_txoe_16", "ku_rxen_1")
 REPORTED = ("ku_rxen_2",)
 DELAY_SHARE = 0.02  # the seed's delay against the committed Liberty (R21)
 SLEEP_SHARE = 0.05  # the seed's sleep figures against the committed Liberty's states with the enable off
-REPORT = Path("build/sizing/report.rst")
 
 
 # LOCKED ROWS OF A TARGET
@@ -108,19 +107,21 @@ def committed_figures(target, family, recorded):
 
 
 def run_target(target, seed, executor, steps, budget, root, log, recorded=None):
-    """(results, limit, seed misses) of one target."""
+    """(results, Limits, seed misses, sleep rows, committed figures) of one target."""
     family = seed["family"]
     delay_row, area_row, sleep_rows = target_rows(target)
     edges, sleep = committed_figures(target, family, recorded)
+    stated = spec.dut(target, seed).stated_load_pf
     misses = []
 
     def check(first):
         misses.extend(seed_check(first, edges, sleep))
         return misses
 
-    evaluate = Evaluator(target, executor, root)
-    results, limit = search.search(seed, family, evaluate, delay_row.max, area_row.max, steps, budget, check, log)
-    return results, limit, misses, sleep_rows, (edges, sleep)
+    evaluate = Evaluator(target, executor, root, area_row.max)
+    results, limits = search.search(seed, family, evaluate, delay_row.max, area_row.max, stated, steps, budget,
+                                    check, log)
+    return results, limits, misses, sleep_rows, (edges, sleep)
 
 
 # REPORT
@@ -128,31 +129,44 @@ def _figure(value, digits=4):
     return f"{value:.{digits}g}"
 
 
-def table(target, results, limit, sleep_rows, chosen, front):
+def delays_text(result):
+    """The worse edge at each judged load, least load first."""
+    if not result.loads:
+        return "none"
+    return ", ".join(_figure(max(result.loads[load].values())) for load in sorted(result.loads))
+
+
+def verdict(result, limits, sleep_rows):
+    if not result.measured:
+        return result.reason
+    if result.reason:
+        return f"infeasible: {result.reason}"
+    if limits is not None and not search.delay_met(result, limits):
+        return f"infeasible: {search.slower_than(result, limits)}"
+    if not search.sleep_met(result, sleep_rows):
+        return "meets delay and area, misses a sleep row"
+    return "feasible"
+
+
+def table(target, results, limits, sleep_rows, chosen, front):
     corners = list(sleep_rows)
+    loads = ", ".join(f"{load:g}" for load in sorted(results[0].loads)) if results and results[0].loads else ""
+    names = [factor for factor, _, _ in search.factors(results[0].sizes["family"])] if results else list(search.EDGES)
+    factors = ", ".join(name.replace("_", " ") for name in names)
     lines = [f".. list-table:: {target}: every evaluation (* non-dominated, > chosen)", "   :header-rows: 1", "",
-             "   * - n", "     - L (um)", "     - rise, fall scale",
+             "   * - n", "     - L (um)", f"     - width factors ({factors})",
              *(f"     - sleep {corner} (pA)" for corner in corners),
-             "     - delay (ns)", "     - area (um2)", "     - s", "     - verdict"]
+             f"     - delay at {loads} pF (ns)" if loads else "     - delay (ns)", "     - area (um2)", "     - s",
+             "     - verdict"]
     for result in results:
         mark = (">" if chosen is result else "") + ("*" if result.number in front else "")
-        scales = ", ".join(_figure(result.scales.get(edge, 1.0), 3) for edge in search.EDGES)
-        if not result.measured:
-            verdict = result.reason
-        elif result.reason:
-            verdict = f"infeasible: {result.reason}"
-        elif limit is not None and result.delay > limit:
-            verdict = f"infeasible: delay above {_figure(limit)} ns"
-        elif not search.sleep_met(result, sleep_rows):
-            verdict = "meets delay and area, misses a sleep row"
-        else:
-            verdict = "feasible"
+        scales = ", ".join(_figure(result.scales.get(name, 1.0), 3) for name in names)
         sleep = [_figure(result.sleep[corner]) if corner in result.sleep else "none" for corner in corners]
         lines += [f"   * - {mark}{result.number}", f"     - {result.l / 1000:g}", f"     - {scales}",
                   *(f"     - {value}" for value in sleep),
-                  f"     - {_figure(result.delay) if result.edges else 'none'}",
+                  f"     - {delays_text(result)}",
                   f"     - {_figure(result.area) if result.area else 'none'}",
-                  f"     - {result.seconds:.0f}", f"     - {verdict}"]
+                  f"     - {result.seconds:.0f}", f"     - {verdict(result, limits, sleep_rows)}"]
     return lines + [""]
 
 
@@ -186,20 +200,52 @@ def with_sized(text, target, sized, seed, record=""):
     return "\n".join(lines[:start] + new + comments + lines[end:]) + "\n"
 
 
+LOOP_PAGE = Path("doc/sizing-loop.rst")
+FRONT_PAGE = Path("doc/sizing-pareto.rst")
+PLOTS = Path("doc/datasheets")
+LOOP_INTRO = """Sizing loop: every evaluation
+=============================
+
+The columns give each evaluation's number (n), L of the devices that are off in sleep, the width factors (the \
+rising and the falling edge's output devices over the seed's and, for a driver, each edge's predriver taper, its \
+width over the seed's relative to its output device's), the sleep leakage at each Liberty corner, the delay (the \
+worse edge at the worse of -40 C and 100 C at ss_n40C_1v60) into the least, the stated and the largest load of the \
+cell's Liberty load index, the area, the seconds of the evaluation and the verdict. A star marks a point that no \
+other measured point beats in worst sleep leakage, delay at the stated load and area at once, and > the chosen \
+point.
+"""
+
+
+def log_line(target):
+    def log(result):
+        print(f"{target} {result.number}: L {result.l / 1000:g} um, delay {delays_text(result)} ns, sleep "
+              f"{', '.join(_figure(v) for v in result.sleep.values()) or 'none'} pA, area "
+              f"{_figure(result.area) if result.area else 'none'} um2, {result.seconds:.0f} s"
+              + (f" ({result.reason})" if result.reason else ""), flush=True)
+    return log
+
+
+def generated(argv, started):
+    words = " ".join(argv if argv is not None else sys.argv[1:])
+    return f".. Generated by python -m kumo.sizing {words}, started at commit {started}; do not edit.\n\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kumo.sizing")
     parser.add_argument("--targets", nargs="*", default=list(TARGETS + REPORTED))
-    parser.add_argument("--steps", nargs="*", type=float, help="the L steps in um (default 0.15 0.18 0.2 0.25)")
+    parser.add_argument("--steps", nargs="*", type=float,
+                        help="the L steps in um (default 0.15 0.16 0.17 0.18 0.2 0.25)")
     parser.add_argument("--evaluations", type=int, default=search.MAX_EVALUATIONS)
     parser.add_argument("--work", default="build/sizing")
     parser.add_argument("--sizes", default="sizes.toml")
-    parser.add_argument("--write", action="store_true", help="write the chosen sizes into the sizes file")
+    parser.add_argument("--write", action="store_true",
+                        help="write the chosen sizes into the sizes file, and the loop's pages and plots into doc/")
     args = parser.parse_args(argv)
     steps = tuple(round(l * 1000) for l in args.steps) if args.steps else search.L_STEPS
     if not 1 <= args.evaluations <= search.MAX_EVALUATIONS:
         print(f"kumo: --evaluations must lie from 1 to {search.MAX_EVALUATIONS}", file=sys.stderr)
         return 2
-    status, verdicts, lines, started = 0, {}, [], commit()
+    status, verdicts, lines, fronts, plots, started = 0, {}, [], [], {}, commit()
     try:
         library, seeds = sizes_file.load(args.sizes), sizes_file.seeds(args.sizes)
         recorded = sizes_file.seed_figures(args.sizes)
@@ -209,47 +255,54 @@ def main(argv=None):
                 if seed is None:
                     raise KumoError(f"{args.sizes}: no table [{target}]")
                 began = time.monotonic()
-                results, limit, misses, rows, reference = run_target(
+                results, limits, misses, rows, reference = run_target(
                     target, seed, executor, steps, args.evaluations, Path(args.work), recorded=recorded.get(target),
-                    log=
-                    lambda r: print(f"{target} {r.number}: L {r.l / 1000:g} um, delay "
-                                    f"{_figure(r.delay) if r.edges else 'none'} ns, sleep "
-                                    f"{', '.join(_figure(v) for v in r.sleep.values()) or 'none'} pA, area "
-                                    f"{_figure(r.area) if r.area else 'none'} um2, {r.seconds:.0f} s"
-                                    + (f" ({r.reason})" if r.reason else ""), flush=True))
+                    log=log_line(target))
                 seed_result = results[0]
                 good = [r for r in results if r.measured and r.sleep]
-                chosen = search.choose(results, rows, limit) if limit is not None else None
+                chosen = search.choose(results, rows, limits) if limits is not None else None
                 front = search.pareto(good, rows) if good else []
-                lines += table(target, results, limit, rows, chosen, front)
+                lines += table(target, results, limits, rows, chosen, front)
                 if misses or not seed_result.measured or not good:
                     status = 1
                     print(f"{target}: MISS, the seed's evaluation failed: {seed_result.reason}")
                     continue
+                fronts += report.front(target, seed["family"], results, rows, chosen,
+                                       verdict=lambda result: verdict(result, limits, rows))
+                plots[target] = report.plot(target, seed["family"], results, rows, chosen, limits.at_stated,
+                                            feasible=lambda result: search.feasible_delay(result, limits))
                 if chosen is None:
                     # the seed's own area or a failed rounding can leave no point inside the limit and the bound
                     status = 1
-                    print(f"{target}: MISS, no evaluation meets the delay limit and the area bound")
+                    print(f"{target}: MISS, no evaluation meets the delay limits and the area bound")
                     continue
-                verdict = search.accepted(seed_result, chosen, rows)
+                passed = search.accepted(seed_result, chosen, rows)
                 if target in TARGETS:
-                    verdicts[target] = verdict
+                    verdicts[target] = passed
                 seed_worst, chosen_worst = search.objective(seed_result, rows), search.objective(chosen, rows)
-                print(f"{target}: seed {seed_worst:.4g} pA at {seed_result.delay:.4g} ns; sized {chosen_worst:.4g} pA "
-                      f"at {chosen.delay:.4g} ns ({seed_worst / chosen_worst:.2f} times lower); "
-                      f"{len(results)} evaluations in {time.monotonic() - began:.0f} s; "
-                      + ("accepted" if verdict else "MISS: no lower sleep leakage at no worse delay"))
-                if verdict and args.write:
+                print(f"{target}: seed {seed_worst:.4g} pA at {delays_text(seed_result)} ns; sized "
+                      f"{chosen_worst:.4g} pA at {delays_text(chosen)} ns ({seed_worst / chosen_worst:.2f} times "
+                      f"lower); limits {limits.text()}; {len(results)} evaluations in "
+                      f"{time.monotonic() - began:.0f} s; "
+                      + ("accepted" if passed else "MISS: no lower sleep leakage at no worse delay"))
+                if args.write:
+                    # a target that is not accepted goes back to its seed, the only point it may keep
                     path = Path(args.sizes)
-                    path.write_text(with_sized(path.read_text(), target, chosen.sizes, seed, seed_record(*reference)))
+                    path.write_text(with_sized(path.read_text(), target, chosen.sizes if passed else seed, seed,
+                                               seed_record(*reference)))
     except KumoError as error:
         print(f"kumo: {error}", file=sys.stderr)
         return 1
     count, passed = search.acceptance(verdicts.values())
     print(f"acceptance: {count} of {len(TARGETS)} targets lower their sleep leakage at no worse delay"
           + ("" if passed else ", MISS: at least 3 are needed"))
-    report = Path(args.work) / "report.rst"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(f".. Generated by python -m kumo.sizing {' '.join(argv if argv is not None else sys.argv[1:])}"
-                      f", started at commit {started}; do not edit.\n\n" + "\n".join(lines))
+    head = generated(argv, started)
+    report_path = Path(args.work) / "report.rst"
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text(head + "\n".join(lines))
+    if args.write:
+        LOOP_PAGE.write_text(head + LOOP_INTRO + "\n" + "\n".join(lines))
+        FRONT_PAGE.write_text(head + "\n".join(fronts))
+        for target, png in plots.items():
+            (PLOTS / f"{target}_pareto.png").write_bytes(png)
     return status

@@ -8,7 +8,7 @@ from pathlib import Path
 from kumo import spec, spice
 from kumo.char.bench import command, sizes_text
 from kumo.errors import KumoError
-from kumo.sizing.search import Result
+from kumo.sizing.search import EDGES, Result
 from kumo.tech import slice as st
 
 SIZING = "signoff/sizing.toml"
@@ -43,17 +43,21 @@ def extract(target, folder):
 
 
 def bench(kind, target, sizes, corner_name, temp, netlist, folder):
-    """One deck of the spec benches at one corner and temperature, in a folder of its own."""
+    """One deck of the spec benches at one corner and temperature, in a folder of its own. The delay deck times
+    the trial into each judged load in turn and gives {load: figures}."""
     corner = spice.corners()[corner_name]
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(spec.header(corner, temp))
+    if kind == "delay":
+        devices = [spec.dut(target, sizes, load) for load in spec.judged_loads(target, sizes)]
+        return spec.measure_sweep(devices, header, netlist, folder)
     return spec.measure(kind, spec.dut(target, sizes), header, netlist, folder)
 
 
 def sessions(folder):
-    """(kind, corner, temp, folder) of every session: the delay at ss at both temperatures, and the sleep
-    leakage at the three corners."""
+    """(kind, corner, temp, folder) of every session: the delay at ss at both temperatures into the judged
+    loads, and the sleep leakage at the three corners."""
     runs = [("delay", SLOW, temp, folder / f"delay_{temp}") for temp in DELAY_TEMPS]
     runs += [("sleep", corner, None, folder / f"sleep_{corner}") for corner in spice.corners()]
     return runs
@@ -61,10 +65,11 @@ def sessions(folder):
 
 class Evaluator:
     """Evaluates the trials of one target, each in build/sizing/TARGET/N/, with the sessions of one evaluation
-    in parallel on executor."""
+    in parallel on executor. A trial drawn wider than area_bound is neither extracted nor simulated."""
 
-    def __init__(self, target, executor, root=ROOT):
+    def __init__(self, target, executor, root=ROOT, area_bound=None):
         self.target, self.executor, self.root, self.count = target, executor, Path(root), 0
+        self.area_bound = area_bound
 
     def __call__(self, sizes, l, scales):
         folder = self.root / self.target / str(self.count)
@@ -74,6 +79,12 @@ class Evaluator:
         try:
             steps = views(self.target, sizes, folder)
             result.area = steps * st.GRID_STEP * st.HEIGHT / 1e6
+            if self.area_bound is not None and result.area > self.area_bound:
+                result.reason = (f"area {result.area:.2f} um2 above the bound of {self.area_bound:g} um2, so it was "
+                                 "neither extracted nor simulated")
+                result.drawn_only = True
+                result.seconds = time.monotonic() - began
+                return result
             netlist = extract(self.target, folder)
             futures = [(kind, corner, temp, self.executor.submit(bench, kind, self.target, sizes, corner, temp,
                                                                  netlist, run_folder))
@@ -83,10 +94,12 @@ class Evaluator:
             result.reason = f"failed: {error}"
             result.seconds = time.monotonic() - began
             return result
-        result.delays = {(edge, temp): figures[f"{edge}_ns"] for kind, _, temp, figures in found if kind == "delay"
-                         for edge in ("rise", "fall")}
-        for edge in ("rise", "fall"):
-            result.edges[edge] = max(value for (name, _), value in result.delays.items() if name == edge)
+        stated = spec.dut(self.target, sizes).stated_load_pf
+        timed = [(temp, loads) for kind, _, temp, loads in found if kind == "delay"]
+        result.delays = {(edge, temp): loads[stated][f"{edge}_ns"] for temp, loads in timed for edge in EDGES}
+        result.loads = {load: {edge: max(loads[load][f"{edge}_ns"] for _, loads in timed) for edge in EDGES}
+                        for load in timed[0][1]}
+        result.edges = dict(result.loads[stated])
         result.sleep = {corner: figures["sleep_leakage_pA"] for kind, corner, _, figures in found if kind == "sleep"}
         result.seconds = time.monotonic() - began
         return result
