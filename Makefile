@@ -138,7 +138,8 @@ seed-table: lib
 	$(KUMO) seed-table --work build/seed
 
 # The sizing loop of doc/sizing.rst: trials under build/sizing, the chosen sizes written into sizes.toml beside
-# each target's seed, and the report in build/sizing/report.rst; never part of CI's gate.
+# each target's seed, every evaluation into doc/sizing-loop.rst, the fronts into doc/sizing-pareto.rst and their
+# plots into doc/datasheets/TARGET_pareto.png; never part of CI's gate.
 sizing: | $(VENV_READY)
 	$(KUMO_SIZING) --write
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kumo was reviewed before any design work, and Design review of the kumo plan lists ten findings, R1 to R10. The first landing (ku_tap, ku_txoe_8 and the template) was reviewed once more, and the same document, section Review of the first landing, lists six more, R11 to R16. Before the specification was locked and the sizing loop planned in full, one more review worked cases on the committed schematics with the kit's models, and the same document, section Review of the specification and the sizing loop, lists R17 to R21. This is the project's own table of them. For each finding it gives the failing case, the severity, the fix and the test or run that covers it. The failing cases and their figures are those of the review. The project has not run them again, except where section What has been run says so.
+The plan of kumo was reviewed before any design work, and Design review of the kumo plan lists ten findings, R1 to R10. The first landing (ku_tap, ku_txoe_8 and the template) was reviewed once more, and the same document, section Review of the first landing, lists six more, R11 to R16. Before the specification was locked and the sizing loop planned in full, one more review worked cases on the committed schematics with the kit's models, and the same document, section Review of the specification and the sizing loop, lists R17 to R21. The review of the sized library adds R22, and section Review of the loop's load range below lists the findings on the loop that answers it. This is the project's own table of them. For each finding it gives the failing case, the severity, the fix and the test or run that covers it. The failing cases and their figures are those of the review. The project has not run them again, except where section What has been run says so.
 
 Most of the parts that carry these tests are not built yet. What is built is the layout of the four central cells, the drive variants ku_txoe_4, ku_txoe_16 and ku_rxen_2 with generators that draw every predriver and receiver device at the loop's L (R9, R16), ku_fill and the three inverters of the study, the build and views structure of the Makefile with its planted stale LEF (R7), the CI script that signs off each configuration once (R8), the site of two grid steps with ku_fill (R11), the LEF whose pins carry their nets' wiring (R12), the clamp's leakage bench (R13), the characterisation with its disable arcs and their second method (R5, R19) and its benchmark (R10, R14), the routed block (R11, R12), and the benches of the specification's rows with their second methods (R1, R2, R18). A finding whose test is not built stands in signoff/pending under the key kumo-review:RN, so it is printed by every CI run and blocks a release until its test lands and passes.
 
@@ -195,6 +195,93 @@ Findings of the review of the specification and the sizing loop
      - If ``signoff extract`` refused every trial (an LVS mismatch at odd nf, or Magic failing under an empty HOME), the smoke run would write three infeasible rows and pass, and ``make sizing`` would end on the seeds with four printed misses and exit 0.
      - Every target's first evaluation is its seed, which must reproduce the committed Liberty delay within 2 % and the seed's sleep figures within 5 %. ``make sizing`` exits non-zero when the seed's evaluation fails or when no evaluation succeeds.
      - tests/test_sizing.py: ``test_seed_check_passes_its_own_figures_and_fails_past_each_share`` (a delay 2.1 % off and a sleep figure 5.1 % off), ``test_every_extraction_failing_makes_the_loop_fail`` (exit 1), and the smoke run, whose first evaluation is the seed held to the committed Liberty.
+     - none
+   * - R22
+     - The loop holds delay at the stated load only.
+     - serious
+     - Against the seeds' Liberty at commit d4efc15, at ss_n40C_1v60 and the stated slew, the sized library of commit 587b0dc gives a worse edge of 1.15, 1.33, 1.39 and 1.43 times the seed's for ku_rxen_1 at 20, 50, 100 and 200 fF, 1.25 and 1.07 times for ku_txoe_8 at 0.5 and 1 pF, 1.13 times for ku_txoe_4 at 0.5 pF and 1.07 times for ku_txoe_16 at 1 pF (``make lib-loads BEFORE=d4efc15 AFTER=587b0dc``). The review quoted 1.07 for ku_txoe_16 at its least load. Its least load, 0.5 pF, gives 0.98, and the 1.07 stands at 1 pF.
+     - Every trial is timed into the least, the stated and the largest load of its Liberty load index, at ss_n40C_1v60 at -40 C and 100 C, in one ngspice session for each temperature, and meets the delay only where its worse edge at each of them is no slower than the seed's there, and at the stated load no slower than the row either. Each factor is solved against its binding load, and the acceptance of a target asks for no worse delay at all three loads.
+     - tests/test_sizing.py: ``test_a_trial_slower_than_the_seed_at_one_load_only_is_infeasible`` (1.001 times the seed's worse edge at only the largest and at only the least load, and equal delays that pass), ``test_limits_are_the_seeds_worse_edge_at_each_load_and_the_row_at_the_stated_one``, ``test_the_binding_load_changes_between_l_steps`` and ``test_a_trial_not_timed_into_a_judged_load_is_refused``. tests/test_spec_benches.py: ``test_the_sweep_times_each_load_as_the_liberty_does`` holds the deck of three loads to the deck of one load and to the committed Liberty at 1 fF and 200 fF. ``make lib-loads`` compares the committed Liberty with the seeds' at every load (section What has been run).
+     - see section What has been run
+
+Review of the loop's load range
+-------------------------------
+
+Before the loop was built to hold the load range, one reviewer was given the requirements and the changed plan of the loop, in which each driver edge gains its predriver (the NAND's nfets for the rise, the NOR's pfets for the fall) as a second width factor solved against the least load. The reviewer ran 24 trials of ku_txoe_8 through the loop's own evaluation and the enable and disable decks on seven netlists, with the seed's delays at ss_n40C_1v60 as the limits (0.957, 6.333 and 24.25 ns at 0.5, 5 and 20 pF). The plan was changed for each finding before the loop was run. P9 was found on the loop's own run before the review's changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 24 20 22 8
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+     - open item
+   * - P1
+     - Solving an output factor against the seed's worse edge narrows the other edge's output device.
+     - serious
+     - The fall's limit at 5 pF and 20 pF is the seed's rise (6.333 and 24.25 ns), about twice the seed's own fall. At L = 0.15 um the secant took out_n from 8 um to 2.9 um, the fall at 5 pF to 6.00 ns (2.2 times the seed's) and the fall into 0.5 pF to 1.016 to 1.058 ns, and the step ended at 916.1 pA against the seed's 764.5 pA. From L = 0.18 um the worst sleep state has PAD at 0, where out_p leaks, so a narrower out_n buys nothing there.
+     - No width factor falls below its value at the last accepted point, the seed's at the first L. L steps at or below the seed's L are skipped, since they can only widen the seed.
+     - ``test_the_secant_solves_the_binding_edge_to_the_limit_and_narrows_no_factor``: no trial of the model has a factor below 1, and the binding edge is solved within 5 % of its limit.
+     - none
+   * - P2
+     - A predriver of two fingers costs four grid steps, and solving it after the output devices pushes the cell over its area bound.
+     - serious
+     - At L = 0.18 um ku_txoe_8 with its predriver doubled meets every load at 69.59 um2 only with out_p at 1.7 um by 9 fingers. With the predriver held, out_p must reach about 15.5 um to meet 5 pF, and the margin's tenth finger gives 74.6 um2.
+     - The predrivers are sized first, with the output devices at the last accepted point's factors, and the output devices after. A trial whose drawn area lies above the bound is neither extracted nor simulated, and does not count against the budget of 40 evaluations (a target stops after 80 trials in all). The review's third fix, the widest w at the current nf where a new finger breaks the bound, is not built.
+     - ``test_a_driver_answers_the_least_load_with_its_predriver_and_the_largest_with_its_output_device`` and ``test_trials_refused_by_their_drawn_area_do_not_use_the_budget``.
+     - the widest-w fallback is not built
+   * - P3
+     - Drawing a width with the fewest fingers puts a predriver into narrow fingers, which leak much more.
+     - serious
+     - At ff_100C_1v95 a pfet_01v8_hvt of L = 0.15 um leaks 229.6 pA at w = 0.965 um and 66.5 pA at 1.7 um. At L = 0.18 um, 1.07 times the seed's predriver drawn as 0.54 um by 2 and 0.86 um by 2 took ku_txoe_8 from 98.4 to 211.1 pA, above the 200 pA row.
+     - A predriver takes rungs: the seed, one finger at the band's edge, then two and three fingers at the seed's w. Its fingers are never narrower than the seed's.
+     - ``test_a_predriver_is_never_drawn_in_fingers_narrower_than_the_seeds`` (1.5 times nor_p is drawn as two fingers of 1.6 um, and the rungs of nand_n are 1, 1.06, 2 and 3).
+     - none
+   * - P4
+     - The budget of 40 evaluations runs out before L = 0.18 um.
+     - serious
+     - scipy's secant with maxiter = 3 measures four new points, so one L could take 20 evaluations with four factors. The old loop spent 6 to 10 evaluations on each L, and 8 of ku_txoe_8's 40 trials lay above the area bound.
+     - The L steps at or below the seed's are skipped, the predrivers climb rungs instead of a secant, and trials refused by their drawn area are not counted (P2). No cap for each L is set.
+     - ``test_l_steps_in_order_with_the_seed_first`` and ``test_trials_refused_by_their_drawn_area_do_not_use_the_budget``; the loop's report gives each target's evaluations (section What has been run).
+     - none
+   * - P5
+     - The predriver's estimate and its secant are poorly posed.
+     - minor
+     - Delay into 0.5 pF moved as the predriver's width to the power 0.13 to 0.39, and inside one finger it moved by noise (nor_p at 1.5, 1.545 and 1.455 um gave 1.016, 1.010 and 1.023 ns).
+     - The predriver climbs its rungs only while the least load binds its edge harder than the output's loads do, and a rung that does not speed the least load by 1 % is given back.
+     - ``test_a_rung_that_does_not_speed_the_least_load_is_given_back``.
+     - none
+   * - P6
+     - The plan's evidence misnamed the devices that grew.
+     - minor
+     - At L = 0.20 um the old loop reached 94 um2 because out_p grew from 9 to 21 fingers, while out_n went from 6.33 to 8.16 um. At L = 0.17 um its trials 15 to 17 missed on the rise, not the fall.
+     - doc/sizing.rst gives the measured cases as they are.
+     - none
+     - none
+   * - P7
+     - The disable arc gets slower and nothing judges it.
+     - minor
+     - On the reviewer's deck the worse edge of the disable arc is 0.457 ns for the seed and 0.530 ns with ku_txoe_8's predriver doubled, since a wider nor_p loads OEB. The enable arcs did not get slower.
+     - ``make lib-loads`` compares the enable and disable arcs of every driver with the seeds' too. The loop does not judge them.
+     - section What has been run
+     - see section What has been run
+   * - P8
+     - Nothing tests the driver's two factors.
+     - minor
+     - CI runs the loop on ku_rxen_1 alone, and no unit case covered the solve order, a least-load miss or the finger rungs.
+     - Unit cases on a model of a driver with a predriver delay.
+     - ``test_a_driver_answers_the_least_load_with_its_predriver_and_the_largest_with_its_output_device``, ``test_a_rung_that_does_not_speed_the_least_load_is_given_back``, ``test_each_width_factor_scales_its_own_devices`` and ``test_a_predriver_is_never_drawn_in_fingers_narrower_than_the_seeds``.
+     - none
+   * - P9
+     - Two bumps of 3 % leave a trial just short of its limit.
+     - minor
+     - On the loop's run before these changes, ku_rxen_1 at L = 0.16 um ended 0.36 % above the seed's fall into 1 fF (0.4208 against 0.4193 ns) after its two bumps, each of which bought 0.8 %, and its L step was lost.
+     - A trial that misses grows its output factor by a secant step from its last two trials to just inside the limit, at least 3 % and at most 50 %, up to four times.
+     - ``test_a_missing_output_grows_by_a_secant_step_inside_its_bounds``.
      - none
 
 What has been run

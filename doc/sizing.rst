@@ -524,102 +524,143 @@ Variables
    :widths: 14 43 43
 
    * - family
-     - L, stepped together over 0.15, 0.18, 0.20 and 0.25 um
-     - widths, each edge's devices scaled together
+     - L, stepped together over 0.16, 0.17, 0.18, 0.20 and 0.25 um
+     - width factors
    * - ku_txoe_N
      - out_n, out_p, inv_n (the enable inverter's nfet), nand_n (the NAND's nfets, the OE-gated one among them) and nor_p (the NOR's pfets, the OEB-gated one among them)
-     - PAD rising: out_p. PAD falling: out_n.
+     - PAD rising: out_p, and its predriver nand_n, which pulls PG low. PAD falling: out_n, and its predriver nor_p, which pulls NG high.
    * - ku_rxen_N
      - out_p (the output inverter's pull-up) and en_n (the EN-gated series nfet), the two devices that hold VPWR across their channels with EN low at every PAD level
-     - Y rising: pad_n, en_n and out_p. Y falling: pad_p and out_n.
+     - Y rising: pad_n, en_n and out_p, scaled together. Y falling: pad_p and out_n, scaled together.
 
-A width is the total width of a device over the seed's. It is drawn with the fewest fingers that the band takes and w rounded up to the 5 nm grid, so a trial is never narrower than the scale asks. nf and L of the devices that are not variables stay at the seed's.
+A width factor is the total width of its devices over the seed's. An output device is drawn with the fewest fingers that the band takes and w rounded up to the 5 nm grid, so a trial is never narrower than the factor asks. A predriver takes rungs instead: the seed, one finger at the band's edge (1.06 times the seed for nand_n and nor_p), then two and three fingers of the seed's w. Fingers narrower than the seed's would put the predriver in the models' narrow-width range, where a pfet_01v8_hvt at ff_100C_1v95 leaks 230 pA at w = 0.965 um against 67 pA at 1.7 um (design review P3). nf and L of the devices that are not variables stay at the seed's.
 
 Search
 ~~~~~~
 
 - Every target's first evaluation is its seed. Its delay at ss_n40C_1v60 and -40 C must lie within 2 % of the committed Liberty at the bench's point, and its sleep figure at each corner within 5 % of the worst state of the committed Liberty with the enable off, which holds PAD at 0 and at VPWR as the sleep bench does. Otherwise the target fails and ``make sizing`` exits 1 (design review R21).
-- The delay limit is the lesser of the target's locked delay row and the seed's measured delay (R3). The area bound is its locked area row.
-- For each L, each edge's scale is first estimated from delay inversely proportional to width, from the last accepted point, and then solved alone against the limit with ``scipy.optimize.newton`` without a derivative (the secant method), at most three steps, within 1 % of the limit. The solved scales are widened by 1 %, rounded up on the grid and measured again. Where the binding edge then misses, its scale grows by 3 %, at most twice. An L whose rounded trial misses the limit, or exceeds the area bound, ends as an infeasible row, and the next L starts from the last accepted point.
-- A trial is measured by one evaluation: its GDS and CDL under build/sizing/TARGET/N/, ``signoff extract signoff/sizing.toml`` with parasitics rc, and the decks of the spec benches, the delay at ss_n40C_1v60 at -40 C and 100 C and the sleep leakage at the three Liberty corners, five ngspice sessions at once through a process pool of KUMO_JOBS workers. A trial whose extraction or simulation fails is a row with its reason.
-- Two scales that round to the same fingers and widths are one trial, measured once. A target takes at most 40 evaluations, counted.
-- The objective is the worst sleep leakage over corners, chosen by ``kumo.limits.worst``. The chosen point is the one of least objective among the trials that meet the delay limit and the area bound. A trial that also meets every sleep row is feasible. The acceptance of a target is a lower worst sleep leakage than the seed's at no worse delay, and the loop must reach it on at least 3 of the 4 targets.
+- A trial is timed into three loads of its cell's Liberty load index at the stated input slew (0.4 ns from A, 0.5 ns from PAD): the least, the stated and the largest (0.5, 5 and 20 pF for a driver, and 1 fF, 10 fF times N and 200 fF for a receiver). It meets the delay where, at each of them, its worse edge at the worse of -40 C and 100 C is no slower than the seed's worse edge there, measured in the seed's own evaluation, and at the stated load no slower than the locked delay row either (R3, R22). The area bound is the locked area row.
+- Every width factor starts an L from its value at the last accepted point and never falls below it, so a trial never spends the slack of the better edge (P1). The L steps at or below the seed's L are therefore skipped.
+- For a driver, each edge's predriver comes first. It climbs its rungs while the least load binds its edge harder than the stated and the largest load do, and a rung that does not speed the least load by 1 % is given back (P2, P5). Each output factor is then estimated from delay inversely proportional to width at its binding load and solved alone with ``scipy.optimize.newton`` without a derivative (the secant method), at most three steps, within 1 % of the limit: a driver's output device against the stated and the largest load, a receiver's devices against all three. The solved output factors are widened by 1 %, rounded up on the grid and measured again. Where the trial then misses, a miss at the least load takes the predriver's next rung if that speeds it, and otherwise the edge's output factor grows by a secant step from its last two trials to just inside the limit, at least 3 % and at most 50 %, up to four times (P9). An L whose last trial still misses ends as an infeasible row, and the next L starts from the last accepted point.
+- A trial is measured by one evaluation: its GDS and CDL under build/sizing/TARGET/N/, ``signoff extract signoff/sizing.toml`` with parasitics rc, and the decks of the spec benches, the delay at ss_n40C_1v60 at -40 C and at 100 C (each session timing the three loads in turn) and the sleep leakage at the three Liberty corners, five ngspice sessions at once through a process pool of KUMO_JOBS workers. A trial whose drawn area lies above the bound is neither extracted nor simulated (P2), and a trial whose extraction or simulation fails is a row with its reason.
+- Two factor sets that round to the same fingers and widths are one trial, measured once. A target takes at most 40 simulated evaluations, counted, and at most 80 trials in all.
+- The objective is the worst sleep leakage over corners, chosen by ``kumo.limits.worst``. The chosen point is the one of least objective among the trials that meet the delay limits at all three loads and the area bound. A trial that also meets every sleep row is feasible. The acceptance of a target is a lower worst sleep leakage than the seed's at no worse delay at all three loads, and the loop must reach it on at least 3 of the 4 targets. A target that is not accepted keeps its seed in sizes.toml.
+
+The loop does not judge the drivers' enable and disable arcs. A wider nor_p loads OEB, and the review measured ku_txoe_8's disable arc at 0.530 ns with its predriver doubled against the seed's 0.457 ns (design review P7). ``make lib-loads`` compares these arcs with the seeds' too (section Results).
 
 Results
 ~~~~~~~
 
-``make sizing`` (``python -m kumo.sizing --write``) ran from the seeds at commit d8e410e with eight workers on an 8-core machine, and wrote the chosen sizes into sizes.toml. doc/sizing-loop.rst holds its report: every evaluation of every target, with the non-dominated points and the chosen point marked. The figures below are that run's. The worst sleep leakage over corners is the ff_100C_1v95 figure of every point.
+``make sizing`` (``python -m kumo.sizing --write``) ran from the seeds at commit 58b2cc3 with eight workers on an 8-core machine, and wrote the chosen sizes into sizes.toml. It took 22 minutes. doc/sizing-loop.rst holds its report, every evaluation of every target, and section Pareto table below gives each target's front. The figures below are that run's. The worst sleep leakage over corners is the ff_100C_1v95 figure of every point, and the delays are each load's worse edge at the worse of -40 C and 100 C at ss_n40C_1v60.
 
-.. list-table:: Seed and sized figures (``make sizing`` started at commit d8e410e)
+.. list-table:: Seed and sized figures (``make sizing`` started at commit 58b2cc3)
    :header-rows: 1
-   :widths: 13 13 13 9 12 12 8 8 6 6
+   :widths: 12 10 10 7 18 18 6 8 6 5
 
    * - target
      - worst sleep, seed (pA)
      - worst sleep, sized (pA)
      - seed / sized
-     - delay, seed (ns)
-     - delay, sized (ns)
+     - delay at the least, stated and largest load, seed (ns)
+     - the same, sized (ns)
      - L (um)
      - area (um2)
-     - evaluations
+     - evaluations, refused by area
      - time (s)
    * - ku_txoe_4
      - 443.8
-     - 35.48
-     - 12.5
-     - 12.10
-     - 11.98
-     - 0.25
-     - 59.65
-     - 23
-     - 186
+     - 50.85
+     - 8.7
+     - 1.476, 12.10, 47.50
+     - 1.467, 11.06, 43.05
+     - 0.20
+     - 54.68
+     - 36, 1
+     - 402
    * - ku_txoe_8
      - 764.5
-     - 63.34
-     - 12.1
-     - 6.333
-     - 6.306
-     - 0.20
+     - 102.2
+     - 7.5
+     - 0.9569, 6.333, 24.25
+     - 0.9223, 6.280, 24.13
+     - 0.18
      - 69.59
-     - 27
-     - 245
+     - 18, 2
+     - 216
    * - ku_txoe_16
      - 1406
-     - 171.1
-     - 8.2
-     - 3.482
-     - 3.465
+     - 177.6
+     - 7.9
+     - 1.077, 3.482, 12.50
+     - 0.9086, 3.441, 11.86
      - 0.18
-     - 89.47
-     - 37
-     - 480
+     - 94.45
+     - 22, 3
+     - 362
    * - ku_rxen_1
      - 121.9
-     - 15.63
-     - 7.8
-     - 0.4677
-     - 0.4673
-     - 0.20
+     - 22.91
+     - 5.3
+     - 0.4193, 0.4677, 1.986
+     - 0.4179, 0.4610, 1.960
+     - 0.18
      - 29.82
-     - 30
-     - 239
+     - 20, 3
+     - 122
    * - ku_rxen_2 (reported)
      - 235.1
-     - 36.01
-     - 6.5
-     - 0.4404
-     - 0.4360
+     - 50.90
+     - 4.6
+     - 0.3869, 0.4404, 1.117
+     - 0.3866, 0.4250, 1.113
      - 0.18
-     - 34.80
-     - 28
-     - 229
+     - 39.77
+     - 30, 3
+     - 232
 
-Every target lowers its worst sleep leakage at no worse delay, so the acceptance holds on 4 of the 4 targets, and ku_rxen_2 does too. Every chosen point also meets the sleep rows of all three corners, the ff rows among them (100, 200, 400, 30 and 60 pA in the order of the table), inside the area bound. The aim of a tenth of the seed's leakage is reached by ku_txoe_4 and ku_txoe_8 and missed by ku_txoe_16 (8.2 times lower) and ku_rxen_1 (7.8 times lower):
+Every target lowers its worst sleep leakage at no worse delay at all three loads, so the acceptance holds on 4 of the 4 targets, and ku_rxen_2 meets it too. Every chosen point also meets the sleep rows of all three corners (at ff 100, 200, 400, 30 and 60 pA in the order of the table) inside the area bound. The sized drivers take their predrivers as follows: ku_txoe_8 has nand_n and nor_p at two fingers each, ku_txoe_16 nor_p at two fingers, and ku_txoe_4 keeps the seed's predriver. The output devices are 1.52 and 1.04 (ku_txoe_4), 1.17 and 1.02 (ku_txoe_8) and 1.25 and 1.02 (ku_txoe_16) times the seed's width for the rise and the fall.
 
-- ku_txoe_16 is held by its area bound. At L = 0.20 um its trials met the delay with 101 pA at ff but took 99.42 um2 against 95 um2, and at 0.25 um 159 um2. Its chosen point keeps L = 0.18 um.
-- ku_rxen_1 is held by its area bound too. At L = 0.25 um it reached 12.13 pA at 0.4818 ns in 34.80 um2, above both the delay limit and the 30 um2 bound.
+Each target is held by one bound at the next L:
 
-The loop's L steps lower the channels' leakage and leave the drain junctions. On the sized ku_txoe_8 at ff_100C_1v95, with A and PAD at 0, the reverse-biased drain junctions give 11.7 of the state's 60.50 pA: the same extracted netlist with every drain and source area and perimeter removed reads 48.76 pA (doc/spec.rst, section Second methods, on the library of commit bfb46c8). Each output finger that the width solver adds brings its drain junction too, so a later loop that steps L further meets this part as a floor.
+- ku_txoe_4 by its least load. At L = 0.25 um its trials reached 48.8 to 49.7 pA, but the rise into 0.5 pF stayed at 1.632 ns or more against the seed's 1.476 ns, and the next width was drawn at 64.62 um2 against the 60 um2 bound.
+- ku_txoe_8 by its area bound. Its first trial at L = 0.20 um was drawn at 74.56 um2 against 70 um2.
+- ku_txoe_16 by its area bound. At L = 0.20 um it reached 122.4 pA but took 3.788 ns into 5 pF against the seed's 3.482 ns at 94.45 um2, and the next width was drawn at 104.4 um2 against 95 um2.
+- ku_rxen_1 and ku_rxen_2 by their area bounds. At L = 0.20 um ku_rxen_1 reached 15.5 to 16.2 pA, with Y's rise into 200 fF at 2.161 ns or more against the seed's 1.986 ns, and the next width needs 34.80 um2 against 30 um2. ku_rxen_2 reached 35.4 pA at L = 0.20 um, 0.3958 ns into 1 fF against the seed's 0.3869 ns, and its next width needs 44.74 um2 against 40 um2.
 
-The seeds keep their place in sizes.toml as [CELL.seed] with the committed figures that their first evaluation reproduced, and the CI run of pytest starts the loop from the seed of ku_rxen_1 against those figures. The 145 evaluations took 1379 s in all, 9.5 s on average, against the 30 s of the plan's estimate (design review R15), because model loading takes under 1 s here and the five sessions of an evaluation run at once. 108 of the 145 rows are infeasible: 74 above the delay limit, 32 above the area bound and 2 where no width inside the bounds met the limit after the bumps.
+Before the review's changes (design review P1 to P9) the same loop, with one width factor an edge and two bumps of 3 %, was run once from the seeds with the working tree on commit 587b0dc. It chose 45.3 pA for ku_txoe_4, 307.2 pA for ku_txoe_8 (above its 200 pA row, since no trial at 0.17 um or beyond met the fall into 0.5 pF) and 171.3 pA for ku_txoe_16, and it found no point better than the seed for either receiver. That run's report was not kept in the repository.
+
+The loop's L steps lower the channels' leakage and leave the drain junctions. On ku_txoe_8 as the first loop sized it (L = 0.20 um) at ff_100C_1v95, with A and PAD at 0, the reverse-biased drain junctions give 11.7 of the state's 60.50 pA: the same extracted netlist with every drain and source area and perimeter removed reads 48.76 pA (doc/spec.rst, section Second methods, on the library of commit bfb46c8). Each output finger that the width solver adds brings its drain junction too, so a later loop that steps L further meets this part as a floor.
+
+The seeds keep their place in sizes.toml as [CELL.seed] with the committed figures that their first evaluation reproduced, and the CI run of pytest starts the loop from the seed of ku_rxen_1 against those figures. The run measured 126 evaluations and drew 12 more trials that its area bound refused, in 1334 s of target time, about 10 s an evaluation against the 30 s of the plan's estimate (design review R15), because model loading takes under 1 s here and the five sessions of an evaluation run at once. 92 of its 126 evaluations are infeasible, and doc/sizing-loop.rst gives the reason of each of them and of the 12 refused trials.
+
+Pareto table
+~~~~~~~~~~~~
+
+The tables below are doc/sizing-pareto.rst, which ``make sizing`` wrote at commit 58b2cc3 from the run of section Results. Each gives a target's non-dominated points alone, the points that no other measured point beats in worst sleep leakage, delay at the stated load and area at once, sorted by worst sleep leakage. The columns give L, the total width of each width factor's devices, the three figures and the verdict, with the chosen point marked > and the seed in the last row. doc/sizing-loop.rst keeps every evaluation.
+
+The front does not weigh the least and the largest load, so a point on it may miss a delay limit there, and its verdict then names the edge and the load. The chosen point need not stand on the front. ku_rxen_1's chosen point 16 is beaten in all three figures by trials that are slower than the seed into 1 fF or 200 fF.
+
+.. include:: sizing-pareto.rst
+
+The plots show every measured point of a target, filled where it meets every delay limit and the area bound, the front in worst sleep leakage and delay at the stated load as a step line, the seed, the chosen point and the delay limit at the stated load. They are written by the same ``make sizing`` step.
+
+.. figure:: datasheets/ku_txoe_4_pareto.png
+
+   ku_txoe_4 (``make sizing`` at commit 58b2cc3)
+
+.. figure:: datasheets/ku_txoe_8_pareto.png
+
+   ku_txoe_8 (``make sizing`` at commit 58b2cc3)
+
+.. figure:: datasheets/ku_txoe_16_pareto.png
+
+   ku_txoe_16 (``make sizing`` at commit 58b2cc3)
+
+.. figure:: datasheets/ku_rxen_1_pareto.png
+
+   ku_rxen_1 (``make sizing`` at commit 58b2cc3)
+
+.. figure:: datasheets/ku_rxen_2_pareto.png
+
+   ku_rxen_2, reported (``make sizing`` at commit 58b2cc3)
+

@@ -12,10 +12,10 @@ module ku_rxen_2 (PAD, EN, Y, VPWR, VGND);
     and gate (Y, PAD, EN);
 
     specify
-        specparam pad_y_rise = 0.2213;  // kumo__tt_025C_1v80 Y from PAD combinational cell_rise slew 0.5 load 0.01
-        specparam pad_y_fall = 0.2479;  // kumo__tt_025C_1v80 Y from PAD combinational cell_fall slew 0.5 load 0.01
-        specparam en_y_rise = 0.2055;  // kumo__tt_025C_1v80 Y from EN combinational cell_rise slew 0.4 load 0.01
-        specparam en_y_fall = 0.3385;  // kumo__tt_025C_1v80 Y from EN combinational cell_fall slew 0.4 load 0.01
+        specparam pad_y_rise = 0.2040;  // kumo__tt_025C_1v80 Y from PAD combinational cell_rise slew 0.5 load 0.01
+        specparam pad_y_fall = 0.2457;  // kumo__tt_025C_1v80 Y from PAD combinational cell_fall slew 0.5 load 0.01
+        specparam en_y_rise = 0.1901;  // kumo__tt_025C_1v80 Y from EN combinational cell_rise slew 0.4 load 0.01
+        specparam en_y_fall = 0.3920;  // kumo__tt_025C_1v80 Y from EN combinational cell_fall slew 0.4 load 0.01
         (PAD => Y) = (pad_y_rise, pad_y_fall);
         (EN => Y) = (en_y_rise, en_y_fall);
     endspecify

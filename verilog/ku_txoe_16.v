@@ -12,12 +12,12 @@ module ku_txoe_16 (A, OE, PAD, VPWR, VGND);
     bufif1 driver (PAD, A, OE);
 
     specify
-        specparam a_pad_rise = 1.9646;  // kumo__tt_025C_1v80 PAD from A combinational cell_rise slew 0.4 load 5
-        specparam a_pad_fall = 2.3967;  // kumo__tt_025C_1v80 PAD from A combinational cell_fall slew 0.4 load 5
-        specparam oe_pad_on_rise = 1.9389;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_rise slew 0.4 load 5
-        specparam oe_pad_on_fall = 2.3313;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_fall slew 0.4 load 5
-        specparam oe_pad_off_low = 0.3207;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_rise slew 0.4 load 5
-        specparam oe_pad_off_high = 0.4889;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_fall slew 0.4 load 5
+        specparam a_pad_rise = 1.9531;  // kumo__tt_025C_1v80 PAD from A combinational cell_rise slew 0.4 load 5
+        specparam a_pad_fall = 1.3003;  // kumo__tt_025C_1v80 PAD from A combinational cell_fall slew 0.4 load 5
+        specparam oe_pad_on_rise = 1.9268;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_rise slew 0.4 load 5
+        specparam oe_pad_on_fall = 1.2624;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_fall slew 0.4 load 5
+        specparam oe_pad_off_low = 0.4221;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_rise slew 0.4 load 5
+        specparam oe_pad_off_high = 0.4938;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_fall slew 0.4 load 5
         (A => PAD) = (a_pad_rise, a_pad_fall);
         (OE => PAD) = (oe_pad_on_rise, oe_pad_on_fall, oe_pad_off_low, oe_pad_on_rise, oe_pad_off_high, oe_pad_on_fall);
     endspecify

@@ -12,12 +12,12 @@ module ku_txoe_4 (A, OE, PAD, VPWR, VGND);
     bufif1 driver (PAD, A, OE);
 
     specify
-        specparam a_pad_rise = 6.0671;  // kumo__tt_025C_1v80 PAD from A combinational cell_rise slew 0.4 load 5
-        specparam a_pad_fall = 8.0965;  // kumo__tt_025C_1v80 PAD from A combinational cell_fall slew 0.4 load 5
-        specparam oe_pad_on_rise = 6.0412;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_rise slew 0.4 load 5
-        specparam oe_pad_on_fall = 8.0215;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_fall slew 0.4 load 5
-        specparam oe_pad_off_low = 0.3039;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_rise slew 0.4 load 5
-        specparam oe_pad_off_high = 0.3550;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_fall slew 0.4 load 5
+        specparam a_pad_rise = 5.7417;  // kumo__tt_025C_1v80 PAD from A combinational cell_rise slew 0.4 load 5
+        specparam a_pad_fall = 3.6584;  // kumo__tt_025C_1v80 PAD from A combinational cell_fall slew 0.4 load 5
+        specparam oe_pad_on_rise = 5.7167;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_rise slew 0.4 load 5
+        specparam oe_pad_on_fall = 3.6035;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_fall slew 0.4 load 5
+        specparam oe_pad_off_low = 0.3089;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_rise slew 0.4 load 5
+        specparam oe_pad_off_high = 0.3178;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_fall slew 0.4 load 5
         (A => PAD) = (a_pad_rise, a_pad_fall);
         (OE => PAD) = (oe_pad_on_rise, oe_pad_on_fall, oe_pad_off_low, oe_pad_on_rise, oe_pad_off_high, oe_pad_on_fall);
     endspecify

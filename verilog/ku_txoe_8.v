@@ -12,12 +12,12 @@ module ku_txoe_8 (A, OE, PAD, VPWR, VGND);
     bufif1 driver (PAD, A, OE);
 
     specify
-        specparam a_pad_rise = 3.2830;  // kumo__tt_025C_1v80 PAD from A combinational cell_rise slew 0.4 load 5
-        specparam a_pad_fall = 4.3757;  // kumo__tt_025C_1v80 PAD from A combinational cell_fall slew 0.4 load 5
-        specparam oe_pad_on_rise = 3.2569;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_rise slew 0.4 load 5
-        specparam oe_pad_on_fall = 4.3096;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_fall slew 0.4 load 5
-        specparam oe_pad_off_low = 0.3043;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_rise slew 0.4 load 5
-        specparam oe_pad_off_high = 0.3904;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_fall slew 0.4 load 5
+        specparam a_pad_rise = 3.3205;  // kumo__tt_025C_1v80 PAD from A combinational cell_rise slew 0.4 load 5
+        specparam a_pad_fall = 1.9467;  // kumo__tt_025C_1v80 PAD from A combinational cell_fall slew 0.4 load 5
+        specparam oe_pad_on_rise = 3.3045;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_rise slew 0.4 load 5
+        specparam oe_pad_on_fall = 1.9172;  // kumo__tt_025C_1v80 PAD from OE three_state_enable cell_fall slew 0.4 load 5
+        specparam oe_pad_off_low = 0.3743;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_rise slew 0.4 load 5
+        specparam oe_pad_off_high = 0.3805;  // kumo__tt_025C_1v80 PAD from OE three_state_disable cell_fall slew 0.4 load 5
         (A => PAD) = (a_pad_rise, a_pad_fall);
         (OE => PAD) = (oe_pad_on_rise, oe_pad_on_fall, oe_pad_off_low, oe_pad_on_rise, oe_pad_off_high, oe_pad_on_fall);
     endspecify

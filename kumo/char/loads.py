@@ -15,8 +15,23 @@ from kumo.sizing.evaluate import SLOW
 
 LIBRARY = f"kumo__{SLOW}.lib"
 SLOWER = 1.02  # after over before, above which a load misses
-ARCS = {"txoe": ("A", "PAD"), "rxen": ("PAD", "Y")}  # related pin and output of the data arc
 EDGES = ("rise", "fall")
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    output: str
+    kind: str  # timing_type
+
+    def __str__(self):
+        return f"{self.related} to {self.output} {self.kind}"
+
+
+# Data arc first. The sizing loop does not judge a driver's three-state arcs, so they are compared here as well.
+ARCS = {"txoe": (Arc("A", "PAD", "combinational"), Arc("OE", "PAD", "three_state_disable"),
+                 Arc("OE", "PAD", "three_state_enable")),
+        "rxen": (Arc("PAD", "Y", "combinational"),)}
 
 
 @dataclass(frozen=True)
@@ -34,8 +49,8 @@ class Load:
         return self.ratio > SLOWER
 
 
-def arc(target):
-    """(related pin, output) of the target's data arc."""
+def arcs(target):
+    """The target's arcs, its data arc first."""
     match = spec.CELL_NAME.match(target)
     if not match:
         raise KumoError(f"{target} is no driver or receiver of the library")
@@ -56,26 +71,26 @@ def slow_library(folder):
         raise KumoError(f"{path}: {error}") from None
 
 
-def worse_edges(library, target):
-    """(load index, [(ns, edge) of the worse edge at each load]) of the target's data arc at its stated input
-    slew; a tie goes to the rising edge."""
-    related, output = arc(target)
-    group = read.timing(library, target, output, related, "combinational")
+def worse_edges(library, target, arc=None):
+    """(load index, [(ns, edge) of the worse edge at each load]) of the target's arc, its data arc unless told, at
+    the arc's stated input slew; a tie goes to the rising edge."""
+    arc = arc or arcs(target)[0]
+    group = read.timing(library, target, arc.output, arc.related, arc.kind)
     delays, loads = {}, None
     for edge in EDGES:
         found = group.find(f"cell_{edge}")
         if len(found) != 1:
-            raise KumoError(f"{target}: {len(found)} cell_{edge} tables from {related} to {output}, not one")
+            raise KumoError(f"{target}: {len(found)} cell_{edge} tables of {arc}, not one")
         index_1, index_2, rows = read.table(found[0])
-        slews = tables.Index(f"{target} cell_{edge} input slew", index_1)
-        edge_loads = tables.Index(f"{target} cell_{edge} load", index_2)
+        slews = tables.Index(f"{target} {arc} cell_{edge} input slew", index_1)
+        edge_loads = tables.Index(f"{target} {arc} cell_{edge} load", index_2)
         if loads is not None and edge_loads.points != loads.points:
-            raise KumoError(f"{target}: cell_rise is indexed at {loads.text()} pF and cell_fall at "
+            raise KumoError(f"{target} {arc}: cell_rise is indexed at {loads.text()} pF and cell_fall at "
                             f"{edge_loads.text()} pF")
         loads = edge_loads
-        delays[edge] = rows[slews.position(STATED_SLEW_NS[related])]
+        delays[edge] = rows[slews.position(STATED_SLEW_NS[arc.related])]
         if any(value <= 0 for value in delays[edge]):
-            raise KumoError(f"{target}: cell_{edge} holds a delay that is not above zero "
+            raise KumoError(f"{target} {arc}: cell_{edge} holds a delay that is not above zero "
                             f"({', '.join(f'{value:g}' for value in delays[edge])})")
 
     worse = []
@@ -86,26 +101,28 @@ def worse_edges(library, target):
 
 
 def compare(before_folder, after_folder):
-    """[(target, [Load at each point of its load index])], in the sizing loop's order of targets."""
+    """[(target, arc, [Load at each point of its load index])], in the sizing loop's order of targets and each
+    target's data arc first."""
     sides = [(Path(folder) / LIBRARY, slow_library(folder)) for folder in (before_folder, after_folder)]
     result = []
     for target in TARGETS + REPORTED:
-        found = []
-        for path, parsed in sides:
-            try:
-                found.append(worse_edges(parsed, target))
-            except KumoError as error:
-                raise KumoError(f"{path}: {error}") from None
-        (loads, before), (after_loads, after) = found
-        if loads.points != after_loads.points:
-            raise KumoError(f"{target}: the load index is {loads.text()} pF in {sides[0][0]} and "
-                            f"{after_loads.text()} pF in {sides[1][0]}")
-        result.append((target, [Load(load, b, a) for load, b, a in zip(loads, before, after)]))
+        for arc in arcs(target):
+            found = []
+            for path, parsed in sides:
+                try:
+                    found.append(worse_edges(parsed, target, arc))
+                except KumoError as error:
+                    raise KumoError(f"{path}: {error}") from None
+            (loads, before), (after_loads, after) = found
+            if loads.points != after_loads.points:
+                raise KumoError(f"{target} {arc}: the load index is {loads.text()} pF in {sides[0][0]} and "
+                                f"{after_loads.text()} pF in {sides[1][0]}")
+            result.append((target, arc, [Load(load, b, a) for load, b, a in zip(loads, before, after)]))
     return result
 
 
 def misses(result):
-    return [(target, row) for target, rows in result for row in rows if row.miss]
+    return [(target, arc, row) for target, arc, rows in result for row in rows if row.miss]
 
 
 def report(result, before_folder, after_folder, command, commits=None):
@@ -113,21 +130,21 @@ def report(result, before_folder, after_folder, command, commits=None):
                      for folder, name in zip((before_folder, after_folder), commits or ("", "")))
     lines = [f"Generated by {command} at commit {commit()}; do not edit.",
              "",
-             f"Worse edge of each target's data arc in {after} against {before}, at {SLOW} and the stated input "
-             f"slew, at every load of the table's load index. A load misses where the worse edge after is above "
-             f"{SLOWER:g} times the worse edge before."]
-    for target, rows in result:
-        related, output = arc(target)
+             f"Worse edge of three arcs in {after} against {before}, at {SLOW}, each arc's stated input slew and "
+             f"every load of the table's load index. The arcs are each target's data arc (A to PAD of a driver, "
+             f"PAD to Y of a receiver) and each driver's OE to PAD three_state_disable and three_state_enable arcs. "
+             f"A load misses where the worse edge after is above {SLOWER:g} times the worse edge before."]
+    for target, arc, rows in result:
         lines += ["",
-                  f"{target}: {related} to {output} at an input slew of {STATED_SLEW_NS[related]:g} ns",
+                  f"{target}: {arc} at an input slew of {STATED_SLEW_NS[arc.related]:g} ns",
                   f"  {'load (pF)':<10} {'before (ns)':<15} {'after (ns)':<15} after/before"]
         for row in rows:
             lines.append(f"  {row.load:<10g} {row.before[0]:<10.4f}{row.before[1]:<5} "
                          f"{row.after[0]:<10.4f}{row.after[1]:<5} {row.ratio:.4f}")
     missed = misses(result)
     lines.append("")
-    for target, row in missed:
-        lines.append(f"miss: {target} at {row.load:g} pF, {row.ratio:.4f} times before ({row.after[0]:.4f} ns "
+    for target, arc, row in missed:
+        lines.append(f"miss: {target} {arc} at {row.load:g} pF, {row.ratio:.4f} times before ({row.after[0]:.4f} ns "
                      f"{row.after[1]} against {row.before[0]:.4f} ns {row.before[1]})")
     lines.append("verdict: " + (f"FAILED, {len(missed)} loads above {SLOWER:g} times before" if missed
                                 else f"every load within {SLOWER:g} times before"))

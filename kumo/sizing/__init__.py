@@ -159,7 +159,8 @@ def table(target, results, limits, sleep_rows, chosen, front):
              f"     - delay at {loads} pF (ns)" if loads else "     - delay (ns)", "     - area (um2)", "     - s",
              "     - verdict"]
     for result in results:
-        mark = (">" if chosen is result else "") + ("*" if result.number in front else "")
+        # the star is escaped, so that reST reads no emphasis
+        mark = (">" if chosen is result else "") + ("\\*" if result.number in front else "")
         scales = ", ".join(_figure(result.scales.get(name, 1.0), 3) for name in names)
         sleep = [_figure(result.sleep[corner]) if corner in result.sleep else "none" for corner in corners]
         lines += [f"   * - {mark}{result.number}", f"     - {result.l / 1000:g}", f"     - {scales}",
@@ -282,7 +283,8 @@ def main(argv=None):
                 seed_worst, chosen_worst = search.objective(seed_result, rows), search.objective(chosen, rows)
                 print(f"{target}: seed {seed_worst:.4g} pA at {delays_text(seed_result)} ns; sized "
                       f"{chosen_worst:.4g} pA at {delays_text(chosen)} ns ({seed_worst / chosen_worst:.2f} times "
-                      f"lower); limits {limits.text()}; {len(results)} evaluations in "
+                      f"lower); limits {limits.text()}; {sum(not r.drawn_only for r in results)} evaluations and "
+                      f"{sum(r.drawn_only for r in results)} trials refused by their drawn area in "
                       f"{time.monotonic() - began:.0f} s; "
                       + ("accepted" if passed else "MISS: no lower sleep leakage at no worse delay"))
                 if args.write:

@@ -17,7 +17,7 @@ make check      # pytest, signoff run once for each configuration, the datasheet
 
 ## Tools
 
-kumo needs `signoff`, the sign-off command of this machine, with Magic, Netgen, KLayout, ngspice and OpenROAD, and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/kumo.toml` signs off the library and `signoff run signoff/inverter.toml` the inverter study of doc/studies/inverter.rst. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the one list of what is not met or not built yet. `make extract` runs `signoff extract signoff/kumo.toml`, which writes the netlist of each cell with its parasitics into build/extracted, and the characterisation, the benches and the tests simulate that netlist. doc/characterisation.rst describes the Liberty and Verilog views. The rows of the specification (doc/spec.rst) that hold the drivers and receivers are measured by kumo's own benches, `python -m kumo delay|sleep|vtc CELL`, which `signoff run` starts with the Python of .venv in each corner's run folder, so `make library` must have made .venv first. `make block` places and routes the block of doc/block.rst with OpenROAD and streams its GDS with KLayout's Python module (`$PYTHON_EXE`, else `python3`; `make KLAYOUT_PYTHON=...` names another), and `make block-plot` draws it into build/block/final.png. `make bench-char` times the characterisation, `make profile-char` times a ku_txoe_16 session by kind of point, solver and reltol, `make seed-table` prints the seed figures, and `make study-ebufn` compares ku_txoe_8 with the kit's sky130_fd_sc_hd__ebufn_8 (doc/studies/ebufn.rst). `make sizing` runs the sizing loop of doc/sizing.rst, which writes its trials under build/sizing and the chosen sizes into sizes.toml beside each target's seed. None of these is part of CI, where pytest runs the loop on one target at one L with three evaluations. `python -m kumo.char.compare BEFORE AFTER` compares two folders of Liberty files value by value, and `make lib-compare BEFORE=REV AFTER=REV` the committed Liberty of two commits (doc/characterisation.rst, section Run time). `make lib-loads BEFORE=REV AFTER=REV` compares the worse edge of each sizing target's data arc in the committed Liberty of two commits at ss_n40C_1v60 and every load of its table, and fails where the later commit is more than 2 % slower.
+kumo needs `signoff`, the sign-off command of this machine, with Magic, Netgen, KLayout, ngspice and OpenROAD, and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/kumo.toml` signs off the library and `signoff run signoff/inverter.toml` the inverter study of doc/studies/inverter.rst. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the one list of what is not met or not built yet. `make extract` runs `signoff extract signoff/kumo.toml`, which writes the netlist of each cell with its parasitics into build/extracted, and the characterisation, the benches and the tests simulate that netlist. doc/characterisation.rst describes the Liberty and Verilog views. The rows of the specification (doc/spec.rst) that hold the drivers and receivers are measured by kumo's own benches, `python -m kumo delay|sleep|vtc CELL`, which `signoff run` starts with the Python of .venv in each corner's run folder, so `make library` must have made .venv first. `make block` places and routes the block of doc/block.rst with OpenROAD and streams its GDS with KLayout's Python module (`$PYTHON_EXE`, else `python3`; `make KLAYOUT_PYTHON=...` names another), and `make block-plot` draws it into build/block/final.png. `make bench-char` times the characterisation, `make profile-char` times a ku_txoe_16 session by kind of point, solver and reltol, `make seed-table` prints the seed figures, and `make study-ebufn` compares ku_txoe_8 with the kit's sky130_fd_sc_hd__ebufn_8 (doc/studies/ebufn.rst). `make sizing` runs the sizing loop of doc/sizing.rst, which writes its trials under build/sizing, the chosen sizes into sizes.toml beside each target's seed, every evaluation into doc/sizing-loop.rst, each target's non-dominated points into doc/sizing-pareto.rst and its plot into doc/datasheets/TARGET_pareto.png. None of these is part of CI, where pytest runs the loop on one target at one L with three evaluations. `python -m kumo.char.compare BEFORE AFTER` compares two folders of Liberty files value by value, and `make lib-compare BEFORE=REV AFTER=REV` the committed Liberty of two commits (doc/characterisation.rst, section Run time). `make lib-loads BEFORE=REV AFTER=REV` compares the worse edge of each sizing target's data arc in the committed Liberty of two commits at ss_n40C_1v60 and every load of its table, and fails where the later commit is more than 2 % slower.
 
 Python packages come from PyPI: laygo2 0.6.9, gdspy, gdstk, numpy, scipy, PyYAML and matplotlib (laygo2 imports the last two), and pytest with pytest-xdist for the tests. Every package that kumo needs is served.
 
