@@ -202,7 +202,7 @@ Findings of the review of the specification and the sizing loop
      - Against the seeds' Liberty at commit d4efc15, at ss_n40C_1v60 and the stated slew, the sized library of commit 587b0dc gives a worse edge of 1.15, 1.33, 1.39 and 1.43 times the seed's for ku_rxen_1 at 20, 50, 100 and 200 fF, 1.25 and 1.07 times for ku_txoe_8 at 0.5 and 1 pF, 1.13 times for ku_txoe_4 at 0.5 pF and 1.07 times for ku_txoe_16 at 1 pF (``make lib-loads BEFORE=d4efc15 AFTER=587b0dc``). The review quoted 1.07 for ku_txoe_16 at its least load. Its least load, 0.5 pF, gives 0.98, and the 1.07 stands at 1 pF.
      - Every trial is timed into the least, the stated and the largest load of its Liberty load index, at ss_n40C_1v60 at -40 C and 100 C, in one ngspice session for each temperature, and meets the delay only where its worse edge at each of them is no slower than the seed's there, and at the stated load no slower than the row either. Each factor is solved against its binding load, and the acceptance of a target asks for no worse delay at all three loads.
      - tests/test_sizing.py: ``test_a_trial_slower_than_the_seed_at_one_load_only_is_infeasible`` (1.001 times the seed's worse edge at only the largest and at only the least load, and equal delays that pass), ``test_limits_are_the_seeds_worse_edge_at_each_load_and_the_row_at_the_stated_one``, ``test_the_binding_load_changes_between_l_steps`` and ``test_a_trial_not_timed_into_a_judged_load_is_refused``. tests/test_spec_benches.py: ``test_the_sweep_times_each_load_as_the_liberty_does`` holds the deck of three loads to the deck of one load and to the committed Liberty at 1 fF and 200 fF. ``make lib-loads`` compares the committed Liberty with the seeds' at every load (section What has been run).
-     - see section What has been run
+     - kumo-sizing:loads:ku_txoe_16, kumo-sizing:loads:ku_rxen_2
 
 Review of the loop's load range
 -------------------------------
@@ -267,8 +267,8 @@ Before the loop was built to hold the load range, one reviewer was given the req
      - minor
      - On the reviewer's deck the worse edge of the disable arc is 0.457 ns for the seed and 0.530 ns with ku_txoe_8's predriver doubled, since a wider nor_p loads OEB. The enable arcs did not get slower.
      - ``make lib-loads`` compares the enable and disable arcs of every driver with the seeds' too. The loop does not judge them.
-     - section What has been run
-     - see section What has been run
+     - doc/liberty-loads.txt (section What has been run)
+     - kumo-sizing:disable:ku_txoe_4, :ku_txoe_8, :ku_txoe_16 and kumo-sizing:enable:ku_txoe_16
    * - P8
      - Nothing tests the driver's two factors.
      - minor
@@ -306,3 +306,6 @@ R20's failing case was run as a unit case at the commit that adds the datasheets
 At commit d8e410e, which adds the sizing loop, ``make sizing`` ran on the five drivers and receivers (doc/sizing.rst, section Results), and ``signoff run signoff/kumo.toml`` at commit acab3f6 held the sized cells to every row and ended SIGNOFF PASS, with the fault leakage_minimum caught by tests/test_sizing.py (R20). The loop's limit was the seed's delay wherever it lay below the bound, and every chosen point is at or below its seed's delay (R3). It took 23 to 37 evaluations a target, 5 to 12 for each L with the seed counted at 0.15 um, and 108 of its 145 trials stand as infeasible rows with their reason (R4). Its trials were written and extracted under build/sizing through signoff/sizing.toml (R6). The receivers' sleep figures fell 7.8 and 6.5 times with the pull-up and the EN-gated nfet at 0.20 and 0.18 um (R9), and the drivers' 8.2 to 12.5 times with the predriver's devices that are off in sleep stepped together with the output stage (R16, R17). Each evaluation took 6 to 19 s, printed with its row (R15). Every seed reproduced its committed figures before its target went on (R21).
 
 The review's own failing cases of R3, R4, R9, R15 to R17 and R21 were not run as such; their stand-ins are the unit cases of tests/test_sizing.py named in the table and the loop's run above. R6's failing case, a trial refused against the library's committed schematic, was not run; the smoke run extracts through signoff/sizing.toml instead.
+
+At commit 58b2cc3, which builds the loop of R22 with the fixes of P1 to P9, ``make sizing`` ran from the seeds with eight workers (doc/sizing.rst, section Results). Every target and ku_rxen_2 was accepted with no slower delay than its seed at the least, the stated and the largest load, at 50.85, 102.2, 177.6, 22.91 and 50.90 pA worst sleep. ku_txoe_8 took its predriver to two fingers at L = 0.18 um (P2, P3), and each target's next L was refused by its drawn area without a simulation (P2, P4). The same loop before the review's fixes, run once with the working tree on commit 587b0dc, chose 307.2 pA for ku_txoe_8, above its 200 pA row, and found no point for either receiver, ku_rxen_1 at L = 0.16 um missing the seed's fall into 1 fF by 0.36 % after its two bumps (P9). ``signoff run signoff/kumo.toml`` at commit 8bf5753, on the sized cells, met all 31 rows of the 1.8 V library and caught its five faults, and ended SIGNOFF OPEN with only the next release's rows open. ``make lib-loads BEFORE=d4efc15 AFTER=8bf5753`` (doc/liberty-loads.txt) finds two loads of the data arcs more than 2 % slower than the seeds' (ku_txoe_16 at 2 pF, 1.046 times, and ku_rxen_2 at 100 fF, 1.020 times), where the first loop's library had 13, and the disable arcs of the three drivers 1.045 to 1.164 times the seeds' (P7). These misses stand on signoff/pending with their figures. The review's own trials of P1 to P8 were not run again.
+

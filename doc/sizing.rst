@@ -627,6 +627,13 @@ Each target is held by one bound at the next L:
 - ku_txoe_16 by its area bound. At L = 0.20 um it reached 122.4 pA but took 3.788 ns into 5 pF against the seed's 3.482 ns at 94.45 um2, and the next width was drawn at 104.4 um2 against 95 um2.
 - ku_rxen_1 and ku_rxen_2 by their area bounds. At L = 0.20 um ku_rxen_1 reached 15.5 to 16.2 pA, with Y's rise into 200 fF at 2.161 ns or more against the seed's 1.986 ns, and the next width needs 34.80 um2 against 30 um2. ku_rxen_2 reached 35.4 pA at L = 0.20 um, 0.3958 ns into 1 fF against the seed's 0.3869 ns, and its next width needs 44.74 um2 against 40 um2.
 
+The committed Liberty of the sized cells holds the seeds' delays over the whole load index, not only at the three loads that the loop judges. doc/liberty-loads.txt is the report of ``make lib-loads BEFORE=d4efc15 AFTER=8bf5753 REPORT=doc/liberty-loads.txt``, which compares each target's worse edge at ss_n40C_1v60 and the stated slew with the seeds' Liberty of commit d4efc15 at every load, and each driver's enable and disable arcs at 0.4 ns. Of the 35 loads of the data arcs, two lie more than 2 % above the seed's:
+
+- ku_txoe_16 at 2 pF, 1.0458 times (1.7545 against 1.6777 ns, the rise). Its enable arc at 2 pF is 1.0445 times the seed's for the same reason. The rise is held at 0.5 and 5 pF, and 2 pF lies where neither the predriver nor the output stage alone binds.
+- ku_rxen_2 at 100 fF, 1.0200 times (0.7095 against 0.6956 ns, the rise), just past the 2 %.
+
+The disable arcs of all three drivers are slower than the seeds' at every load, 1.0448 times for ku_txoe_4 (0.4516 against 0.4322 ns) and 1.164 times for ku_txoe_8 and ku_txoe_16 (0.5313 against 0.4566 ns and 0.6197 against 0.5323 ns). When OE falls, the NAND's pull-up lifts PG against the wider output pfet, and in ku_txoe_8 and ku_txoe_16 the enable inverter's pull-up lifts OEB against the NOR's pfets at two fingers. The loop does not judge these arcs. Each of these misses stands on signoff/pending with its figure (kumo-sizing:loads, kumo-sizing:enable and kumo-sizing:disable). The first loop's library (commit 587b0dc) missed on 13 loads of the data arcs, up to 1.43 times at 200 fF for ku_rxen_1 (design review R22).
+
 Before the review's changes (design review P1 to P9) the same loop, with one width factor an edge and two bumps of 3 %, was run once from the seeds with the working tree on commit 587b0dc. It chose 45.3 pA for ku_txoe_4, 307.2 pA for ku_txoe_8 (above its 200 pA row, since no trial at 0.17 um or beyond met the fall into 0.5 pF) and 171.3 pA for ku_txoe_16, and it found no point better than the seed for either receiver. That run's report was not kept in the repository.
 
 The loop's L steps lower the channels' leakage and leave the drain junctions. On ku_txoe_8 as the first loop sized it (L = 0.20 um) at ff_100C_1v95, with A and PAD at 0, the reverse-biased drain junctions give 11.7 of the state's 60.50 pA: the same extracted netlist with every drain and source area and perimeter removed reads 48.76 pA (doc/spec.rst, section Second methods, on the library of commit bfb46c8). Each output finger that the width solver adds brings its drain junction too, so a later loop that steps L further meets this part as a floor.

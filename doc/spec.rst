@@ -344,9 +344,9 @@ Both edges of the driver and the receiver equal the Liberty entries of lib/ at t
 Rows after sizing
 -----------------
 
-The seeds missed the five ff sleep rows, with every device at L = 0.15 um, by 3.5 to 4.4 times. ``make sizing`` (doc/sizing.rst, section Sizing loop) chose sizes that meet them at no worse delay, and sizes.toml holds those sizes with the seeds beside them. ``signoff run signoff/kumo.toml`` at commit acab3f6, on the sized cells, met all 31 rows and ended SIGNOFF PASS. The worst value of each row stands on the datasheet of its cell (doc/datasheets/), and the sized figures of the sleep and delay rows are these:
+The seeds missed the five ff sleep rows, with every device at L = 0.15 um, by 3.5 to 4.4 times. ``make sizing`` (doc/sizing.rst, section Sizing loop) chose sizes that meet them at no worse delay than the seed's at the least, the stated and the largest load of each cell's Liberty load index, and sizes.toml holds those sizes with the seeds beside them. ``signoff run signoff/kumo.toml`` at commit 8bf5753, on the sized cells, met all 31 rows of the 1.8 V library and ended SIGNOFF OPEN with only the next release's rows open. The worst value of each row stands on the datasheet of its cell (doc/datasheets/), and the sized figures of the sleep and delay rows are these:
 
-.. list-table:: Sized figures (``signoff run signoff/kumo.toml`` at commit acab3f6)
+.. list-table:: Sized figures (``signoff run signoff/kumo.toml`` at commit 8bf5753)
    :header-rows: 1
    :widths: 20 24 28 28
 
@@ -355,27 +355,29 @@ The seeds missed the five ff sleep rows, with every device at L = 0.15 um, by 3.
      - sleep at ff, tt, ss (pA)
      - limits (pA)
    * - ku_txoe_4
-     - 11.98, at most 12.35
-     - 35.48, 0.9132, 0.1716
+     - 11.06, at most 12.35
+     - 50.85, 2.702, 0.4075
      - 100, 8, 1.6
    * - ku_txoe_8
-     - 6.306, at most 6.45
-     - 63.34, 4.691, 0.7210
+     - 6.280, at most 6.45
+     - 102.2, 7.672, 1.206
      - 200, 16, 3.2
    * - ku_txoe_16
-     - 3.465, at most 3.55
-     - 171.1, 13.91, 2.235
+     - 3.441, at most 3.55
+     - 177.6, 14.80, 2.369
      - 400, 32, 6.4
    * - ku_rxen_1
-     - 0.4673, at most 0.475
-     - 15.63, 0.4094, 0.07001
+     - 0.4610, at most 0.475
+     - 22.91, 0.7057, 0.09320
      - 30, 2, 0.5
    * - ku_rxen_2
-     - 0.4360, at most 0.449
-     - 36.01, 1.184, 0.1702
+     - 0.4250, at most 0.449
+     - 50.90, 1.903, 0.2881
      - 60, 4, 1.0
 
-signoff/pending lists every row that is not met, with its figure, and no release is cut while one stands there. At commit acab3f6 no row of the 1.8 V library stood there. The next release's rows stand there as not built yet (section Next release).
+The first loop (commit acab3f6) met the same rows with lower leakage, 35.48, 63.34, 171.1, 15.63 and 36.01 pA at ff in the order of the table, but it held delay at the stated load alone and was up to 1.43 times slower than the seed at other loads (design review R22).
+
+signoff/pending lists every row that is not met, with its figure, and no release is cut while one stands there. At commit 8bf5753 no row of the 1.8 V library stands there. The next release's rows stand there as not built yet (section Next release), and so do the figures of the sized cells that the rows do not hold but the load range and the three-state arcs leave (doc/sizing.rst, section Results).
 
 Secondary clamp
 ---------------
