@@ -143,24 +143,26 @@ seed-table: lib
 sizing: | $(VENV_READY)
 	$(KUMO_SIZING) --write
 
+# The committed lib/ of BEFORE and AFTER, written into build/compare/REV
+define committed_liberty
+	rm -rf build/compare
+	for rev in $(BEFORE) $(AFTER); do \
+		mkdir -p build/compare/$$rev; \
+		for file in $$(git ls-tree --name-only $$rev lib/); do git show $$rev:$$file > build/compare/$$rev/$${file#lib/}; done; \
+	done
+endef
+
 # The committed Liberty of two commits compared value by value, e.g. make lib-compare BEFORE=d4efc15 AFTER=ca532d0
 # REPORT=doc/liberty-compare.txt; never part of CI's gate.
 lib-compare: | $(VENV_READY)
-	rm -rf build/compare
-	for rev in $(BEFORE) $(AFTER); do \
-		mkdir -p build/compare/$$rev; \
-		for file in $$(git ls-tree --name-only $$rev lib/); do git show $$rev:$$file > build/compare/$$rev/$${file#lib/}; done; \
-	done
+	$(committed_liberty)
 	$(PYTHON) -m kumo.char.compare build/compare/$(BEFORE) build/compare/$(AFTER) $(if $(REPORT),--report $(REPORT))
 
-# The worse edge of each sizing target's data arc at ss_n40C_1v60 and every load of its table, in the committed
-# Liberty of two commits, e.g. make lib-loads BEFORE=d4efc15 AFTER=HEAD; never part of CI's gate.
+# The worse edge of each sizing target's data arc, and of each driver's enable and disable arcs, at ss_n40C_1v60
+# and every load of the table, in the committed Liberty of two commits, e.g. make lib-loads BEFORE=d4efc15
+# AFTER=HEAD; never part of CI's gate.
 lib-loads: | $(VENV_READY)
-	rm -rf build/compare
-	for rev in $(BEFORE) $(AFTER); do \
-		mkdir -p build/compare/$$rev; \
-		for file in $$(git ls-tree --name-only $$rev lib/); do git show $$rev:$$file > build/compare/$$rev/$${file#lib/}; done; \
-	done
+	$(committed_liberty)
 	$(PYTHON) -m kumo.char.loads build/compare/$(BEFORE) build/compare/$(AFTER) \
 		--commits $$(git rev-parse --short $(BEFORE)) $$(git rev-parse --short $(AFTER)) $(if $(REPORT),--report $(REPORT))
 

@@ -589,6 +589,12 @@ def plot(cell, family_facts, loaded):
     axes.set_xlabel(f"load on {output} (pF)")
     axes.set_ylabel(f"{related} to {output} delay (ns)")
     axes.set_title(f"{cell}, {slew:g} ns on {related}", fontsize=9)
+    return png(drawing, axes)
+
+
+def png(drawing, axes):
+    """The plot's grid, legend and margins, as every plot of the pages draws them, and its PNG bytes. The PNG
+    carries no software name or time, so a second build writes the same bytes."""
     axes.grid(True, linewidth=0.3, color="0.85")
     axes.legend(fontsize=6, frameon=False)
     drawing.subplots_adjust(left=0.12, right=0.97, bottom=0.15, top=0.91)

@@ -347,15 +347,16 @@ def test_a_committed_page_holds_to_itself():
     assert datasheet.hold_rows(PAGE, PAGE, "ku_txoe_8.rst") == 5
 
 
-@pytest.mark.parametrize("shown, held", [("63.97 pA", True), ("64.00 pA", False), ("62.71 pA", True),
-                                         ("62.69 pA", False)],
+# The committed page's worst of txoe8_sleep_ff is 102.2 pA, and 1 % of it is 1.022 pA
+@pytest.mark.parametrize("shown, held", [("103.2 pA", True), ("103.3 pA", False), ("101.2 pA", True),
+                                         ("101.1 pA", False)],
                          ids=["just inside above", "just past above", "just inside below", "just past below"])
 def test_a_worst_within_the_tolerance_of_the_last_run(shown, held):
     page = with_row_cell(PAGE, "txoe8_sleep_ff", "worst", shown)
     if held:
         assert datasheet.hold_rows(page, PAGE, "ku_txoe_8.rst") == 5
     else:
-        with pytest.raises(KumoError, match=f"row txoe8_sleep_ff: its worst is {shown}, and 63.34 pA in the last run"):
+        with pytest.raises(KumoError, match=f"row txoe8_sleep_ff: its worst is {shown}, and 102.2 pA in the last run"):
             datasheet.hold_rows(page, PAGE, "ku_txoe_8.rst")
 
 
@@ -418,8 +419,8 @@ def test_the_command_fails_on_a_page_whose_row_differs(tmp_path, capsys):
     committed.mkdir()
     built.mkdir()
     (built / "ku_txoe_8.rst").write_text(PAGE)
-    (committed / "ku_txoe_8.rst").write_text(with_row_cell(PAGE, "txoe8_sleep_ff", "worst", "6.334 pA"))
+    (committed / "ku_txoe_8.rst").write_text(with_row_cell(PAGE, "txoe8_sleep_ff", "worst", "10.22 pA"))
     assert datasheet.main(["--hold", str(committed), "--built", str(built)]) == 1
-    assert "its worst is 6.334 pA, and 63.34 pA in the last run" in capsys.readouterr().err
+    assert "its worst is 10.22 pA, and 102.2 pA in the last run" in capsys.readouterr().err
     with pytest.raises(SystemExit):
         datasheet.main(["--hold", str(committed), "--built", str(built), "--out", str(tmp_path / "out")])

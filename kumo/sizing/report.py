@@ -1,8 +1,8 @@
 """The non-dominated points of one target, as a table and as a plot of sleep leakage against delay."""
 
-import io
 import math
 
+from kumo import datasheet
 from kumo.errors import KumoError
 from kumo.sizing import search
 
@@ -161,9 +161,4 @@ def plot(target, family, results, rows, chosen, delay_limit, feasible=None):
     axes.set_xlabel(f"delay to {output} at the stated load (ns)")
     axes.set_ylabel("worst sleep leakage (pA)")
     axes.set_title(f"{target}, sleep leakage against delay", fontsize=9)
-    axes.grid(True, linewidth=0.3, color="0.85")
-    axes.legend(fontsize=6, frameon=False)
-    drawing.subplots_adjust(left=0.12, right=0.97, bottom=0.15, top=0.91)
-    buffer = io.BytesIO()
-    drawing.savefig(buffer, format="png", metadata={"Software": None})
-    return buffer.getvalue()
+    return datasheet.png(drawing, axes)
