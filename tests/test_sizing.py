@@ -136,7 +136,7 @@ def test_three_of_four(verdicts, passed):
 class Model:
     """Delay of each edge a / scale into the stated load of 5 pF, in proportion to the load elsewhere, growing with
     L as (L / 150) ** power (power 1 at an L that power does not name) and times skew[L][load] at each load, plus
-    a predriver's delay predriver[L] (that of 0.15 um at an L it does not name) over the predriver's taper; sleep
+    a predriver's delay predriver[L] (that of 0.15 um at an L it does not name) over the predriver's width factor; sleep
     falling tenfold per 50 nm of L; area growing with the widths. failing makes every evaluation after the first
     fail."""
 
@@ -177,7 +177,7 @@ def test_l_steps_in_order_with_the_seed_first():
     results, limit = run_model(model)
     assert model.calls[0] == (150, {"rise": 1.0, "fall": 1.0, "rise_predriver": 1.0, "fall_predriver": 1.0})
     ls = [l for l, _ in model.calls]
-    assert ls == sorted(ls) and set(ls) == set(search.L_STEPS)
+    assert ls == sorted(ls) and set(ls) == {150} | set(search.L_STEPS)
     assert limit.ns == pytest.approx({0.5: 0.63, 5.0: 6.3, 20.0: 25.2})
     assert len(results) <= search.MAX_EVALUATIONS
 

@@ -208,8 +208,8 @@ LOOP_INTRO = """Sizing loop: every evaluation
 =============================
 
 The columns give each evaluation's number (n), L of the devices that are off in sleep, the width factors (the \
-rising and the falling edge's output devices over the seed's and, for a driver, each edge's predriver taper, its \
-width over the seed's relative to its output device's), the sleep leakage at each Liberty corner, the delay (the \
+total width of the rising and the falling edge's output devices over the seed's and, for a driver, of each edge's \
+predriver over the seed's), the sleep leakage at each Liberty corner, the delay (the \
 worse edge at the worse of -40 C and 100 C at ss_n40C_1v60) into the least, the stated and the largest load of the \
 cell's Liberty load index, the area, the seconds of the evaluation and the verdict. A star marks a point that no \
 other measured point beats in worst sleep leakage, delay at the stated load and area at once, and > the chosen \
@@ -235,7 +235,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kumo.sizing")
     parser.add_argument("--targets", nargs="*", default=list(TARGETS + REPORTED))
     parser.add_argument("--steps", nargs="*", type=float,
-                        help="the L steps in um (default 0.15 0.16 0.17 0.18 0.2 0.25)")
+                        help="the L steps in um, above the seed's (default 0.16 0.17 0.18 0.2 0.25)")
     parser.add_argument("--evaluations", type=int, default=search.MAX_EVALUATIONS)
     parser.add_argument("--work", default="build/sizing")
     parser.add_argument("--sizes", default="sizes.toml")

@@ -12,7 +12,7 @@ from kumo.tech import slice as st
 from kumo.tech.numbers import MODEL_W_MIN
 from kumo.tech.rules import GRID
 
-L_STEPS = (150, 160, 170, 180, 200, 250)  # nm
+L_STEPS = (160, 170, 180, 200, 250)  # nm, each above the seeds' 150 nm
 MAX_EVALUATIONS = 40  # simulated evaluations of one target; a trial refused by its drawn area is not one
 SOLVE_SHARE = 0.01  # an edge is solved when its delay lies within this share of the limit
 MARGIN = 1.01  # a solved width is widened by this much before it is rounded up to the grid
