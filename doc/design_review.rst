@@ -307,5 +307,5 @@ At commit d8e410e, which adds the sizing loop, ``make sizing`` ran on the five d
 
 The review's own failing cases of R3, R4, R9, R15 to R17 and R21 were not run as such; their stand-ins are the unit cases of tests/test_sizing.py named in the table and the loop's run above. R6's failing case, a trial refused against the library's committed schematic, was not run; the smoke run extracts through signoff/sizing.toml instead.
 
-At commit 58b2cc3, which builds the loop of R22 with the fixes of P1 to P9, ``make sizing`` ran from the seeds with eight workers (doc/sizing.rst, section Results). Every target and ku_rxen_2 was accepted with no slower delay than its seed at the least, the stated and the largest load, at 50.85, 102.2, 177.6, 22.91 and 50.90 pA worst sleep. ku_txoe_8 took its predriver to two fingers at L = 0.18 um (P2, P3), and each target's next L was refused by its drawn area without a simulation (P2, P4). The same loop before the review's fixes, run once with the working tree on commit 587b0dc, chose 307.2 pA for ku_txoe_8, above its 200 pA row, and found no point for either receiver, ku_rxen_1 at L = 0.16 um missing the seed's fall into 1 fF by 0.36 % after its two bumps (P9). ``signoff run signoff/kumo.toml`` at commit 8bf5753, on the sized cells, met all 31 rows of the 1.8 V library and caught its five faults, and ended SIGNOFF OPEN with only the next release's rows open. ``make lib-loads BEFORE=d4efc15 AFTER=8bf5753`` (doc/liberty-loads.txt) finds two loads of the data arcs more than 2 % slower than the seeds' (ku_txoe_16 at 2 pF, 1.046 times, and ku_rxen_2 at 100 fF, 1.020 times), where the first loop's library had 13, and the disable arcs of the three drivers 1.045 to 1.164 times the seeds' (P7). These misses stand on signoff/pending with their figures. The review's own trials of P1 to P8 were not run again.
+At commit 58b2cc3, which builds the loop of R22 with the fixes of P1 to P9, ``make sizing`` ran from the seeds with eight workers (doc/sizing.rst, section Results). It ran again at commit 593f156 with the same sizes and figures. Every target and ku_rxen_2 was accepted with no slower delay than its seed at the least, the stated and the largest load, at 50.85, 102.2, 177.6, 22.91 and 50.90 pA worst sleep. ku_txoe_8 took its predriver to two fingers at L = 0.18 um (P2, P3), and each target's next L was refused by its drawn area without a simulation (P2, P4). The same loop before the review's fixes, run once with the working tree on commit 587b0dc, chose 307.2 pA for ku_txoe_8, above its 200 pA row, and found no point for either receiver, ku_rxen_1 at L = 0.16 um missing the seed's fall into 1 fF by 0.36 % after its two bumps (P9). ``signoff run signoff/kumo.toml`` at commit 8bf5753, on the sized cells, met all 31 rows of the 1.8 V library and caught its five faults, and ended SIGNOFF OPEN with only the next release's rows open. ``make lib-loads BEFORE=d4efc15 AFTER=8bf5753`` (doc/liberty-loads.txt) finds two loads of the data arcs more than 2 % slower than the seeds' (ku_txoe_16 at 2 pF, 1.046 times, and ku_rxen_2 at 100 fF, 1.020 times), where the first loop's library had 13, and the disable arcs of the three drivers 1.045 to 1.164 times the seeds' (P7). These misses stand on signoff/pending with their figures. The review's own trials of P1 to P8 were not run again.
 

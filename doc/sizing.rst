@@ -551,7 +551,7 @@ The loop does not judge the drivers' enable and disable arcs. A wider nor_p load
 Results
 ~~~~~~~
 
-``make sizing`` (``python -m kumo.sizing --write``) ran from the seeds at commit 58b2cc3 with eight workers on an 8-core machine, and wrote the chosen sizes into sizes.toml. It took 22 minutes. doc/sizing-loop.rst holds its report, every evaluation of every target, and section Pareto table below gives each target's front. The figures below are that run's. The worst sleep leakage over corners is the ff_100C_1v95 figure of every point, and the delays are each load's worse edge at the worse of -40 C and 100 C at ss_n40C_1v60.
+``make sizing`` (``python -m kumo.sizing --write``) ran from the seeds at commit 58b2cc3 with eight workers on an 8-core machine, and wrote the chosen sizes into sizes.toml. It took 22 minutes. It ran once more at commit 593f156, whose loop differs only in the words of its page and the escaping of its stars, and gave the same sizes, figures and plots to the last digit, with other seconds. doc/sizing-loop.rst holds that second run's report, every evaluation of every target, and section Pareto table below gives each target's front from the same run. The figures below are that run's. The worst sleep leakage over corners is the ff_100C_1v95 figure of every point, and the delays are each load's worse edge at the worse of -40 C and 100 C at ss_n40C_1v60.
 
 .. list-table:: Seed and sized figures (``make sizing`` started at commit 58b2cc3)
    :header-rows: 1
@@ -643,7 +643,7 @@ The seeds keep their place in sizes.toml as [CELL.seed] with the committed figur
 Pareto table
 ~~~~~~~~~~~~
 
-The tables below are doc/sizing-pareto.rst, which ``make sizing`` wrote at commit 58b2cc3 from the run of section Results. Each gives a target's non-dominated points alone, the points that no other measured point beats in worst sleep leakage, delay at the stated load and area at once, sorted by worst sleep leakage. The columns give L, the total width of each width factor's devices, the three figures and the verdict, with the chosen point marked > and the seed in the last row. doc/sizing-loop.rst keeps every evaluation.
+The tables below are doc/sizing-pareto.rst, which ``make sizing`` wrote at commit 593f156 (section Results). Each gives a target's non-dominated points alone, the points that no other measured point beats in worst sleep leakage, delay at the stated load and area at once, sorted by worst sleep leakage. The columns give L, the total width of each width factor's devices, the three figures and the verdict, with the chosen point marked > and the seed in the last row. doc/sizing-loop.rst keeps every evaluation.
 
 The front does not weigh the least and the largest load, so a point on it may miss a delay limit there, and its verdict then names the edge and the load. The chosen point need not stand on the front. ku_rxen_1's chosen point 16 is beaten in all three figures by trials that are slower than the seed into 1 fF or 200 fF.
 
@@ -653,21 +653,21 @@ The plots show every measured point of a target, filled where it meets every del
 
 .. figure:: datasheets/ku_txoe_4_pareto.png
 
-   ku_txoe_4 (``make sizing`` at commit 58b2cc3)
+   ku_txoe_4 (``make sizing`` at commit 593f156)
 
 .. figure:: datasheets/ku_txoe_8_pareto.png
 
-   ku_txoe_8 (``make sizing`` at commit 58b2cc3)
+   ku_txoe_8 (``make sizing`` at commit 593f156)
 
 .. figure:: datasheets/ku_txoe_16_pareto.png
 
-   ku_txoe_16 (``make sizing`` at commit 58b2cc3)
+   ku_txoe_16 (``make sizing`` at commit 593f156)
 
 .. figure:: datasheets/ku_rxen_1_pareto.png
 
-   ku_rxen_1 (``make sizing`` at commit 58b2cc3)
+   ku_rxen_1 (``make sizing`` at commit 593f156)
 
 .. figure:: datasheets/ku_rxen_2_pareto.png
 
-   ku_rxen_2, reported (``make sizing`` at commit 58b2cc3)
+   ku_rxen_2, reported (``make sizing`` at commit 593f156)
 
