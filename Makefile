@@ -11,7 +11,7 @@ SOURCES = $(wildcard kumo/cells/*.py kumo/tech/*.py kumo/views/*.py) kumo/__init
 	kumo/errors.py kumo/sizes.py sizes.toml
 
 .PHONY: library gds cdl lef extract lib verilog block block-plot views layout-views model-views datasheets \
-	datasheet-views datasheet-rows check test \
+	datasheet-views datasheet-rows check test hvtp \
 	signoff bench-char profile-char lib-compare lib-loads sizing seed-table study-ebufn clean
 .DELETE_ON_ERROR:
 
@@ -227,7 +227,13 @@ signoff: | $(VENV_READY)
 	$(call stamp,signoff-inverter); \
 	exit $$status
 
-check: test signoff datasheets datasheet-rows
+# hvtp.3 on every built cell, on every pair of row cells in both flips and on the routed block; the sign-off's
+# drc and abutment checks leave this rule out (README, Known issues).
+hvtp: | $(VENV_READY)
+	$(PYTHON) -m kumo.hvtp $(GDS) --rows $(LIBRARY_CELLS:%=build/gds/%.gds) --routed build/block/final.gds \
+		--report build/hvtp.txt
+
+check: test hvtp signoff datasheets datasheet-rows
 
 clean:
 	rm -rf build

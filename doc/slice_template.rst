@@ -103,7 +103,7 @@ From bottom to top the stack is p-tap, nfet band, route band, pfet band and n-ta
    * - ``hvtp``
      - hvtp
      - 2970
-     - 5110
+     - 5160
      - high-threshold implant of the pull-ups (row slices only)
    * - ``nwell``
      - nwell
@@ -199,9 +199,12 @@ Rows alternate in orientation, so slices meet mirrored at the VGND edge and at t
    * - nsdm_nfet
      - 1400
      - nsdm.1 (380)
-   * - psdm_pfet and hvtp
+   * - psdm_pfet
      - 1340
-     - psdm.1, hvtp.2 (380)
+     - psdm.1 (380)
+   * - hvtp
+     - 1240
+     - hvtp.2 (380)
 
 The distances are twice the distance of each shape from its edge in ``BANDS`` and in ``kumo.tech.templates.tap_geometry``. The abutment check of ``signoff run signoff/kumo.toml`` judges every pair of row cells in every flip.
 
@@ -209,6 +212,8 @@ Threshold of the pull-ups
 -------------------------
 
 Every row slice draws the hvtp band and uses pfet_01v8_hvt for every pull-up. ``Slice.fet`` refuses pfet_01v8 in a slice with the hvtp band. The three inverters of the study use pfet_01v8 and are not row cells, so they draw no hvtp band.
+
+The hvtp band ends 180 nm above the top of the pfet band (hvtp.3, hvtp enclosure of a pfet gate), 50 nm past the pfet implant, so a pull-up of the largest width that the band takes is enclosed as the rule asks. It starts 310 nm below the pfet band. The sign-off's drc and abutment checks do not check hvtp.3, so ``make hvtp`` checks it on every built cell, on every pair of row cells and on the routed block (README, section Known issues).
 
 Pins
 ----

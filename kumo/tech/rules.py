@@ -37,6 +37,7 @@ RULES = {
     "psdm.2": (380, "psdm width"),
     "hvtp.1": (380, "hvtp width"),
     "hvtp.2": (380, "hvtp spacing"),
+    "hvtp.3": (180, "hvtp enclosure of a pfet gate"),
     "hvtp.4": (360, "pfet (not hvt) to hvtp spacing"),
     # contacts
     "licon.1": (170, "licon width"),

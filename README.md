@@ -10,7 +10,7 @@ On a fresh clone, with the tools below on PATH:
 
 ```
 make library    # every view of every cell under build/ (GDS, CDL, LEF, netlists, Liberty, Verilog) and the routed block
-make check      # pytest, signoff run once for each configuration, the datasheets, and the committed pages' rows against them
+make check      # pytest, make hvtp, signoff run once for each configuration, the datasheets, and the committed pages' rows against them
 ```
 
 `make library` first makes the virtual environment .venv from pyproject.toml with `python3` (3.11 or newer; `make PYTHON3=...` names another). It characterises the cells with one ngspice session for each cell and corner, one session a core at once (`KUMO_JOBS=N` sets the count). `make views` copies the built CDL, LEF, Liberty and Verilog into the committed folders cdl/, lef/, lib/ and verilog/, and the datasheets of the last `make check` into doc/datasheets/. It is the only step that writes outside build/, and signoff's [[rebuilt]] check fails when a committed view differs from the one just built. .ci/run installs the system packages that it needs and then runs the two commands above as written. It prints the time of each step of the plan's budget table against its budget on two cores (make writes the end of each step into the file that `KUMO_STEPS` names).
@@ -19,7 +19,11 @@ make check      # pytest, signoff run once for each configuration, the datasheet
 
 kumo needs `signoff`, the sign-off command of this machine, with Magic, Netgen, KLayout, ngspice and OpenROAD, and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/kumo.toml` signs off the library and `signoff run signoff/inverter.toml` the inverter study of doc/studies/inverter.rst. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the one list of what is not met or not built yet. `make extract` runs `signoff extract signoff/kumo.toml`, which writes the netlist of each cell with its parasitics into build/extracted, and the characterisation, the benches and the tests simulate that netlist. doc/characterisation.rst describes the Liberty and Verilog views. The rows of the specification (doc/spec.rst) that hold the drivers and receivers are measured by kumo's own benches, `python -m kumo delay|sleep|vtc CELL`, which `signoff run` starts with the Python of .venv in each corner's run folder, so `make library` must have made .venv first. `make block` places and routes the block of doc/block.rst with OpenROAD and streams its GDS with KLayout's Python module (`$PYTHON_EXE`, else `python3`; `make KLAYOUT_PYTHON=...` names another), and `make block-plot` draws it into build/block/final.png. `make bench-char` times the characterisation, `make profile-char` times a ku_txoe_16 session by kind of point, solver and reltol, `make seed-table` prints the seed figures, and `make study-ebufn` compares ku_txoe_8 with the kit's sky130_fd_sc_hd__ebufn_8 (doc/studies/ebufn.rst). `make sizing` runs the sizing loop of doc/sizing.rst, which writes its trials under build/sizing, the chosen sizes into sizes.toml beside each target's seed, every evaluation into doc/sizing-loop.rst, each target's non-dominated points into doc/sizing-pareto.rst and its plot into doc/datasheets/TARGET_pareto.png. None of these is part of CI, where pytest runs the loop on one target at one L with three evaluations. `python -m kumo.char.compare BEFORE AFTER` compares two folders of Liberty files value by value, and `make lib-compare BEFORE=REV AFTER=REV` the committed Liberty of two commits (doc/characterisation.rst, section Run time). `make lib-loads BEFORE=REV AFTER=REV` compares the worse edge of each sizing target's data arc in the committed Liberty of two commits at ss_n40C_1v60 and every load of its table, and fails where the later commit is more than 2 % slower.
 
-Python packages come from PyPI: laygo2 0.6.9, gdspy, gdstk, numpy, scipy, PyYAML and matplotlib (laygo2 imports the last two), and pytest with pytest-xdist for the tests. Every package that kumo needs is served.
+Python packages come from PyPI: laygo2 0.6.9, gdspy, gdstk, KLayout's module klayout 0.30.12 (for `make hvtp`), numpy, scipy, PyYAML and matplotlib (laygo2 imports the last two), and pytest with pytest-xdist for the tests. Every package that kumo needs is served.
+
+## Known issues
+
+- tool: the sign-off's drc and abutment checks do not check hvtp.3, hvtp enclosure of a pfet gate by 0.18 um. Its drc check runs the kit's KLayout deck sky130A_mr.drc, which has hvtp.1 and hvtp.2 only (the command line in build/signoff/kumo/drc/main.log.cmd of signoff 1.6c), and the kit's Magic rules have hvtp.4 only. `make hvtp` (kumo/hvtp.py) stands in. It checks the rule as the kit's other KLayout deck, sky130A.lydrc, writes it, on every built cell, on every ordered pair of row cells with the right-hand cell in both flips and the pair mirrored above on the shared rail, and on the routed block. `make check` runs it, and any miss fails CI. Its items are named kumo:drc:CELL/hvtp.3, kumo:abutment:PAIR/hvtp.3 and kumo:routed:drc/hvtp.3. The fault hvtp_at_implant of signoff/kumo.toml plants a band that stops 0.13 um past the diffusion and must make it fail.
 
 ## Where laygo2 falls back
 
