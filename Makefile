@@ -228,7 +228,7 @@ signoff: | $(VENV_READY)
 	exit $$status
 
 # hvtp.3 on every built cell, on every pair of row cells in both flips and on the routed block; the sign-off's
-# drc and abutment checks leave this rule out (README, Known issues).
+# drc, abutment and routed checks leave this rule out (README, Known issues).
 hvtp: | $(VENV_READY)
 	$(PYTHON) -m kumo.hvtp $(GDS) --rows $(LIBRARY_CELLS:%=build/gds/%.gds) --routed build/block/final.gds \
 		--report build/hvtp.txt

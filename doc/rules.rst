@@ -3,7 +3,7 @@ Technology numbers
 
 kumo draws every slice to a small set of numbers, and each of them follows from a rule of the sky130A kit. The rule values are held in ``kumo.tech.rules.RULES``, in nm under the kit's rule names, and the generators compute from them on the 5 nm manufacturing grid (``GRID``). The SKY130 inverter (Argon guide) gives six values that fit its ``fet1v8`` and ``tap`` cells, in its sections Place the devices, Stack the devices, Draw the n-well and Connect the gates. We keep them as starting values and recompute each one in ``kumo.tech.numbers``, as kumo architecture, section Technology numbers, sets out.
 
-The check of these numbers is that every generated layout passes the kit's DRC in ``signoff run``. These are the drc and abutment checks of ``signoff run signoff/kumo.toml`` and the drc check of ``signoff run signoff/inverter.toml``. Those checks leave out hvtp.3 (hvtp enclosure of a pfet gate), so kumo checks that one rule itself with ``make hvtp`` (``kumo.hvtp``) on every built cell, on every pair of row cells in both flips and on the routed block (README, section Known issues). kumo writes no other DRC. At the commit that adds this file, drc and abutment pass for ku_tap, and drc passes for the three inverters of the study.
+The check of these numbers is that every generated layout passes the kit's DRC in ``signoff run``. These are the drc and abutment checks of ``signoff run signoff/kumo.toml`` and the drc check of ``signoff run signoff/inverter.toml``. Those checks and the routed check leave out hvtp.3 (hvtp enclosure of a pfet gate), so kumo checks that one rule itself with ``make hvtp`` (``kumo.hvtp``) on every built cell, on every pair of row cells in both flips and on the routed block (README, section Known issues). kumo writes no other DRC. At the commit that adds this file, drc and abutment pass for ku_tap, and drc passes for the three inverters of the study.
 
 Guide numbers
 -------------

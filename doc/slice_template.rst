@@ -213,7 +213,7 @@ Threshold of the pull-ups
 
 Every row slice draws the hvtp band and uses pfet_01v8_hvt for every pull-up. ``Slice.fet`` refuses pfet_01v8 in a slice with the hvtp band. The three inverters of the study use pfet_01v8 and are not row cells, so they draw no hvtp band.
 
-The hvtp band ends 180 nm above the top of the pfet band (hvtp.3, hvtp enclosure of a pfet gate), 50 nm past the pfet implant, so a pull-up of the largest width that the band takes is enclosed as the rule asks. It starts 310 nm below the pfet band. The sign-off's drc and abutment checks do not check hvtp.3, so ``make hvtp`` checks it on every built cell, on every pair of row cells and on the routed block (README, section Known issues).
+The hvtp band ends 180 nm above the top of the pfet band (hvtp.3, hvtp enclosure of a pfet gate), 50 nm past the pfet implant, so a pull-up of the largest width that the band takes is enclosed as the rule asks. It starts 310 nm below the pfet band. The sign-off's drc, abutment and routed checks do not check hvtp.3, so ``make hvtp`` checks it on every built cell, on every pair of row cells and on the routed block (README, section Known issues).
 
 Pins
 ----

@@ -1,11 +1,16 @@
+import html
+import os
+import re
+import subprocess
+
 import gdstk
+import klayout.rdb as rdb
 import pytest
 
 from kumo import hvtp
 from kumo.errors import KumoError
 from kumo.tech import slice as st
 from kumo.tech.layers import gds_number
-
 
 # A pfet gate 150 nm long and 1000 nm wide, and a band of hvtp above its bottom
 GATE = (1000, 1000, 1150, 2000)
@@ -200,3 +205,32 @@ def test_every_built_cell_and_pair_is_clean(built):
     results += hvtp.check_pairs([path for path in paths if "/ku_" in path])
     assert [r.line() for r in results if r.misses] == []
     assert sum(r.gates for r in results) > 0
+
+
+# THE KIT'S DECK
+def _kit_deck(folder):
+    """The kit's sky130A.lydrc as a plain DRC script with its front-end rules on, which it ships off."""
+    source = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "drc", "sky130A.lydrc")
+    with open(source) as handle:
+        text = html.unescape(re.search(r"<text>(.*)</text>", handle.read(), re.S).group(1))
+    assert "FEOL    = false" in text
+    path = folder / "sky130A_feol.drc"
+    path.write_text(text.replace("FEOL    = false", "FEOL    = true").replace("threads(4)", "threads(1)"))
+    return path
+
+
+def test_the_kit_deck_finds_the_same_misses(tmp_path):
+    # enclosures of 150, 170 and 180 nm under the band's top
+    gates = [(1000, 1000, 1150, 2030), (2000, 1000, 2150, 2010), (3000, 1000, 3150, 2000)]
+    layout = write(tmp_path / "case.gds", gates=gates, hvtp_box=(0, 0, 4000, 2180))
+    report = tmp_path / "case.lyrdb"
+    subprocess.run(["klayout", "-b", "-rd", f"input={layout}", "-rd", f"report={report}", "-r",
+                    str(_kit_deck(tmp_path))], check=True, capture_output=True, timeout=300)
+    database = rdb.ReportDatabase("")
+    database.load(str(report))
+    kit = sorted(round(value.edge_pair().distance() * 1000)
+                 for item in database.each_item()
+                 if database.category_by_id(item.category_id()).name() == "hvtp.3"
+                 for value in item.each_value() if value.is_edge_pair())
+    ours = sorted(m.enclosure for m in hvtp.check_file(layout).misses)
+    assert kit == ours == [150, 170]

@@ -23,7 +23,7 @@ Python packages come from PyPI: laygo2 0.6.9, gdspy, gdstk, KLayout's module kla
 
 ## Known issues
 
-- tool: the sign-off's drc and abutment checks do not check hvtp.3, hvtp enclosure of a pfet gate by 0.18 um. Its drc check runs the kit's KLayout deck sky130A_mr.drc, which has hvtp.1 and hvtp.2 only (the command line in build/signoff/kumo/drc/main.log.cmd of signoff 1.6c), and the kit's Magic rules have hvtp.4 only. `make hvtp` (kumo/hvtp.py) stands in. It checks the rule as the kit's other KLayout deck, sky130A.lydrc, writes it, on every built cell, on every ordered pair of row cells with the right-hand cell in both flips and the pair mirrored above on the shared rail, and on the routed block. `make check` runs it, and any miss fails CI. Its items are named kumo:drc:CELL/hvtp.3, kumo:abutment:PAIR/hvtp.3 and kumo:routed:drc/hvtp.3. The fault hvtp_at_implant of signoff/kumo.toml plants a band that stops 0.13 um past the diffusion and must make it fail.
+- tool: the sign-off's drc, abutment and routed checks do not check hvtp.3, hvtp enclosure of a pfet gate by 0.18 um. They run the kit's KLayout deck sky130A_mr.drc, which has hvtp.1 and hvtp.2 only (the command lines in build/signoff/kumo/drc, abutment and routed, of signoff 1.6c), and the kit's Magic rules have hvtp.4 only. `make hvtp` (kumo/hvtp.py) stands in. It checks the rule as the kit's other KLayout deck, sky130A.lydrc, writes it, on every built cell, on every ordered pair of row cells with the right-hand cell in both flips and the pair mirrored above on the shared rail, and on the routed block. `make check` runs it, and any miss fails CI. Its items are named kumo:drc:CELL/hvtp.3, kumo:abutment:PAIR/hvtp.3 and kumo:routed:drc/hvtp.3. The fault hvtp_at_implant of signoff/kumo.toml plants a band that stops 0.13 um past the diffusion and must make it fail.
 
 ## Where laygo2 falls back
 
