@@ -22,6 +22,7 @@ PAIR_FLIPS = {"N": kdb.Trans.R0, "FN": kdb.Trans.M90}
 
 @dataclass(frozen=True)
 class Miss:
+    """A gate edge closer to hvtp's edge than ENCLOSURE, or a part of a gate out of hvtp."""
     x: float  # um, centre of the edge pair or of the part out of hvtp
     y: float
     enclosure: int  # nm; 0 where the gate reaches out of hvtp
@@ -42,8 +43,8 @@ class Result:
             return f"{self.name}/{RULE}: clean, {self.gates} marked pfet gates"
         places = ", ".join(f"({m.x:g}, {m.y:g})" for m in self.misses[:SHOWN])
         more = f" and {len(self.misses) - SHOWN} more" if len(self.misses) > SHOWN else ""
-        return (f"{self.name}/{RULE}: {len(self.misses)} of {self.gates} marked pfet gates enclosed by less than "
-                f"{ENCLOSURE / 1000:g} um, least {self.least / 1000:g} um, at {places}{more}")
+        return (f"{self.name}/{RULE}: {len(self.misses)} misses on {self.gates} marked pfet gates, enclosure "
+                f"least {self.least / 1000:g} um where {ENCLOSURE / 1000:g} um is asked, at {places}{more}")
 
 
 # READING

@@ -133,8 +133,8 @@ def test_the_command_fails_on_a_miss_and_writes_its_report(tmp_path, capsys):
     assert hvtp.main([clean, short, "--report", str(report)]) == 1
     lines = report.read_text().splitlines()
     assert lines[0] == "kumo:drc:clean/hvtp.3: clean, 1 marked pfet gates"
-    assert lines[1].startswith("kumo:drc:short/hvtp.3: 1 of 1 marked pfet gates enclosed by less than 0.18 um, "
-                               "least 0.175 um")
+    assert lines[1].startswith("kumo:drc:short/hvtp.3: 1 misses on 1 marked pfet gates, enclosure least 0.175 um "
+                               "where 0.18 um is asked, at (1.075, 2.087)")
     assert lines[-1] == "hvtp.3: FAIL, 1 of 2 layouts with a miss"
     assert capsys.readouterr().out.endswith(lines[-1] + "\n")
 
