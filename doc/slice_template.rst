@@ -47,7 +47,7 @@ Height and grid
 
 The height is one value for every slice. The site ku_site is two grid steps (``SITE_STEPS``) by the height, 0.86 um by 5.78 um, and ``python -m kumo site`` writes it to lef/ku_site.lef (through build/lef and ``make views``). Every row slice is a whole number of sites wide (``row_steps``), and ``Slice`` refuses a row slice of an odd number of grid steps.
 
-The site is two grid steps because a placer leaves gaps of whole sites between cells, and every gap must be filled with ku_fill so that the straps and the full-width bands run on. A fill slice needs 840 nm of n-well (nwell.1). With a site of one grid step, a one-site gap of 430 nm could not be filled, and the straps and the n-well and implant bands would break there. This is finding R11 of doc/design_review.rst. ku_txoe_8 grew from 21 to 22 grid steps with this change, and its pins stayed on the same grid lines.
+The site is two grid steps because a placer leaves gaps of whole sites between cells, and every gap must be filled with ku_fill so that the straps and the full-width bands run on. A fill slice needs 840 nm of n-well (nwell.1). With a site of one grid step, a one-site gap of 430 nm could not be filled, and the straps and the n-well and implant bands would break there. This is finding R11 of doc/design_review.rst.
 
 A slice is at least 2 grid steps wide. The n-well band runs across the full width, and nwell.1 needs 840 nm of n-well, which one step of 430 nm does not give. ``Slice`` refuses a narrower slice. The three inverters of the study are not row cells, so they keep the width that their devices need in grid steps.
 
@@ -412,7 +412,7 @@ The slice takes whole sites up to the output stage's column 0, plus the wider of
 
 OE and A are stripes from 1445 to 3070. They reach below the rails to the nfet contact track, which section Routing tracks and access points explains. A longer L or more fingers in the predriver move A, the NOR and the output stage right by whole grid steps, and OE stays on grid line 1.
 
-PAD is the clamp's bar (section ku_clamp_gg), a met1 bar on the via1 track at y = 2550, 260 nm tall. It runs from the grid line at or left of the first drain to the grid line at or right of the last, over two grid lines at least, and reaches via.5a plus half the cut past both end lines, so a via1 with its met1 enclosure fits on every grid line that it crosses at any L. The drain stripes end on it, and they run on the grid lines while the output devices keep L = 0.15 um. The earlier bar was 230 nm tall on the middle rail and ended at the outer drain stripes. With the output devices of ku_txoe_4 at L = 0.20 or 0.25 um it held one access point and none, because a via between two drain stripes off the grid left a notch below m1.2 beside one of them, which the thinner bar did not fill. The new bar changes ku_txoe_8 only in its PAD metal.
+PAD is the clamp's bar (section ku_clamp_gg), a met1 bar on the via1 track at y = 2550, 260 nm tall. It runs from the grid line at or left of the first drain to the grid line at or right of the last, over two grid lines at least, and reaches via.5a plus half the cut past both end lines, so a via1 with its met1 enclosure fits on every grid line that it crosses at any L. The drain stripes end on it, and they run on the grid lines while the output devices keep L = 0.15 um. The bar is 260 nm tall and spans whole grid lines because, with the output devices at L = 0.20 or 0.25 um, a via between two drain stripes off the grid leaves a notch below m1.2 beside one of them, and a thinner bar that ended at the outer drain stripes does not fill it.
 
 Receivers, ku_rxen_N
 --------------------
