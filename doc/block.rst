@@ -39,7 +39,7 @@ Flow
 
 ``make block-plot`` draws final.gds into build/block/final.png with the kit's layer colours.
 
-signoff/kumo.toml names final.odb and final.gds in [routed]. The check routed of ``signoff run signoff/kumo.toml`` finds every row cell in the block as it is now drawn. It runs DRC (Magic and the kit's KLayout deck) and LVS on final.gds, and LVS compares all four terminals of every transistor, the body included.
+signoff/kumo.toml names final.odb and final.gds in [routed]. The check routed of ``signoff run signoff/kumo.toml`` finds every row cell in the block as it is now drawn. It runs DRC (Magic and the kit's KLayout deck sky130A_mr.drc) and LVS on final.gds, and LVS compares all four terminals of every transistor, the body included. That deck leaves out hvtp.3, and ``make hvtp`` checks the rule on final.gds (README, section Known issues).
 
 Figures
 -------
@@ -75,7 +75,7 @@ In the six-channel block the violations of the first pass were 5 met1 shorts and
 How the router reached the pins
 -------------------------------
 
-In the four-channel block of commit cf0459f every signal pin of the 12 channel cells was reached, and the block was clean in DRC and LVS. An ad hoc script (not committed) read final.def and the cells' LEF and sorted the 28 pin connections by what touches the pin's own metal:
+In the four-channel block of commit cf0459f every signal pin of the 12 channel cells was reached, and the block was clean in the DRC and LVS of the check routed, which leave out hvtp.3. An ad hoc script (not committed) read final.def and the cells' LEF and sorted the 28 pin connections by what touches the pin's own metal:
 
 .. list-table::
    :header-rows: 1
