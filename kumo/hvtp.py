@@ -12,8 +12,8 @@ from kumo.errors import KumoError
 from kumo.tech.layers import gds_number
 from kumo.tech.rules import rule
 
-ENCLOSURE = rule("hvtp.3")  # nm
 RULE = "hvtp.3"
+ENCLOSURE = rule(RULE)  # nm
 SHOWN = 3  # places printed per layout
 
 # Flips of the right-hand cell of a pair, and the mirrored row above that shares the top rail

@@ -12,7 +12,7 @@ from kumo.errors import KumoError
 from kumo.tech import slice as st
 from kumo.tech.layers import gds_number
 
-# A pfet gate 150 nm long and 1000 nm wide, and a band of hvtp above its bottom
+# A pfet gate 150 nm long and 1000 nm wide; write's default hvtp box encloses it by 180 nm above
 GATE = (1000, 1000, 1150, 2000)
 
 
@@ -27,8 +27,8 @@ def _pfet(cell, x0, y0, x1, y1):
     _rect(cell, "psdm", x0 - 425, y0 - 125, x1 + 425, y1 + 125)
 
 
-def write(path, gates=(GATE,), hvtp_box=(0, 0, 3000, 2180), name="case", extra_top=False, unit=1e-6):
-    library = gdstk.Library(unit=unit, precision=1e-9)
+def write(path, gates=(GATE,), hvtp_box=(0, 0, 3000, 2180), name="case", extra_top=False):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell(name)
     for gate in gates:
         _pfet(cell, *gate)
